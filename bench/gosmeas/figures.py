@@ -1,0 +1,213 @@
+import math
+
+import numpy as np
+
+from . import MeasureError
+from .loop import gain_db, margins, tian_gain
+from .settle import SETTLED_SPAN, settle_time, settled
+from .waves import mean, minimum, rising_crossing, tones
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_KELVIN = 290.0
+IDD_BAND = 0.02
+CM_BAND = 10e-3
+PD_SPAN = 50e-9
+MIN_SETTLED_RUN = 3500e-9
+
+
+def _ns(par, key):
+    return par.number(key) * 1e-9
+
+
+def _dbm(power):
+    return 10 * math.log10(power / 1e-3) if power > 0 else -math.inf
+
+
+def _window(par):
+    return _ns(par, "t_start_ns"), _ns(par, "t_stop_ns")
+
+
+def _if_power(par, data, time, start, stop, frequencies):
+    """IF power at each tone, summed over the two loads."""
+    rload = par.positive("rload_ohm")
+    outp = tones(time, data.real("outp"), start, stop, frequencies)
+    outn = tones(time, data.real("outn"), start, stop, frequencies)
+    return (np.abs(outp) ** 2 + np.abs(outn) ** 2) / (2 * rload)
+
+
+def _margin(data, time, start, stop):
+    # vdss can be probed on schematic runs only, so extracted runs carry no margins
+    names = data.names("margin_")
+    if not names:
+        return []
+    least = min(minimum(time, data.real(name), start, stop) for name in names)
+    return [("lin_margin_mv", least * 1e3)]
+
+
+def conv(par, data):
+    time = data.scale("time")
+    start, stop = _window(par)
+    power = _if_power(par, data, time, start, stop, [par.positive("if_hz")])[0]
+    vdd = par.positive("vdd")
+    return [
+        ("cg_db", _dbm(power) - par.number("prf_dbm")),
+        ("p_mw", mean(time, data.real("idd"), start, stop) * vdd * 1e3),
+        ("vcm_lo_v", mean(time, data.real("vcm"), start, stop)),
+    ] + _margin(data, time, start, stop)
+
+
+def iip3(par, data):
+    """IIP3 from each IM3 side, the lower side (2 f1 - f2) paired with f1 and the upper with f2."""
+    time = data.scale("time")
+    start, stop = _window(par)
+    f1, f2 = par.positive("f1_hz"), par.positive("f2_hz")
+    low, high = par.positive("im3_lo_hz"), par.positive("im3_hi_hz")
+    if not f1 < f2:
+        raise MeasureError("f1_hz must lie below f2_hz")
+    for name, value, expected in (("im3_lo_hz", low, 2 * f1 - f2), ("im3_hi_hz", high, 2 * f2 - f1)):
+        if abs(value - expected) > 1e-6 * f2:
+            raise MeasureError(f"{name} = {value:g} is not {expected:g}")
+    power = [_dbm(p) for p in _if_power(par, data, time, start, stop, [f1, f2, low, high])]
+    prf = par.number("prf_dbm")
+    lower = power[2] - power[0]
+    upper = power[3] - power[1]
+    return [
+        ("iip3_dbm", min(prf - lower / 2, prf - upper / 2)),
+        ("im3_lo_dbc", lower),
+        ("im3_hi_dbc", upper),
+    ] + _margin(data, time, start, stop)
+
+
+def ifbw(par, data):
+    """-3 dB bandwidth against the first tone, with gain_100m_db and gain_1g_db
+    given as IF power in both loads over 1 mW per tone."""
+    time = data.scale("time")
+    start, stop = _window(par)
+    first, step = par.positive("f_start_hz"), par.positive("f_step_hz")
+    count = par.count("f_count")
+    if count < 2:
+        raise MeasureError("f_count must be at least 2")
+    grid = first + step * np.arange(count)
+    level = np.array([_dbm(p) for p in _if_power(par, data, time, start, stop, grid)])
+    if not np.all(np.isfinite(level)):
+        raise MeasureError("an IF tone carries no power")
+    drop = level - level[0]
+
+    below = np.flatnonzero(drop <= -3)
+    if len(below):
+        k = below[0]
+        bandwidth = grid[k - 1] + (-3 - drop[k - 1]) / (drop[k] - drop[k - 1]) * step
+        limited = 0
+    else:
+        bandwidth = grid[-1]
+        limited = 1
+
+    def level_at(frequency):
+        k = int(round((frequency - first) / step))
+        if not 0 <= k < count or abs(grid[k] - frequency) > 1e-6 * step:
+            raise MeasureError(f"{frequency / 1e6:g} MHz is not on the tone grid")
+        return level[k]
+
+    return [
+        ("bw_ghz", bandwidth / 1e9),
+        ("bw_limited", limited),
+        ("gain_100m_db", level_at(100e6)),
+        ("gain_1g_db", level_at(1e9)),
+    ]
+
+
+def _release(par, data, settle_after_ready):
+    time = data.scale("time")
+    release = _ns(par, "t_release_ns")
+    period = par.positive("t_clk_ns") * 1e-9
+    vdd = par.positive("vdd")
+    idd, cmv, ready = data.real("idd"), data.real("cmv"), data.real("ready")
+    if not time[0] <= release < time[-1]:
+        raise MeasureError(f"release at {release * 1e9:g} ns lies outside the run")
+
+    ready_at = rising_crossing(time, ready, vdd / 2, release)
+    since = ready_at if settle_after_ready else release
+    if time[-1] - since < MIN_SETTLED_RUN * (1 - 1e-9):
+        mark = "READY" if settle_after_ready else "release"
+        raise MeasureError(
+            f"run ends {(time[-1] - since) * 1e9:g} ns after {mark}, short of {MIN_SETTLED_RUN * 1e9:g} ns"
+        )
+    if time[-1] - SETTLED_SPAN <= ready_at:
+        raise MeasureError("READY rises inside the settled span")
+
+    idd_end, cmv_end = settled(time, idd), settled(time, cmv)
+    bands = [("idd", idd, idd_end, IDD_BAND * abs(idd_end)), ("cmv", cmv, cmv_end, CM_BAND)]
+    settle = settle_time(time, bands, period, release) - release
+    ready_ns = (ready_at - release) * 1e9
+    figures = [
+        ("ready_ns", ready_ns),
+        ("ready_margin_ns", ready_ns - settle * 1e9),
+        ("settle_ns", settle * 1e9),
+    ]
+    return figures, time, release, idd_end, cmv_end
+
+
+def wake(par, data):
+    figures, time, release, idd_end, cmv_end = _release(par, data, False)
+    if release - PD_SPAN < time[0]:
+        raise MeasureError(f"run holds less than {PD_SPAN * 1e9:g} ns before release")
+    idd = mean(time, data.real("idd"), release - PD_SPAN, release)
+    cmv = mean(time, data.real("cmv"), release - PD_SPAN, release)
+    return figures + [("pd_idd_ua", idd * 1e6), ("pd_cm_shift_mv", abs(cmv - cmv_end) * 1e3)]
+
+
+def rewake(par, data):
+    return _release(par, data, False)[0]
+
+
+def startup(par, data):
+    figures, time, _, idd_end, _ = _release(par, data, True)
+    reference = settled(time, data.real("idd_ref"))
+    if reference <= 0:
+        raise MeasureError("settled idd_ref is not positive")
+    return figures + [("idd_dev_pct", 100 * abs(idd_end - reference) / reference)]
+
+
+def stab(par, data):
+    frequency = data.scale("frequency")
+    figures = []
+    for name in par.names("loops"):
+        gain = tian_gain(*(data.complex(f"{name}_{part}") for part in ("v1", "i1", "v2", "i2")))
+        try:
+            margin, unity = margins(frequency, gain)
+            at500 = gain_db(frequency, gain, 500e6)
+        except MeasureError as error:
+            raise MeasureError(f"loop {name}: {error}") from None
+        figures += [(f"{name}_pm_deg", margin), (f"{name}_ugf_mhz", unity / 1e6), (f"{name}_lg500_db", at500)]
+    return figures
+
+
+def noise(par, data):
+    """SSB noise figure estimated from .noise runs at frozen LO phases, because ngspice has
+    no periodic noise analysis. The output noise is taken across both loads in series."""
+    frequency = data.scale("frequency")
+    at = par.positive("if_hz")
+    rload = par.positive("rload_ohm")
+    gain = 10 ** (par.number("cg_db") / 10)
+    phases = par.count("phases")
+    names = [f"onoise_{k}" for k in range(1, phases + 1)]
+    extra = sorted(set(data.names("onoise_")) - set(names))
+    if extra:
+        raise MeasureError(f"columns {', '.join(extra)} lie beyond phases = {phases}")
+    if not frequency[0] * (1 - 1e-9) <= at <= frequency[-1] * (1 + 1e-9):
+        raise MeasureError(f"{at / 1e6:g} MHz lies outside the noise sweep")
+    density = np.mean([np.interp(at, frequency, data.real(name) ** 2) for name in names])
+    factor = density / (2 * rload) / (BOLTZMANN * REFERENCE_KELVIN * gain)
+    return [("nf_db", 10 * math.log10(factor) if factor > 0 else -math.inf)]
+
+
+BENCHES = {
+    "conv": conv,
+    "iip3": iip3,
+    "ifbw": ifbw,
+    "wake": wake,
+    "rewake": rewake,
+    "startup": startup,
+    "stab": stab,
+    "noise": noise,
+}

@@ -1,0 +1,33 @@
+gosmix mismatch sample, if offset and tia transimpedance
+.include spice/gosmix_core.spice
+.include bench/environment.spice
+.option method=gear reltol=1e-4
+
+vdd vdd 0 {vdd}
+iref 0 iref 50u
+xbias_on bias_en vdd 0 sg13g2_tiehi
+xclamp_off clamp_en vdd 0 sg13g2_tielo
+
+* rf and lo quiet; the loops joined as in gosmix_core
+xrf 0 rf port_50
+xlo 0 lo port_50
+xrfin rf vg rfp rfn 0 gosmix_rfin
+xloin lo vcm lop lon 0 gosmix_loin
+xquad lop lon rfp rfn sp sn 0 gosmix_quad
+xif sp sn tp tn tp tn tcm tcm fcm fcm iref bias_en clamp_en cm_ok por ifp ifn vg vcm vdd 0 gosmix_ifchain
+xloadp ifp lp if_load
+xloadn ifn ln if_load
+
+* differential test current into the tia inputs
+itest_p 0 sp dc 0 ac 0.5
+itest_n 0 sn dc 0 ac -0.5
+
+.control
+op
+let offset = v(ifp) - v(ifn)
+echo "offset_v = $&offset"
+ac lin 1 500meg 500meg
+let zt = mag(v(tp) - v(tn))
+echo "zt_ohm = $&zt"
+.endc
+.end

@@ -1,0 +1,88 @@
+gosmix loop stability, tian probes at the cell ports of the three loops
+.include spice/gosmix_core.spice
+.include bench/environment.spice
+.option method=gear reltol=1e-4
+
+.param drive_tia=0 drive_tiacm=0 drive_ifcm=0 inject=0
+
+vdd vdd 0 {vdd}
+iref 0 iref 50u
+xbias_on bias_en vdd 0 sg13g2_tiehi
+xclamp_off clamp_en vdd 0 sg13g2_tielo
+
+* rf and lo ports quiet, terminated in 50 ohm
+xrf 0 rf port_50
+xlo 0 lo port_50
+xrfin rf vg rfp rfn 0 gosmix_rfin
+xloin lo vcm lop lon 0 gosmix_loin
+xquad lop lon rfp rfn sp sn 0 gosmix_quad
+xif sp sn fbp fbn tp tn tcmo tcmi fcmo fcmi iref bias_en clamp_en cm_ok por ifp ifn vg vcm vdd 0 gosmix_ifchain
+xloadp ifp lp if_load
+xloadn ifn ln if_load
+
+* probes, plus terminal toward the input each loop feeds
+vtia_p fbp tp dc 0 ac {0.5*drive_tia*(1-inject)}
+vtia_n fbn tn dc 0 ac {-0.5*drive_tia*(1-inject)}
+itia_p 0 fbp dc 0 ac {drive_tia*inject}
+itia_n 0 fbn dc 0 ac {-drive_tia*inject}
+vtiacm tcmi tcmo dc 0 ac {drive_tiacm*(1-inject)}
+itiacm 0 tcmi dc 0 ac {drive_tiacm*inject}
+vifcm fcmi fcmo dc 0 ac {drive_ifcm*(1-inject)}
+iifcm 0 fcmi dc 0 ac {drive_ifcm*inject}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+alterparam drive_tia=1
+alterparam inject=0
+reset
+ac dec 20 10k 100g
+let tia_dm_v1 = v(fbp) - v(fbn)
+let tia_dm_i1 = (i(vtia_p) - i(vtia_n)) / 2
+alterparam inject=1
+reset
+ac dec 20 10k 100g
+let tia_dm_v2 = v(fbp) - v(fbn)
+let tia_dm_i2 = (i(vtia_p) - i(vtia_n)) / 2
+
+alterparam drive_tia=0
+alterparam drive_tiacm=1
+alterparam inject=0
+reset
+ac dec 20 10k 100g
+let tia_cm_v1 = v(tcmi)
+let tia_cm_i1 = i(vtiacm)
+alterparam inject=1
+reset
+ac dec 20 10k 100g
+let tia_cm_v2 = v(tcmi)
+let tia_cm_i2 = i(vtiacm)
+
+alterparam drive_tiacm=0
+alterparam drive_ifcm=1
+alterparam inject=0
+reset
+ac dec 20 10k 100g
+let ifcm_v1 = v(fcmi)
+let ifcm_i1 = i(vifcm)
+alterparam inject=1
+reset
+ac dec 20 10k 100g
+let ifcm_v2 = v(fcmi)
+let ifcm_i2 = i(vifcm)
+
+let tia_dm_v1 = ac1.tia_dm_v1
+let tia_dm_i1 = ac1.tia_dm_i1
+let tia_dm_v2 = ac2.tia_dm_v2
+let tia_dm_i2 = ac2.tia_dm_i2
+let tia_cm_v1 = ac3.tia_cm_v1
+let tia_cm_i1 = ac3.tia_cm_i1
+let tia_cm_v2 = ac4.tia_cm_v2
+let tia_cm_i2 = ac4.tia_cm_i2
+let ifcm_v1 = ac5.ifcm_v1
+let ifcm_i1 = ac5.ifcm_i1
+wrdata stab.dat tia_dm_v1 tia_dm_i1 tia_dm_v2 tia_dm_i2 tia_cm_v1 tia_cm_i1 tia_cm_v2 tia_cm_i2 ifcm_v1 ifcm_i1 ifcm_v2 ifcm_i2
+echo "loops = tia_dm,tia_cm,ifcm" > stab.par
+.endc
+.end

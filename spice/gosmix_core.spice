@@ -1,0 +1,41 @@
+* gosmix_core: baluns, quad, tia, if amplifier, buffers and bias
+
+* rf input: balun tap for the voltage step-up, tuned at the gates
+.subckt gosmix_rfin rf vg rfp rfn vss
+xbalun rf_nc rf vg rfp rfn vss gosmix_balun
+xtune rfp rfn cap_cmim w=8.2u l=8.2u m=1
+xwirep rfp vss cparasitic c=10f
+xwiren rfn vss cparasitic c=10f
+.ends gosmix_rfin
+
+* lo input: full primary, the shunt sets the port near 50 ohm
+.subckt gosmix_loin lo vcm lop lon vss
+xbalun lo lo_nc vcm lop lon vss gosmix_balun
+xshunt lop lon vss rppd w=4u l=1u b=0 m=1
+xwirep lop vss cparasitic c=10f
+xwiren lon vss cparasitic c=10f
+.ends gosmix_loin
+
+* if chain with its three loops open at cell ports
+.subckt gosmix_ifchain sp sn fbp fbn tp tn tcmo tcmi fcmo fcmi iref bias_en clamp_en cm_ok por ifp ifn vg vcm vdd vss
+xtia sp sn fbp fbn tp tn tcmo tcmi vcm ib_tia vdd vss gosmix_tia
+xifamp tp tn ap an ib_if vdd vss gosmix_ifamp
+xbuf ap an ifp ifn clamp_en vifcm fcmo fcmi ib_buf vdd vss gosmix_buf
+xbias iref bias_en clamp_en ifp ifn vg vcm vifcm ib_tia ib_if ib_buf cm_ok por vdd vss gosmix_bias
+xwiretp tp vss cparasitic c=10f
+xwiretn tn vss cparasitic c=10f
+xwirevcm vcm vss cparasitic c=40f
+xwirevg vg vss cparasitic c=40f
+xwireib1 ib_tia vss cparasitic c=30f
+xwireib2 ib_if vss cparasitic c=30f
+xwireib3 ib_buf vss cparasitic c=30f
+.ends gosmix_ifchain
+
+.subckt gosmix_core rf lo iref bias_en clamp_en cm_ok por ifp ifn vdd vss
+xrfin rf vg rfp rfn vss gosmix_rfin
+xloin lo vcm lop lon vss gosmix_loin
+xquad lop lon rfp rfn sp sn vss gosmix_quad
+
+* tia feedback, tia cmfb and if servo joined here
+xifchain sp sn tp tn tp tn tcm tcm fcm fcm iref bias_en clamp_en cm_ok por ifp ifn vg vcm vdd vss gosmix_ifchain
+.ends gosmix_core

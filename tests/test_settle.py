@@ -1,0 +1,201 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+from gosmeas import MeasureError
+from gosmeas.figures import rewake, startup, wake
+from gosmeas.files import Data, Par
+from gosmeas.settle import settle_time
+
+CLOCK = 10e-9
+RELEASE = 100e-9
+PAR = {"t_release_ns": 100, "t_clk_ns": 10, "vdd": 1.2}
+
+
+def uneven_time(stop, step=0.05e-9, seed=11):
+    # a point at release, as a breakpoint of the PD source puts one there
+    rng = np.random.default_rng(seed)
+    time = np.cumsum(np.concatenate(([0.0], step * rng.uniform(0.4, 1.6, int(1.2 * stop / step)))))
+    return np.union1d(np.append(time[time < stop], stop), [RELEASE])
+
+
+def sinhc(x):
+    return math.sinh(x) / x
+
+
+def tail_settle(size, tau, band):
+    """Settle time after release of size * exp(-t / tau) under a centred one-clock average."""
+    return tau * math.log(size * sinhc(CLOCK / (2 * tau)) / band)
+
+
+def edge(time, at, high=1.2):
+    return high * np.clip((time - at) / 0.2e-9, 0, 1)
+
+
+def columns(stop=3700e-9, idd_tau=40e-9, cm_tau=30e-9, ready_at=280e-9, pd_cm=0.62):
+    time = uneven_time(stop)
+    since = np.maximum(time - RELEASE, 0)
+    after = time > RELEASE
+    # clock-rate ripple that a one-period average removes
+    ripple = 2e-3 * np.sin(2 * np.pi * since / CLOCK)
+    idd = np.where(after, 0.02 * (1 - 0.5 * np.exp(-since / idd_tau)) + ripple, np.where(time < 40e-9, 1e-3, 5e-6))
+    cmv = np.where(after, 0.6 + 0.05 * np.exp(-since / cm_tau), pd_cm)
+    # a glitch on READY before release must not count
+    ready = edge(time, ready_at) + edge(time, 20e-9) - edge(time, 40e-9)
+    return {"time": time, "idd": idd, "cmv": cmv, "ready": ready}
+
+
+def run(function, par=PAR, data=None):
+    return dict(function(Par(par), Data(data if data is not None else columns())))
+
+
+# wake
+
+def test_wake_supply_settles_last():
+    found = run(wake)
+    settle = tail_settle(0.5, 40e-9, 0.02) * 1e9
+    assert found["ready_ns"] == pytest.approx(180.1, abs=0.01)
+    assert found["settle_ns"] == pytest.approx(settle, abs=0.05)
+    assert found["ready_margin_ns"] == pytest.approx(180.1 - settle, abs=0.05)
+    assert found["pd_idd_ua"] == pytest.approx(5.0, abs=0.01)
+    assert found["pd_cm_shift_mv"] == pytest.approx(20.0, abs=0.01)
+    assert list(found) == ["ready_ns", "ready_margin_ns", "settle_ns", "pd_idd_ua", "pd_cm_shift_mv"]
+
+
+def test_wake_common_mode_settles_last():
+    found = run(wake, data=columns(idd_tau=20e-9, cm_tau=100e-9, pd_cm=0.585))
+    settle = tail_settle(0.05, 100e-9, 0.01) * 1e9
+    assert settle > tail_settle(0.5, 20e-9, 0.02) * 1e9 + 10
+    assert found["settle_ns"] == pytest.approx(settle, abs=0.05)
+    assert found["pd_cm_shift_mv"] == pytest.approx(15.0, abs=0.01)
+
+
+def test_wake_settled_values_are_the_last_100ns():
+    # a 5 mV step 300 ns before the end stays inside the band and moves the settled value
+    data = columns()
+    data["cmv"] = data["cmv"] + np.where(data["time"] > 3400e-9, 5e-3, 0.0)
+    assert run(wake, data=data)["pd_cm_shift_mv"] == pytest.approx(15.0, abs=0.01)
+
+
+def test_wake_late_ready_gives_negative_margin():
+    found = run(wake, data=columns(ready_at=150e-9))
+    assert found["ready_ns"] == pytest.approx(50.1, abs=0.01)
+    assert found["ready_margin_ns"] == pytest.approx(50.1 - tail_settle(0.5, 40e-9, 0.02) * 1e9, abs=0.05)
+
+
+def test_wake_takes_first_rise_after_release():
+    data = columns()
+    time = data["time"]
+    data["ready"] = data["ready"] - edge(time, 500e-9) + edge(time, 900e-9)
+    assert run(wake, data=data)["ready_ns"] == pytest.approx(180.1, abs=0.01)
+
+
+def test_wake_ready_high_at_release_counts_next_rise():
+    data = columns()
+    time = data["time"]
+    data["ready"] = 1.2 - edge(time, 150e-9) + edge(time, 330e-9)
+    assert run(wake, data=data)["ready_ns"] == pytest.approx(230.1, abs=0.01)
+
+
+def test_wake_falling_ready_fails():
+    data = columns()
+    data["ready"] = 1.2 - edge(data["time"], 280e-9)
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        run(wake, data=data)
+
+
+def test_wake_short_run_fails():
+    # the tail has not settled at 3 us, and a settled value read there would pass it
+    with pytest.raises(MeasureError, match="short of 3500 ns"):
+        run(wake, data=columns(stop=3100e-9, idd_tau=2000e-9))
+
+
+def test_wake_unsettled_end_fails():
+    data = columns()
+    time = data["time"]
+    data["idd"] = data["idd"] + 2e4 * np.maximum(time - 3400e-9, 0.0)
+    with pytest.raises(MeasureError, match="idd is still outside"):
+        run(wake, data=data)
+
+
+@pytest.mark.parametrize("key", list(PAR))
+def test_wake_missing_key(key):
+    with pytest.raises(MeasureError, match=f"key {key} is missing"):
+        run(wake, par={name: value for name, value in PAR.items() if name != key})
+
+
+@pytest.mark.parametrize("name", ["idd", "cmv", "ready"])
+def test_wake_missing_column(name):
+    data = columns()
+    del data[name]
+    with pytest.raises(MeasureError, match=f"column {name} is missing"):
+        run(wake, data=data)
+
+
+def test_wake_needs_power_down_span():
+    with pytest.raises(MeasureError, match="before release"):
+        run(wake, par=PAR | {"t_release_ns": 30})
+
+
+# the settle search itself
+
+def test_settle_search_runs_from_the_end():
+    time = uneven_time(2000e-9, 0.1e-9)
+    trace = 1.0 + 0.5 * np.exp(-time / 50e-9) + np.where((time > 1000e-9) & (time < 1030e-9), 0.1, 0.0)
+    found = settle_time(time, [("x", trace, 1.0, 0.02)], CLOCK, 0.0)
+    # the centred average stays outside until its window holds less than 2 ns of the glitch
+    assert found == pytest.approx(1033e-9, abs=0.05e-9)
+
+
+def test_settle_already_settled():
+    time = uneven_time(500e-9, 0.1e-9)
+    found = settle_time(time, [("x", np.ones_like(time), 1.0, 0.02)], CLOCK, 100e-9)
+    assert found == pytest.approx(105e-9)
+
+
+# rewake
+
+def test_rewake():
+    found = run(rewake)
+    assert list(found) == ["ready_ns", "ready_margin_ns", "settle_ns"]
+    assert found["ready_ns"] == pytest.approx(180.1, abs=0.01)
+    assert found["settle_ns"] == pytest.approx(tail_settle(0.5, 40e-9, 0.02) * 1e9, abs=0.05)
+
+
+def test_rewake_short_run_fails():
+    with pytest.raises(MeasureError, match="short of 3500 ns"):
+        run(rewake, data=columns(stop=3500e-9))
+
+
+# startup
+
+def startup_columns(stop, reference):
+    data = columns(stop=stop, ready_at=2100e-9)
+    data["idd_ref"] = np.full_like(data["time"], reference)
+    return data
+
+
+@pytest.mark.parametrize("reference, deviation", [(0.0196, 100 * 0.0004 / 0.0196), (0.0204, 100 * 0.0004 / 0.0204)])
+def test_startup(reference, deviation):
+    found = run(startup, data=startup_columns(5700e-9, reference))
+    assert found["idd_dev_pct"] == pytest.approx(deviation, abs=1e-3)
+    assert found["ready_ns"] == pytest.approx(2000.1, abs=0.01)
+    assert found["ready_margin_ns"] == pytest.approx(2000.1 - tail_settle(0.5, 40e-9, 0.02) * 1e9, abs=0.05)
+    assert list(found) == ["ready_ns", "ready_margin_ns", "settle_ns", "idd_dev_pct"]
+
+
+def test_startup_run_counts_from_ready():
+    # 3.6 us after release is enough for wake but not 3.5 us after READY
+    with pytest.raises(MeasureError, match="after READY, short of 3500 ns"):
+        run(startup, data=startup_columns(3700e-9, 0.02))
+
+
+def test_startup_missing_reference():
+    data = startup_columns(5700e-9, 0.02)
+    del data["idd_ref"]
+    with pytest.raises(MeasureError, match="column idd_ref is missing"):
+        run(startup, data=data)

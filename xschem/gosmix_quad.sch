@@ -1,0 +1,61 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} 40 -40 0 0 {name=p1 lab=lop}
+C {ipin.sym} 40 -70 0 0 {name=p2 lab=lon}
+C {ipin.sym} 40 -100 0 0 {name=p3 lab=rfp}
+C {ipin.sym} 40 -130 0 0 {name=p4 lab=rfn}
+C {iopin.sym} 40 -160 0 0 {name=p5 lab=sp}
+C {iopin.sym} 40 -190 0 0 {name=p6 lab=sn}
+C {iopin.sym} 40 -220 0 0 {name=p7 lab=vss}
+C {lab_pin.sym} 320 -230 0 1 {name=l1 lab=lop}
+C {lab_pin.sym} 280 -200 0 0 {name=l2 lab=rfp}
+C {lab_pin.sym} 320 -170 0 1 {name=l3 lab=sp}
+C {lab_pin.sym} 320 -200 0 1 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=M1 w=6u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ron near 250 ohm at vov 0.25 v} 330 -160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -230 0 1 {name=l5 lab=lon}
+C {lab_pin.sym} 540 -200 0 0 {name=l6 lab=rfn}
+C {lab_pin.sym} 580 -170 0 1 {name=l7 lab=sp}
+C {lab_pin.sym} 580 -200 0 1 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -200 0 0 {name=M2 w=6u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ron near 250 ohm at vov 0.25 v} 590 -160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -230 0 1 {name=l9 lab=lop}
+C {lab_pin.sym} 800 -200 0 0 {name=l10 lab=rfn}
+C {lab_pin.sym} 840 -170 0 1 {name=l11 lab=sn}
+C {lab_pin.sym} 840 -200 0 1 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -200 0 0 {name=M3 w=6u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ron near 250 ohm at vov 0.25 v} 850 -160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -230 0 1 {name=l13 lab=lon}
+C {lab_pin.sym} 1060 -200 0 0 {name=l14 lab=rfp}
+C {lab_pin.sym} 1100 -170 0 1 {name=l15 lab=sn}
+C {lab_pin.sym} 1100 -200 0 1 {name=l16 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -200 0 0 {name=M4 w=6u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ron near 250 ohm at vov 0.25 v} 1110 -160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1340 -230 0 1 {name=l17 lab=lop}
+C {lab_pin.sym} 1340 -170 0 1 {name=l18 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1340 -200 0 0 {name=C1 C=6f model=cparasitic spiceprefix=X}
+T {lo entry wiring} 1370 -160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 300 -450 0 1 {name=l19 lab=lon}
+C {lab_pin.sym} 300 -390 0 1 {name=l20 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 -420 0 0 {name=C2 C=6f model=cparasitic spiceprefix=X}
+T {lo entry wiring} 330 -380 0 0 0.15 0.15 {}
+C {lab_pin.sym} 560 -450 0 1 {name=l21 lab=rfp}
+C {lab_pin.sym} 560 -390 0 1 {name=l22 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 560 -420 0 0 {name=C3 C=5f model=cparasitic spiceprefix=X}
+T {rf entry wiring} 590 -380 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 -450 0 1 {name=l23 lab=rfn}
+C {lab_pin.sym} 820 -390 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 820 -420 0 0 {name=C4 C=5f model=cparasitic spiceprefix=X}
+T {rf entry wiring} 850 -380 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1080 -450 0 1 {name=l25 lab=sp}
+C {lab_pin.sym} 1080 -390 0 1 {name=l26 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 -420 0 0 {name=C5 C=8f model=cparasitic spiceprefix=X}
+T {source rail to tia} 1110 -380 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1340 -450 0 1 {name=l27 lab=sn}
+C {lab_pin.sym} 1340 -390 0 1 {name=l28 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1340 -420 0 0 {name=C6 C=8f model=cparasitic spiceprefix=X}
+T {source rail to tia} 1370 -380 0 0 0.15 0.15 {}
