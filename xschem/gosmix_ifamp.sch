@@ -65,89 +65,99 @@ C {lab_pin.sym} 300 -670 0 1 {name=l31 lab=gan}
 C {lab_pin.sym} 300 -610 0 1 {name=l32 lab=vbi}
 C {sg13g2_pr/rhigh.sym} 300 -640 0 0 {name=RAN body=vss w=0.5u l=20u b=0 m=1 model=rhigh spiceprefix=X}
 T {coupling bias, 50 kohm} 330 -600 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -670 0 1 {name=l33 lab=sa}
+C {lab_pin.sym} 580 -670 0 1 {name=l33 lab=sap}
 C {lab_pin.sym} 540 -640 0 0 {name=l34 lab=ib}
 C {lab_pin.sym} 580 -610 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 580 -640 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -640 0 0 {name=MAT w=40u l=0.26u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stage a tail, 1 ma} 590 -600 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -670 0 1 {name=l37 lab=dan}
-C {lab_pin.sym} 800 -640 0 0 {name=l38 lab=ga}
-C {lab_pin.sym} 840 -610 0 1 {name=l39 lab=sa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -640 0 0 {name=MATP w=20u l=0.26u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stage a tail half, 0.5 ma} 590 -600 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -670 0 1 {name=l37 lab=san}
+C {lab_pin.sym} 800 -640 0 0 {name=l38 lab=ib}
+C {lab_pin.sym} 840 -610 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 840 -640 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -640 0 0 {name=MAP w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stage a pair} 850 -600 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -670 0 1 {name=l41 lab=dap}
-C {lab_pin.sym} 1060 -640 0 0 {name=l42 lab=gan}
-C {lab_pin.sym} 1100 -610 0 1 {name=l43 lab=sa}
-C {lab_pin.sym} 1100 -640 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -640 0 0 {name=MAN w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stage a pair} 1110 -600 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1340 -670 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 1340 -610 0 1 {name=l46 lab=dap}
-C {sg13g2_pr/rppd.sym} 1340 -640 0 0 {name=RAL1 body=vss w=2u l=5u b=0 m=1 model=rppd spiceprefix=X}
-T {stage a load, gm r near 2.8} 1370 -600 0 0 0.15 0.15 {}
-C {lab_pin.sym} 300 -890 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 300 -830 0 1 {name=l48 lab=dan}
-C {sg13g2_pr/rppd.sym} 300 -860 0 0 {name=RAL2 body=vss w=2u l=5u b=0 m=1 model=rppd spiceprefix=X}
-T {stage a load, gm r near 2.8} 330 -820 0 0 0.15 0.15 {}
-C {lab_pin.sym} 560 -890 0 1 {name=l49 lab=dap}
-C {lab_pin.sym} 560 -830 0 1 {name=l50 lab=gb}
-C {sg13g2_pr/cap_cmim.sym} 560 -860 0 0 {name=CBP w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
-T {interstage coupling, 1 pf} 590 -820 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 -890 0 1 {name=l51 lab=dan}
-C {lab_pin.sym} 820 -830 0 1 {name=l52 lab=gbn}
-C {sg13g2_pr/cap_cmim.sym} 820 -860 0 0 {name=CBN w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
-T {interstage coupling, 1 pf} 850 -820 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1080 -890 0 1 {name=l53 lab=gb}
-C {lab_pin.sym} 1080 -830 0 1 {name=l54 lab=vbi}
-C {sg13g2_pr/rhigh.sym} 1080 -860 0 0 {name=RBP body=vss w=0.5u l=20u b=0 m=1 model=rhigh spiceprefix=X}
-T {coupling bias, 50 kohm} 1110 -820 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1340 -890 0 1 {name=l55 lab=gbn}
-C {lab_pin.sym} 1340 -830 0 1 {name=l56 lab=vbi}
-C {sg13g2_pr/rhigh.sym} 1340 -860 0 0 {name=RBN body=vss w=0.5u l=20u b=0 m=1 model=rhigh spiceprefix=X}
-T {coupling bias, 50 kohm} 1370 -820 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -1110 0 1 {name=l57 lab=sbp}
-C {lab_pin.sym} 280 -1080 0 0 {name=l58 lab=ib}
-C {lab_pin.sym} 320 -1050 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 320 -1080 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1080 0 0 {name=MBTP w=20u l=0.26u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stage b tail half, 0.5 ma} 330 -1040 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -1110 0 1 {name=l61 lab=sbn}
-C {lab_pin.sym} 540 -1080 0 0 {name=l62 lab=ib}
-C {lab_pin.sym} 580 -1050 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 580 -1080 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -1080 0 0 {name=MBTN w=20u l=0.26u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stage b tail half, 0.5 ma} 590 -1040 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 -1110 0 1 {name=l65 lab=sbp}
-C {lab_pin.sym} 820 -1050 0 1 {name=l66 lab=sbn}
-C {sg13g2_pr/rppd.sym} 820 -1080 0 0 {name=RBD body=vss w=2u l=1.4u b=0 m=1 model=rppd spiceprefix=X}
-T {degeneration for the output swing} 850 -1040 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -1110 0 1 {name=l67 lab=outn}
-C {lab_pin.sym} 1060 -1080 0 0 {name=l68 lab=gb}
-C {lab_pin.sym} 1100 -1050 0 1 {name=l69 lab=sbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -640 0 0 {name=MATN w=20u l=0.26u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stage a tail half, 0.5 ma} 850 -600 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1080 -670 0 1 {name=l41 lab=sap}
+C {lab_pin.sym} 1080 -610 0 1 {name=l42 lab=san}
+C {sg13g2_pr/rppd.sym} 1080 -640 0 0 {name=RAD body=vss w=2u l=1.4u b=0 m=1 model=rppd spiceprefix=X}
+T {degeneration for linearity} 1110 -600 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -670 0 1 {name=l43 lab=dan}
+C {lab_pin.sym} 1320 -640 0 0 {name=l44 lab=ga}
+C {lab_pin.sym} 1360 -610 0 1 {name=l45 lab=sap}
+C {lab_pin.sym} 1360 -640 0 1 {name=l46 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -640 0 0 {name=MAP w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stage a pair} 1370 -600 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -890 0 1 {name=l47 lab=dap}
+C {lab_pin.sym} 280 -860 0 0 {name=l48 lab=gan}
+C {lab_pin.sym} 320 -830 0 1 {name=l49 lab=san}
+C {lab_pin.sym} 320 -860 0 1 {name=l50 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -860 0 0 {name=MAN w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stage a pair} 330 -820 0 0 0.15 0.15 {}
+C {lab_pin.sym} 560 -890 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} 560 -830 0 1 {name=l52 lab=dap}
+C {sg13g2_pr/rppd.sym} 560 -860 0 0 {name=RAL1 body=vss w=2u l=5u b=0 m=1 model=rppd spiceprefix=X}
+T {stage a load, gain near 2 with degeneration} 590 -820 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 -890 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 820 -830 0 1 {name=l54 lab=dan}
+C {sg13g2_pr/rppd.sym} 820 -860 0 0 {name=RAL2 body=vss w=2u l=5u b=0 m=1 model=rppd spiceprefix=X}
+T {stage a load, gain near 2 with degeneration} 850 -820 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1080 -890 0 1 {name=l55 lab=dap}
+C {lab_pin.sym} 1080 -830 0 1 {name=l56 lab=gb}
+C {sg13g2_pr/cap_cmim.sym} 1080 -860 0 0 {name=CBP w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
+T {interstage coupling, 1 pf} 1110 -820 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1340 -890 0 1 {name=l57 lab=dan}
+C {lab_pin.sym} 1340 -830 0 1 {name=l58 lab=gbn}
+C {sg13g2_pr/cap_cmim.sym} 1340 -860 0 0 {name=CBN w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
+T {interstage coupling, 1 pf} 1370 -820 0 0 0.15 0.15 {}
+C {lab_pin.sym} 300 -1110 0 1 {name=l59 lab=gb}
+C {lab_pin.sym} 300 -1050 0 1 {name=l60 lab=vbi}
+C {sg13g2_pr/rhigh.sym} 300 -1080 0 0 {name=RBP body=vss w=0.5u l=20u b=0 m=1 model=rhigh spiceprefix=X}
+T {coupling bias, 50 kohm} 330 -1040 0 0 0.15 0.15 {}
+C {lab_pin.sym} 560 -1110 0 1 {name=l61 lab=gbn}
+C {lab_pin.sym} 560 -1050 0 1 {name=l62 lab=vbi}
+C {sg13g2_pr/rhigh.sym} 560 -1080 0 0 {name=RBN body=vss w=0.5u l=20u b=0 m=1 model=rhigh spiceprefix=X}
+T {coupling bias, 50 kohm} 590 -1040 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -1110 0 1 {name=l63 lab=sbp}
+C {lab_pin.sym} 800 -1080 0 0 {name=l64 lab=ib}
+C {lab_pin.sym} 840 -1050 0 1 {name=l65 lab=vss}
+C {lab_pin.sym} 840 -1080 0 1 {name=l66 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -1080 0 0 {name=MBTP w=20u l=0.26u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stage b tail half, 0.5 ma} 850 -1040 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -1110 0 1 {name=l67 lab=sbn}
+C {lab_pin.sym} 1060 -1080 0 0 {name=l68 lab=ib}
+C {lab_pin.sym} 1100 -1050 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 1100 -1080 0 1 {name=l70 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -1080 0 0 {name=MBP w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stage b pair} 1110 -1040 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -1110 0 1 {name=l71 lab=outp}
-C {lab_pin.sym} 1320 -1080 0 0 {name=l72 lab=gbn}
-C {lab_pin.sym} 1360 -1050 0 1 {name=l73 lab=sbn}
-C {lab_pin.sym} 1360 -1080 0 1 {name=l74 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -1080 0 0 {name=MBN w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stage b pair} 1370 -1040 0 0 0.15 0.15 {}
-C {lab_pin.sym} 300 -1330 0 1 {name=l75 lab=vdd}
-C {lab_pin.sym} 300 -1270 0 1 {name=l76 lab=outp}
-C {sg13g2_pr/rppd.sym} 300 -1300 0 0 {name=RBL1 body=vss w=2u l=5u b=0 m=1 model=rppd spiceprefix=X}
-T {stage b load, gain near 2 with degeneration} 330 -1260 0 0 0.15 0.15 {}
-C {lab_pin.sym} 560 -1330 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} 560 -1270 0 1 {name=l78 lab=outn}
-C {sg13g2_pr/rppd.sym} 560 -1300 0 0 {name=RBL2 body=vss w=2u l=5u b=0 m=1 model=rppd spiceprefix=X}
-T {stage b load, gain near 2 with degeneration} 590 -1260 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 -1330 0 1 {name=l79 lab=outp}
-C {lab_pin.sym} 820 -1270 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 820 -1300 0 0 {name=CW1 C=20f model=cparasitic spiceprefix=X}
-T {output to follower wiring} 850 -1260 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1080 -1330 0 1 {name=l81 lab=outn}
-C {lab_pin.sym} 1080 -1270 0 1 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1080 -1300 0 0 {name=CW2 C=20f model=cparasitic spiceprefix=X}
-T {output to follower wiring} 1110 -1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -1080 0 0 {name=MBTN w=20u l=0.26u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stage b tail half, 0.5 ma} 1110 -1040 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1340 -1110 0 1 {name=l71 lab=sbp}
+C {lab_pin.sym} 1340 -1050 0 1 {name=l72 lab=sbn}
+C {sg13g2_pr/rppd.sym} 1340 -1080 0 0 {name=RBD body=vss w=2u l=1.4u b=0 m=1 model=rppd spiceprefix=X}
+T {degeneration for the output swing} 1370 -1040 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -1330 0 1 {name=l73 lab=outn}
+C {lab_pin.sym} 280 -1300 0 0 {name=l74 lab=gb}
+C {lab_pin.sym} 320 -1270 0 1 {name=l75 lab=sbp}
+C {lab_pin.sym} 320 -1300 0 1 {name=l76 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1300 0 0 {name=MBP w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stage b pair} 330 -1260 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -1330 0 1 {name=l77 lab=outp}
+C {lab_pin.sym} 540 -1300 0 0 {name=l78 lab=gbn}
+C {lab_pin.sym} 580 -1270 0 1 {name=l79 lab=sbn}
+C {lab_pin.sym} 580 -1300 0 1 {name=l80 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -1300 0 0 {name=MBN w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stage b pair} 590 -1260 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 -1330 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 820 -1270 0 1 {name=l82 lab=outp}
+C {sg13g2_pr/rppd.sym} 820 -1300 0 0 {name=RBL1 body=vss w=2u l=5u b=0 m=1 model=rppd spiceprefix=X}
+T {stage b load, gain near 2 with degeneration} 850 -1260 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1080 -1330 0 1 {name=l83 lab=vdd}
+C {lab_pin.sym} 1080 -1270 0 1 {name=l84 lab=outn}
+C {sg13g2_pr/rppd.sym} 1080 -1300 0 0 {name=RBL2 body=vss w=2u l=5u b=0 m=1 model=rppd spiceprefix=X}
+T {stage b load, gain near 2 with degeneration} 1110 -1260 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1340 -1330 0 1 {name=l85 lab=outp}
+C {lab_pin.sym} 1340 -1270 0 1 {name=l86 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1340 -1300 0 0 {name=CW1 C=20f model=cparasitic spiceprefix=X}
+T {output to follower wiring} 1370 -1260 0 0 0.15 0.15 {}
+C {lab_pin.sym} 300 -1550 0 1 {name=l87 lab=outn}
+C {lab_pin.sym} 300 -1490 0 1 {name=l88 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 -1520 0 0 {name=CW2 C=20f model=cparasitic spiceprefix=X}
+T {output to follower wiring} 330 -1480 0 0 0.15 0.15 {}

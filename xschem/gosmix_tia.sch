@@ -92,11 +92,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 820 -640 0 0 {name=M2LB w=24u l=0.26u ng=4 m=1 mo
 T {output load under cmfb control} 850 -600 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1080 -670 0 1 {name=l49 lab=fbp}
 C {lab_pin.sym} 1080 -610 0 1 {name=l50 lab=sp}
-C {sg13g2_pr/rsil.sym} 1080 -640 0 0 {name=RFA body=vss w=2u l=110u b=0 m=1 model=rsil spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 1080 -640 0 0 {name=RFA body=vss w=2u l=204u b=0 m=1 model=rsil spiceprefix=X}
 T {rf near 1.7 ron} 1110 -600 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1340 -670 0 1 {name=l51 lab=fbn}
 C {lab_pin.sym} 1340 -610 0 1 {name=l52 lab=sn}
-C {sg13g2_pr/rsil.sym} 1340 -640 0 0 {name=RFB body=vss w=2u l=110u b=0 m=1 model=rsil spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 1340 -640 0 0 {name=RFB body=vss w=2u l=204u b=0 m=1 model=rsil spiceprefix=X}
 T {rf near 1.7 ron} 1370 -600 0 0 0.15 0.15 {}
 C {lab_pin.sym} 300 -890 0 1 {name=l53 lab=fbp}
 C {lab_pin.sym} 300 -830 0 1 {name=l54 lab=sp}
@@ -116,11 +116,11 @@ C {sg13g2_pr/cap_cmim.sym} 1080 -860 0 0 {name=CIB w=16u l=16u m=1 model=cap_cmi
 T {shunts lo and rf feedthrough at sn} 1110 -820 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1340 -890 0 1 {name=l61 lab=tp}
 C {lab_pin.sym} 1340 -830 0 1 {name=l62 lab=x}
-C {sg13g2_pr/rsil.sym} 1340 -860 0 0 {name=RCA body=vss w=2u l=880u b=0 m=1 model=rsil spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 1340 -860 0 0 {name=RCA body=vss w=2u l=1632u b=0 m=1 model=rsil spiceprefix=X}
 T {cm sense, 8 rf} 1370 -820 0 0 0.15 0.15 {}
 C {lab_pin.sym} 300 -1110 0 1 {name=l63 lab=tn}
 C {lab_pin.sym} 300 -1050 0 1 {name=l64 lab=x}
-C {sg13g2_pr/rsil.sym} 300 -1080 0 0 {name=RCB body=vss w=2u l=880u b=0 m=1 model=rsil spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 300 -1080 0 0 {name=RCB body=vss w=2u l=1632u b=0 m=1 model=rsil spiceprefix=X}
 T {cm sense, 8 rf} 330 -1040 0 0 0.15 0.15 {}
 C {lab_pin.sym} 580 -1050 0 1 {name=l65 lab=nb}
 C {lab_pin.sym} 540 -1080 0 0 {name=l66 lab=ib}
@@ -138,26 +138,26 @@ C {lab_pin.sym} 1100 -1110 0 1 {name=l73 lab=x}
 C {lab_pin.sym} 1060 -1080 0 0 {name=l74 lab=nb}
 C {lab_pin.sym} 1100 -1050 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1100 -1080 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -1080 0 0 {name=MOFF w=20u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -1080 0 0 {name=MOFF w=10u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {offset sink, one unit} 1110 -1040 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1360 -1110 0 1 {name=l77 lab=sp}
 C {lab_pin.sym} 1320 -1080 0 0 {name=l78 lab=nb}
 C {lab_pin.sym} 1360 -1050 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1360 -1080 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -1080 0 0 {name=MSP w=80u l=0.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -1080 0 0 {name=MSP w=40u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {rf dc sink, four units} 1370 -1040 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -1330 0 1 {name=l81 lab=sn}
 C {lab_pin.sym} 280 -1300 0 0 {name=l82 lab=nb}
 C {lab_pin.sym} 320 -1270 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 320 -1300 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1300 0 0 {name=MSN w=80u l=0.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1300 0 0 {name=MSN w=40u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {rf dc sink, four units} 330 -1260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 580 -1270 0 1 {name=l85 lab=s3}
 C {lab_pin.sym} 540 -1300 0 0 {name=l86 lab=ib}
 C {lab_pin.sym} 580 -1330 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 580 -1300 0 1 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -1300 0 0 {name=MP3T w=16u l=0.26u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {cmfb amplifier tail, 100 ua} 590 -1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -1300 0 0 {name=MP3T w=4u l=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cmfb amplifier tail, 25 ua, low gm for the cm pole} 590 -1260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 -1270 0 1 {name=l89 lab=d3a}
 C {lab_pin.sym} 800 -1300 0 0 {name=l90 lab=x}
 C {lab_pin.sym} 840 -1330 0 1 {name=l91 lab=s3}
@@ -184,7 +184,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1520 0 0 {name=M3LB w=2u l=0.26u ng=1 m=1 mo
 T {cmfb mirror} 330 -1480 0 0 0.15 0.15 {}
 C {lab_pin.sym} 560 -1550 0 1 {name=l105 lab=cmo}
 C {lab_pin.sym} 560 -1490 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 560 -1520 0 0 {name=CC w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 -1520 0 0 {name=CC w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
 T {cmfb dominant pole} 590 -1480 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 -1550 0 1 {name=l107 lab=tp}
 C {lab_pin.sym} 820 -1490 0 1 {name=l108 lab=vss}
