@@ -52,8 +52,9 @@ xloadn ifn ln if_load
 
 .control
 tran 0.5p 13n 0 1p
-let outp = v(lp)
-let outn = v(ln)
+* differential part only, because the tones' second-order beats land on the grid as common mode
+let outp = (v(lp) - v(ln)) / 2
+let outn = -outp
 set wr_singlescale
 set wr_vecnames
 wrdata ifbw.dat outp outn

@@ -34,6 +34,24 @@ iifcm 0 fcmi dc 0 ac {drive_ifcm*inject}
 set wr_singlescale
 set wr_vecnames
 
+* idle quad current, the tia sinks must take all of the rf dc current
+op
+let quad_idc = abs(@n.xquad.xm1.nsg13_lv_nmos[ids])
+let quad_m2 = abs(@n.xquad.xm2.nsg13_lv_nmos[ids])
+let quad_m3 = abs(@n.xquad.xm3.nsg13_lv_nmos[ids])
+let quad_m4 = abs(@n.xquad.xm4.nsg13_lv_nmos[ids])
+if quad_m2 > quad_idc
+  let quad_idc = quad_m2
+end
+if quad_m3 > quad_idc
+  let quad_idc = quad_m3
+end
+if quad_m4 > quad_idc
+  let quad_idc = quad_m4
+end
+let quad_idc_ua = quad_idc * 1e6
+echo "quad_idc_ua = $&quad_idc_ua"
+
 alterparam drive_tia=1
 alterparam inject=0
 reset

@@ -149,7 +149,7 @@ C {lab_pin.sym} 1100 -1050 0 1 {name=l85 lab=cmo}
 C {lab_pin.sym} 1060 -1080 0 0 {name=l86 lab=o1}
 C {lab_pin.sym} 1100 -1110 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 1100 -1080 0 1 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -1080 0 0 {name=M2P w=8u l=0.26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -1080 0 0 {name=M2P w=32u l=0.26u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {servo second stage, reaches near vdd} 1110 -1040 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1360 -1110 0 1 {name=l89 lab=cmo}
 C {lab_pin.sym} 1320 -1080 0 0 {name=l90 lab=ib}

@@ -133,31 +133,35 @@ C {lab_pin.sym} 1340 -1110 0 1 {name=l71 lab=sbp}
 C {lab_pin.sym} 1340 -1050 0 1 {name=l72 lab=sbn}
 C {sg13g2_pr/rppd.sym} 1340 -1080 0 0 {name=RBD body=vss w=2u l=1.4u b=0 m=1 model=rppd spiceprefix=X}
 T {degeneration for the output swing} 1370 -1040 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -1330 0 1 {name=l73 lab=outn}
-C {lab_pin.sym} 280 -1300 0 0 {name=l74 lab=gb}
-C {lab_pin.sym} 320 -1270 0 1 {name=l75 lab=sbp}
-C {lab_pin.sym} 320 -1300 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1300 0 0 {name=MBP w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stage b pair} 330 -1260 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -1330 0 1 {name=l77 lab=outp}
-C {lab_pin.sym} 540 -1300 0 0 {name=l78 lab=gbn}
-C {lab_pin.sym} 580 -1270 0 1 {name=l79 lab=sbn}
-C {lab_pin.sym} 580 -1300 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -1300 0 0 {name=MBN w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 300 -1330 0 1 {name=l73 lab=sbp}
+C {lab_pin.sym} 300 -1270 0 1 {name=l74 lab=sbn}
+C {sg13g2_pr/cap_cmim.sym} 300 -1300 0 0 {name=CBD w=18u l=18u m=1 model=cap_cmim spiceprefix=X}
+T {zero near 1.5 ghz lifts the band edge} 330 -1260 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -1330 0 1 {name=l75 lab=outn}
+C {lab_pin.sym} 540 -1300 0 0 {name=l76 lab=gb}
+C {lab_pin.sym} 580 -1270 0 1 {name=l77 lab=sbp}
+C {lab_pin.sym} 580 -1300 0 1 {name=l78 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -1300 0 0 {name=MBP w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {stage b pair} 590 -1260 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 -1330 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} 820 -1270 0 1 {name=l82 lab=outp}
-C {sg13g2_pr/rppd.sym} 820 -1300 0 0 {name=RBL1 body=vss w=2u l=5u b=0 m=1 model=rppd spiceprefix=X}
-T {stage b load, gain near 2 with degeneration} 850 -1260 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -1330 0 1 {name=l79 lab=outp}
+C {lab_pin.sym} 800 -1300 0 0 {name=l80 lab=gbn}
+C {lab_pin.sym} 840 -1270 0 1 {name=l81 lab=sbn}
+C {lab_pin.sym} 840 -1300 0 1 {name=l82 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -1300 0 0 {name=MBN w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stage b pair} 850 -1260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1080 -1330 0 1 {name=l83 lab=vdd}
-C {lab_pin.sym} 1080 -1270 0 1 {name=l84 lab=outn}
-C {sg13g2_pr/rppd.sym} 1080 -1300 0 0 {name=RBL2 body=vss w=2u l=5u b=0 m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1080 -1270 0 1 {name=l84 lab=outp}
+C {sg13g2_pr/rppd.sym} 1080 -1300 0 0 {name=RBL1 body=vss w=2u l=5u b=0 m=1 model=rppd spiceprefix=X}
 T {stage b load, gain near 2 with degeneration} 1110 -1260 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1340 -1330 0 1 {name=l85 lab=outp}
-C {lab_pin.sym} 1340 -1270 0 1 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1340 -1300 0 0 {name=CW1 C=20f model=cparasitic spiceprefix=X}
-T {output to follower wiring} 1370 -1260 0 0 0.15 0.15 {}
-C {lab_pin.sym} 300 -1550 0 1 {name=l87 lab=outn}
+C {lab_pin.sym} 1340 -1330 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 1340 -1270 0 1 {name=l86 lab=outn}
+C {sg13g2_pr/rppd.sym} 1340 -1300 0 0 {name=RBL2 body=vss w=2u l=5u b=0 m=1 model=rppd spiceprefix=X}
+T {stage b load, gain near 2 with degeneration} 1370 -1260 0 0 0.15 0.15 {}
+C {lab_pin.sym} 300 -1550 0 1 {name=l87 lab=outp}
 C {lab_pin.sym} 300 -1490 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 -1520 0 0 {name=CW2 C=20f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 -1520 0 0 {name=CW1 C=20f model=cparasitic spiceprefix=X}
 T {output to follower wiring} 330 -1480 0 0 0.15 0.15 {}
+C {lab_pin.sym} 560 -1550 0 1 {name=l89 lab=outn}
+C {lab_pin.sym} 560 -1490 0 1 {name=l90 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 560 -1520 0 0 {name=CW2 C=20f model=cparasitic spiceprefix=X}
+T {output to follower wiring} 590 -1480 0 0 0.15 0.15 {}

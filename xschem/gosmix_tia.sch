@@ -41,25 +41,25 @@ C {lab_pin.sym} 1100 -200 0 1 {name=l16 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -200 0 0 {name=M1B w=80u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {input pair, moderate inversion} 1110 -160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1340 -230 0 1 {name=l17 lab=d1a}
-C {lab_pin.sym} 1340 -170 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 1340 -170 0 1 {name=l18 lab=vcm}
 C {sg13g2_pr/rppd.sym} 1340 -200 0 0 {name=R1A body=vss w=1u l=5.5u b=0 m=1 model=rppd spiceprefix=X}
-T {stage 1 load, 0.2 ma at 0.3 v} 1370 -160 0 0 0.15 0.15 {}
+T {stage 1 load to vcm, output cm tracks vcm} 1370 -160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -450 0 1 {name=l19 lab=d1a}
 C {lab_pin.sym} 280 -420 0 0 {name=l20 lab=nb}
 C {lab_pin.sym} 320 -390 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 320 -420 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -420 0 0 {name=MB1A w=40u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bleeds 0.4 ma so the load can be larger} 330 -380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -420 0 0 {name=MB1A w=55u l=0.5u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {takes 0.55 ma, 50 ua left for the load} 330 -380 0 0 0.15 0.15 {}
 C {lab_pin.sym} 560 -450 0 1 {name=l23 lab=d1b}
-C {lab_pin.sym} 560 -390 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 560 -390 0 1 {name=l24 lab=vcm}
 C {sg13g2_pr/rppd.sym} 560 -420 0 0 {name=R1B body=vss w=1u l=5.5u b=0 m=1 model=rppd spiceprefix=X}
-T {stage 1 load, 0.2 ma at 0.3 v} 590 -380 0 0 0.15 0.15 {}
+T {stage 1 load to vcm, output cm tracks vcm} 590 -380 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 -450 0 1 {name=l25 lab=d1b}
 C {lab_pin.sym} 800 -420 0 0 {name=l26 lab=nb}
 C {lab_pin.sym} 840 -390 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 840 -420 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -420 0 0 {name=MB1B w=40u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bleeds 0.4 ma so the load can be larger} 850 -380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -420 0 0 {name=MB1B w=55u l=0.5u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {takes 0.55 ma, 50 ua left for the load} 850 -380 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1100 -390 0 1 {name=l29 lab=s2}
 C {lab_pin.sym} 1060 -420 0 0 {name=l30 lab=ib}
 C {lab_pin.sym} 1100 -450 0 1 {name=l31 lab=vdd}
@@ -100,12 +100,12 @@ C {sg13g2_pr/rsil.sym} 1340 -640 0 0 {name=RFB body=vss w=2u l=204u b=0 m=1 mode
 T {rf near 1.7 ron} 1370 -600 0 0 0.15 0.15 {}
 C {lab_pin.sym} 300 -890 0 1 {name=l53 lab=fbp}
 C {lab_pin.sym} 300 -830 0 1 {name=l54 lab=sp}
-C {sg13g2_pr/cap_cmim.sym} 300 -860 0 0 {name=CFA w=6u l=6u m=1 model=cap_cmim spiceprefix=X}
-T {feedback zero against the input pole} 330 -820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -860 0 0 {name=CFA w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
+T {feedback zero, phase lead at the crossover} 330 -820 0 0 0.15 0.15 {}
 C {lab_pin.sym} 560 -890 0 1 {name=l55 lab=fbn}
 C {lab_pin.sym} 560 -830 0 1 {name=l56 lab=sn}
-C {sg13g2_pr/cap_cmim.sym} 560 -860 0 0 {name=CFB w=6u l=6u m=1 model=cap_cmim spiceprefix=X}
-T {feedback zero against the input pole} 590 -820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 560 -860 0 0 {name=CFB w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
+T {feedback zero, phase lead at the crossover} 590 -820 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 -890 0 1 {name=l57 lab=sp}
 C {lab_pin.sym} 820 -830 0 1 {name=l58 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 820 -860 0 0 {name=CIA w=16u l=16u m=1 model=cap_cmim spiceprefix=X}
@@ -116,12 +116,12 @@ C {sg13g2_pr/cap_cmim.sym} 1080 -860 0 0 {name=CIB w=16u l=16u m=1 model=cap_cmi
 T {shunts lo and rf feedthrough at sn} 1110 -820 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1340 -890 0 1 {name=l61 lab=tp}
 C {lab_pin.sym} 1340 -830 0 1 {name=l62 lab=x}
-C {sg13g2_pr/rsil.sym} 1340 -860 0 0 {name=RCA body=vss w=2u l=1632u b=0 m=1 model=rsil spiceprefix=X}
-T {cm sense, 8 rf} 1370 -820 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 1340 -860 0 0 {name=RCA body=vss w=2u l=1224u b=0 m=1 model=rsil spiceprefix=X}
+T {cm sense, 6 rf} 1370 -820 0 0 0.15 0.15 {}
 C {lab_pin.sym} 300 -1110 0 1 {name=l63 lab=tn}
 C {lab_pin.sym} 300 -1050 0 1 {name=l64 lab=x}
-C {sg13g2_pr/rsil.sym} 300 -1080 0 0 {name=RCB body=vss w=2u l=1632u b=0 m=1 model=rsil spiceprefix=X}
-T {cm sense, 8 rf} 330 -1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 300 -1080 0 0 {name=RCB body=vss w=2u l=1224u b=0 m=1 model=rsil spiceprefix=X}
+T {cm sense, 6 rf} 330 -1040 0 0 0.15 0.15 {}
 C {lab_pin.sym} 580 -1050 0 1 {name=l65 lab=nb}
 C {lab_pin.sym} 540 -1080 0 0 {name=l66 lab=ib}
 C {lab_pin.sym} 580 -1110 0 1 {name=l67 lab=vdd}
@@ -144,14 +144,14 @@ C {lab_pin.sym} 1360 -1110 0 1 {name=l77 lab=sp}
 C {lab_pin.sym} 1320 -1080 0 0 {name=l78 lab=nb}
 C {lab_pin.sym} 1360 -1050 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1360 -1080 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -1080 0 0 {name=MSP w=40u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {rf dc sink, four units} 1370 -1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -1080 0 0 {name=MSP w=30u l=0.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {rf dc sink, three units} 1370 -1040 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -1330 0 1 {name=l81 lab=sn}
 C {lab_pin.sym} 280 -1300 0 0 {name=l82 lab=nb}
 C {lab_pin.sym} 320 -1270 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 320 -1300 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1300 0 0 {name=MSN w=40u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {rf dc sink, four units} 330 -1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1300 0 0 {name=MSN w=30u l=0.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {rf dc sink, three units} 330 -1260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 580 -1270 0 1 {name=l85 lab=s3}
 C {lab_pin.sym} 540 -1300 0 0 {name=l86 lab=ib}
 C {lab_pin.sym} 580 -1330 0 1 {name=l87 lab=vdd}
