@@ -2,7 +2,8 @@ gosmix wake-up after a 300 ns power-down pulse that follows ready
 .include spice/gosmix_core.spice
 .include spice/gosmix.spice
 .include bench/environment.spice
-.option method=gear reltol=1e-4
+* reltol 1e-3 is enough for settling to 2% and 10 mV and halves the run time
+.option method=gear reltol=1e-3
 
 vdd vdd 0 {vdd}
 iref 0 iref 50u
@@ -22,7 +23,7 @@ xloadn ifn ln if_load
 .save v(ifp) v(ifn) v(ready) v(vdd) i(vdd)
 
 .control
-tran 1n 5400n 0 100p
+tran 1n 5400n 0 2n
 let idd = -i(vdd)
 let cmv = (v(ifp) + v(ifn)) / 2
 let ready = v(ready)

@@ -2,7 +2,8 @@ gosmix start-up after a 1 us supply ramp with power-down held, against an active
 .include spice/gosmix_core.spice
 .include spice/gosmix.spice
 .include bench/environment.spice
-.option method=gear reltol=1e-4
+* reltol 1e-3 is enough for settling to 2% and 10 mV and halves the run time
+.option method=gear reltol=1e-3
 
 * supply ramp for the macro, steady supply for the reference core
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -34,7 +35,7 @@ xloadn_ref ifn_ref ln_ref if_load
 .save v(ifp) v(ifn) v(ready) v(vdd_ref) i(vdd) i(vref)
 
 .control
-tran 1n 12u 0 100p
+tran 1n 12u 0 2n
 let idd = -i(vdd)
 let idd_ref = -i(vref)
 let cmv = (v(ifp) + v(ifn)) / 2

@@ -20,7 +20,7 @@ xwiren lon vss cparasitic c=10f
 .subckt gosmix_ifchain sp sn fbp fbn tp tn tcmo tcmi fcmo fcmi iref bias_en clamp_en cm_ok por ifp ifn vg vcm vdd vss
 xtia sp sn fbp fbn tp tn tcmo tcmi vcm ib_tia vdd vss gosmix_tia
 xifamp tp tn ap an ib_if vdd vss gosmix_ifamp
-xbuf ap an ifp ifn clamp_en vifcm fcmo fcmi ib_buf vdd vss gosmix_buf
+xbuf ap an ifp ifn bias_en clamp_en vifcm fcmo fcmi ib_buf vdd vss gosmix_buf
 xbias iref bias_en clamp_en ifp ifn vg vcm vifcm ib_tia ib_if ib_buf cm_ok por vdd vss gosmix_bias
 xwiretp tp vss cparasitic c=10f
 xwiretn tn vss cparasitic c=10f

@@ -151,12 +151,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 820 -1300 0 0 {name=MBN w=20u l=0.13u ng=4 m=1 mo
 T {stage b pair} 850 -1260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1080 -1330 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 1080 -1270 0 1 {name=l84 lab=outp}
-C {sg13g2_pr/rppd.sym} 1080 -1300 0 0 {name=RBL1 body=vss w=2u l=5u b=0 m=1 model=rppd spiceprefix=X}
-T {stage b load, gain near 2 with degeneration} 1110 -1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1080 -1300 0 0 {name=RBL1 body=vss w=2u l=5.7u b=0 m=1 model=rppd spiceprefix=X}
+T {stage b load, 680 ohm in parallel with the follower gate bias} 1110 -1260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1340 -1330 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 1340 -1270 0 1 {name=l86 lab=outn}
-C {sg13g2_pr/rppd.sym} 1340 -1300 0 0 {name=RBL2 body=vss w=2u l=5u b=0 m=1 model=rppd spiceprefix=X}
-T {stage b load, gain near 2 with degeneration} 1370 -1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1340 -1300 0 0 {name=RBL2 body=vss w=2u l=5.7u b=0 m=1 model=rppd spiceprefix=X}
+T {stage b load, 680 ohm in parallel with the follower gate bias} 1370 -1260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 300 -1550 0 1 {name=l87 lab=outp}
 C {lab_pin.sym} 300 -1490 0 1 {name=l88 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 300 -1520 0 0 {name=CW1 C=20f model=cparasitic spiceprefix=X}
