@@ -21,7 +21,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 
 seq: $(SEQ)
 
-$(SEQ): rtl/gosmix_seq.sv flow/synth_seq.sh
+$(SEQ): rtl/gosmix_seq.sv flow/synth_seq.sh flow/seq_spice.py
 	bash flow/synth_seq.sh $@
 
 test: all

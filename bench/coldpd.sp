@@ -9,6 +9,7 @@ gosmix start-up with power-down low through a 1 us supply ramp, against an activ
 vdd vdd 0 pwl(0 0 1u {vdd})
 vref vdd_ref 0 {vdd}
 iref 0 iref 50u
+cpad_iref iref 0 150f
 
 * clock from 50 ohm with 100 ps edges, power-down held low
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
@@ -24,6 +25,7 @@ xloadn ifn ln if_load
 
 * reference core held active
 iref_ref 0 iref_ref 50u
+cpad_iref_ref iref_ref 0 150f
 xref_on bias_ref vdd_ref 0 sg13g2_tiehi
 xref_off clamp_ref vdd_ref 0 sg13g2_tielo
 xrf_ref 0 rf_ref port_50

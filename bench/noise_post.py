@@ -19,8 +19,7 @@ def main():
     except (MeasureError, OSError) as error:
         print(f"noise_post.py: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    post.report(figures)
     return 0
 
 

@@ -49,9 +49,13 @@ def main(argv=None):
         print(f"post.py {bench}: {kind}{message}", file=sys.stderr)
         return 1
 
+    report(figures)
+    return 0
+
+
+def report(figures):
     for name, value in figures:
         print(f"{name} = {value:.6g}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ gosmix wake-up after a 300 ns power-down pulse that follows ready
 
 vdd vdd 0 {vdd}
 iref 0 iref 50u
+cpad_iref iref 0 150f
 
 * clock and power-down from 50 ohm with 100 ps edges
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
