@@ -18,7 +18,7 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - serious
      - Narrow quad (4 um, Ron near 400 Ohm) with Rf at 1.7 Ron. Conversion gain is held near +4 to +10 dB over corners.
      - conv.cg_db, iip3.iip3_dbm at every corner
-     - see README
+     - yes
    * - 2
      - A TIA noise gain near 30 cannot be closed at 2 GHz, so most of the IF current stays in the quad at slow and cold.
      - serious
@@ -42,13 +42,13 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - serious
      - Follower drain header and sinks switched by clamp_en.
      - wake.pd_cm_shift_mv, wake.pd_idd_ua at fast_hot
-     - see README
+     - no at fast_hot, from leakage
    * - 6
      - A 20 mV handover step at clamp release breaks the 2% supply-current window.
      - serious
      - The active pin common mode is servoed to vifcm through a replica follower, and the clamp holds the same vifcm (see R2).
      - wake.ready_margin_ns at every corner, stab.ifcm_pm_deg
-     - see README
+     - phase margin yes; READY margin only at typical and fast_hot
    * - 7
      - Settled values taken inside a 600 ns run read a 2.6% error as 0.9%.
      - serious
@@ -106,9 +106,9 @@ The plan was reviewed twice by reading and hand calculation before transistors w
    * - 16
      - The plan's own CPU budget exceeds 30 minutes.
      - moderate
-     - The wake-type benches use a relaxed tolerance and the design's own wake-type rows run at three corners.
+     - The wake-type benches use a relaxed tolerance and the design's own wake-type rows run at the typical corner only. A start-up run still takes 35 to 40 CPU-minutes with the sequencer as transistors, past signoff's default 30-minute run limit.
      - CI wall time
-     - see README
+     - no, near 55 minutes
    * - R1
      - pMOS feed sources add to the feedback resistors' DC current, so the quad carries about 1.1 mA a side.
      - serious
@@ -119,8 +119,8 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - The IF servo is open loop while clamped, so mismatch sets the release step.
      - serious
      - The servo always closes around a 1/20 replica follower that is biased in power-up too. The main followers copy its gate bias.
-     - stab.ifcm_pm_deg, wake.ready_margin_ns on 4 mismatch samples (own row)
-     - see README
+     - stab.ifcm_pm_deg, wake.ready_margin_ns on 4 mismatch samples at typical (own row)
+     - yes at typical; the nominal margin misses at slow_cold, slow_hot and fast_cold
    * - R3
      - With PD low through the supply ramp the flops power up in any state.
      - serious
@@ -131,8 +131,8 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - After a short power-down, cm_ok holds READY back for about 0.8 us.
      - moderate
      - cm_ok senses only the common-mode clamp current, threshold 0.15 mA for both pins.
-     - rewake.ready_ns and rewake.ready_margin_ns (own rows)
-     - see README
+     - rewake.ready_ns and rewake.ready_margin_ns at typical (own rows)
+     - yes
    * - R5
      - No planned run has the quad and the TIA extracted together.
      - moderate

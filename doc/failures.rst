@@ -26,3 +26,15 @@ IF servo stuck at slow and hot
 
 IF bandwidth of 0.54 GHz at slow and hot
    The RF tuning capacitor was set for best gain at 28.5 GHz, and the wcs capacitance corner moved the tank below the band of RF tones (28.1 to 31 GHz) that the bandwidth bench uses. The tuning capacitor was reduced from 8.2 to 7.6 um square, and the second IF pair got a MIM capacitor across its degeneration that lifts the band edge. The bandwidth bench now reads the differential output, because the tones' second-order beats land on the 100 MHz grid as common mode.
+
+Power-down current of 52 to 61 uA at typical
+   Pulling the servo's internal nodes in power-down opened a path from vdd through a reverse-biased input device into the mirror. The servo's second stage now has its own pMOS switch in its source, and only its output is pulled low.
+
+IF pins 25 mV low in power-down
+   The micro-power hold amplifier could not supply the follower sinks' leakage. The follower gates are now pulled low in power-down, which blocks the header's leakage path, the sinks stand on foot switches, the bias outputs are stacked off, and the hold amplifier's tail went from about 0.1 to 2.5 uA. This holds at typical (4.5 mV). At fast_hot the sinks still leak 1 uA each and the pins sag to 0.23 V, which stays open.
+
+Handover dip of 22 mV at clamp release
+   The followers' channel charge pulled their AC-coupled gates down at turn-on, and the sinks switched on before the header. The gate bias resistors went from 50 to 4.4 kOhm (with the second IF load raised to keep the gain), the header now has its own two-stage driver, and the foot switches ramp the sinks in through a weak inverter. The READY margin at typical went from -187 to +34 ns.
+
+Transient stops at the cm_ok edge
+   Wake and start-up runs stopped with 'timestep too small' at the cm_ok transition, at typical in one run and at slow_cold in another. The control nets between the sequencer and the core got their estimated wire loads (20 fF), and the reference pin its 150 fF pad capacitance in the benches.
