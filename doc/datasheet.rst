@@ -18,7 +18,177 @@ PD high resets the sequencer and forces bias_en low, clamp_en high and READY low
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+The figures are from the schematic, made by the sign-off run of commit 01cd82c (see the README).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_cold
+   * - Conversion gain (dB)
+     - at least 3 (6 at typ, stretch)
+     - 7.57
+     - 6.49
+     - 8.76
+     - 4.12
+     - 3.47
+   * - Active power, LO drive excluded (mW)
+     - at most 30 at typ
+     - 17.5
+     - 10.2
+     - 15.3
+     - 30.9
+     - 20.7
+   * - IF bandwidth (GHz)
+     - at least 1
+     - 2.16
+     - 1.55
+     - 1.08
+     - 2.17
+     - 3
+   * - IIP3 (dBm)
+     - at least -10
+     - -6.03
+     - -8.1
+     - -6.51
+     - -5.09
+     - -2.54
+   * - Wake-up, PD release to READY (ns)
+     - at most 300
+     - 256
+     - 256
+     - 406
+     - 3025
+     - 275
+   * - READY less settle time (ns)
+     - at least 0
+     - 33.7
+     - -505
+     - -217
+     - 68.6
+     - -278
+   * - Power-down current (uA)
+     - at most 10
+     - 6.05
+     - 4.8
+     - 6.18
+     - 17.9
+     - 6.99
+   * - IF common mode in power-down against active (mV)
+     - at most 50
+     - 4.5
+     - 14
+     - 11.2
+     - 195
+     - 23
+   * - READY less settle time after a supply ramp (ns)
+     - at least 0
+     - 62.3
+     -  
+     - -151
+     - -451
+     - -514
+   * - Settled current against an active core (%)
+     - at most 2
+     - 0.0868
+     -  
+     - 0.0711
+     - 0.0713
+     - 0.0885
+   * - TIA differential phase margin (deg)
+     - at least 45
+     - 58.7
+     - 53.9
+     - 69
+     - 88.5
+     - 50.6
+   * - TIA CMFB phase margin (deg)
+     - at least 45
+     - 64.1
+     - 82.9
+     - 85.1
+     - 67.8
+     - 65.7
+   * - IF servo phase margin (deg)
+     - at least 45
+     - 74.1
+     - 83.8
+     - 100
+     - 85.3
+     - 70.2
+   * - SSB noise figure, estimate from .noise (dB)
+     - at most 25 (stretch)
+     - 22.8
+     - 20
+     - 23.5
+     - 27.7
+     - 24.3
+   * - TIA loop gain at 500 MHz (own row) (dB)
+     - at least 20
+     - 11.1
+     - 12
+     - 7.9
+     - 5.27
+     - 13.4
+   * - Quad idle current (own row) (uA)
+     - at most 20
+     - 5.3
+     - 5.06
+     - 6.1
+     - 6.11
+     - 5.1
+   * - Quad linear-region margin, conversion (own row) (mV)
+     - at least 0
+     - 45.7
+     - 4.31
+     - 51.4
+     - 100
+     - 57.7
+   * - Quad linear-region margin, two tones (own row) (mV)
+     - at least 0
+     - 16.9
+     - -28.9
+     - 22
+     - 82
+     - 38
+   * - Wake-up after a 300 ns PD pulse (own row) (ns)
+     - at most 300
+     - 255
+     -  
+     -  
+     -  
+     -  
+   * - READY less settle time after a 300 ns PD pulse (own row) (ns)
+     - at least 0
+     - 52.3
+     -  
+     -  
+     -  
+     -  
+   * - READY less settle time, PD low through the ramp (own row) (ns)
+     - at least 0
+     - 62.3
+     -  
+     -  
+     -  
+     -  
+   * - Settled current, PD low through the ramp (own row) (%)
+     - at most 2
+     - 0.0868
+     -  
+     -  
+     -  
+     -  
+
+IF offset, 100 samples (mV): 7.17 at -40 C, 5.47 at 125 C, worst sample (limit at most 80).
+
+TIA transimpedance against nominal, 100 samples (dB): 0.169 at -40 C, 0.259 at 125 C, worst sample (limit at most 1.5).
+
 
 Plots
 -----

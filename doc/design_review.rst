@@ -60,13 +60,13 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - serious
      - Class-AB clamp with a cm_ok flag. The sequencer waits for the synchronised cm_ok.
      - startup.ready_margin_ns at every corner
-     - see README
+     - yes at typical only; the slow_cold run stops at the cm_ok edge
    * - 9
      - A floor on the start-up current passes with a stage stuck at zero.
      - serious
      - startup.idd_dev_pct compares the settled current with an active reference core in the same deck.
      - startup.idd_dev_pct at every corner
-     - see README
+     - yes where the run completes (0.07 to 0.09%), no figure at slow_cold
    * - 10
      - A PD pulse shorter than the flops' reset width clears bias_en but leaves READY high.
      - moderate
@@ -108,7 +108,7 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - moderate
      - The wake-type benches use a relaxed tolerance and the design's own wake-type rows run at the typical corner only. A start-up run still takes 35 to 40 CPU-minutes with the sequencer as transistors, past signoff's default 30-minute run limit.
      - CI wall time
-     - no, near 55 minutes
+     - no, about 45 minutes on 8 cores
    * - R1
      - pMOS feed sources add to the feedback resistors' DC current, so the quad carries about 1.1 mA a side.
      - serious
@@ -125,8 +125,8 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - With PD low through the supply ramp the flops power up in any state.
      - serious
      - A power-on reset in the bias cell acts with PD on the sequencer's reset and output gates.
-     - coldpd.ready_margin_ns (own row)
-     - see README
+     - coldpd.ready_margin_ns and coldpd.idd_dev_pct at typical (own rows)
+     - yes
    * - R4
      - After a short power-down, cm_ok holds READY back for about 0.8 us.
      - moderate
