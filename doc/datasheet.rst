@@ -13,7 +13,7 @@ The TIA outputs sit about 0.21 V above vcm. nMOS sinks, ratioed to the offset si
 Power-down and wake-up
 ----------------------
 
-PD high resets the sequencer and forces bias_en low, clamp_en high and READY low. A power-on reset in the bias cell acts on the same gates while the supply ramps. In power-down a micro-power amplifier holds both IF pins at vifcm, the follower headers and sinks are off and the sinks are stacked with foot switches. On release a clock gate opens, a two-flop synchroniser takes the release and bias_en rises. After 15 cycles the sequencer waits for cm_ok, which is high while the common-mode clamp current is below 0.15 mA, then lowers clamp_en and raises READY 8 cycles later.
+PD high resets the sequencer and forces bias_en low, clamp_en high and READY low. A power-on reset in the bias cell acts on the same gates while the supply ramps. In power-down a micro-power amplifier holds both IF pins at vifcm, the follower headers and sinks are off and the sinks are stacked with foot switches. On release a clock gate opens, a two-flop synchroniser takes the release and bias_en rises. After 15 cycles the sequencer waits for cm_ok, which is high while the common-mode clamp current is below 0.15 mA, then lowers clamp_en and raises READY 8 cycles later. At typical the pins show a common-mode spike of about 80 mV when the bias turns on and about 170 mV for a few ns at clamp release (see the wake plot). The wake figures average over one clock period and do not count such spikes.
 
 Characteristics
 ---------------
