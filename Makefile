@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQ := $(BUILD)/seq/gosmix_seq.spice
 
-.PHONY: all netlists seq test clean
+.PHONY: all netlists seq test crossings clean
 
 all: netlists seq
 
@@ -26,6 +26,10 @@ $(SEQ): rtl/gosmix_seq.sv flow/synth_seq.sh flow/seq_spice.py
 
 test: all
 	python3 -m pytest -q tests
+
+# outside CI: the shortest benches at the corner crossings, into doc/crossings.rst
+crossings: all
+	python3 bench/crossings.py -j $(or $(JOBS),4)
 
 clean:
 	rm -rf $(BUILD)

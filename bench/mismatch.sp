@@ -1,4 +1,4 @@
-gosmix mismatch sample, if offset and tia transimpedance
+gosmix mismatch sample, if and tia offsets, quad idle current, tia transimpedance
 .include spice/gosmix_core.spice
 .include bench/environment.spice
 .option method=gear reltol=1e-4
@@ -26,6 +26,9 @@ itest_n 0 sn dc 0 ac -0.5
 op
 let offset = v(ifp) - v(ifn)
 echo "offset_v = $&offset"
+let tia_offset = v(tp) - v(tn)
+echo "tia_offset_v = $&tia_offset"
+* quad currents
 ac lin 1 500meg 500meg
 let zt = mag(v(tp) - v(tn))
 echo "zt_ohm = $&zt"

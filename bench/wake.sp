@@ -2,35 +2,22 @@ gosmix wake-up from a steady power-down, rf and lo quiescent
 .include spice/gosmix_core.spice
 .include spice/gosmix.spice
 .include bench/environment.spice
+.include bench/wake_setup.spice
 * reltol 1e-3 is enough for settling to 2% and 10 mV and halves the run time
 .option method=gear reltol=1e-3
 
-vdd vdd 0 {vdd}
-iref 0 iref 50u
-cpad_iref iref 0 150f
-
-* clock and power-down from 50 ohm with 100 ps edges
-vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-rclk clk_src clk 50
+* power-down released at 100 ns, 100 ps edge
 vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
-rpd pd_src pd 50
-
-xrf 0 rf port_50
-xlo 0 lo port_50
-x1 rf lo iref clk pd ifp ifn ready vdd 0 gosmix
-xloadp ifp lp if_load
-xloadn ifn ln if_load
-
-.save v(ifp) v(ifn) v(ready) v(vdd) i(vdd)
 
 .control
 tran 1n 3700n 0 2n
 let idd = -i(vdd)
 let cmv = (v(ifp) + v(ifn)) / 2
 let ready = v(ready)
+let clamp = v(x1.clamp_en)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat idd cmv ready
+wrdata wake.dat idd cmv ready clamp
 echo "t_release_ns = 100" > wake.par
 echo "t_clk_ns = 10" >> wake.par
 let vsupply = mean(v(vdd))

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 from gosmeas import MeasureError
-from gosmeas.figures import rewake, startup, wake
+from gosmeas.figures import reference_current, rewake, startup, wake
 from gosmeas.files import Data, Par
 from gosmeas.settle import settle_time
 
@@ -36,7 +36,7 @@ def edge(time, at, high=1.2):
     return high * np.clip((time - at) / 0.2e-9, 0, 1)
 
 
-def columns(stop=3700e-9, idd_tau=40e-9, cm_tau=30e-9, ready_at=280e-9, pd_cm=0.62):
+def columns(stop=3700e-9, idd_tau=40e-9, cm_tau=30e-9, ready_at=280e-9, pd_cm=0.62, clamp_at=250e-9):
     time = uneven_time(stop)
     since = np.maximum(time - RELEASE, 0)
     after = time > RELEASE
@@ -46,7 +46,8 @@ def columns(stop=3700e-9, idd_tau=40e-9, cm_tau=30e-9, ready_at=280e-9, pd_cm=0.
     cmv = np.where(after, 0.6 + 0.05 * np.exp(-since / cm_tau), pd_cm)
     # a glitch on READY before release must not count
     ready = edge(time, ready_at) + edge(time, 20e-9) - edge(time, 40e-9)
-    return {"time": time, "idd": idd, "cmv": cmv, "ready": ready}
+    clamp = 1.2 - edge(time, clamp_at)
+    return {"time": time, "idd": idd, "cmv": cmv, "ready": ready, "clamp": clamp}
 
 
 def run(function, par=PAR, data=None):
@@ -63,7 +64,8 @@ def test_wake_supply_settles_last():
     assert found["ready_margin_ns"] == pytest.approx(180.1 - settle, abs=0.05)
     assert found["pd_idd_ua"] == pytest.approx(5.0, abs=0.01)
     assert found["pd_cm_shift_mv"] == pytest.approx(20.0, abs=0.01)
-    assert list(found) == ["ready_ns", "ready_margin_ns", "settle_ns", "pd_idd_ua", "pd_cm_shift_mv"]
+    assert list(found) == ["ready_ns", "ready_margin_ns", "settle_ns", "pd_idd_ua", "pd_cm_shift_mv",
+                           "handover_mv", "cm_excursion_mv"]
 
 
 def test_wake_common_mode_settles_last():
@@ -82,7 +84,7 @@ def test_wake_settled_values_are_the_last_100ns():
 
 
 def test_wake_late_ready_gives_negative_margin():
-    found = run(wake, data=columns(ready_at=150e-9))
+    found = run(wake, data=columns(ready_at=150e-9, clamp_at=130e-9))
     assert found["ready_ns"] == pytest.approx(50.1, abs=0.01)
     assert found["ready_margin_ns"] == pytest.approx(50.1 - tail_settle(0.5, 40e-9, 0.02) * 1e9, abs=0.05)
 
@@ -128,7 +130,7 @@ def test_wake_missing_key(key):
         run(wake, par={name: value for name, value in PAR.items() if name != key})
 
 
-@pytest.mark.parametrize("name", ["idd", "cmv", "ready"])
+@pytest.mark.parametrize("name", ["idd", "cmv", "ready", "clamp"])
 def test_wake_missing_column(name):
     data = columns()
     del data[name]
@@ -139,6 +141,45 @@ def test_wake_missing_column(name):
 def test_wake_needs_power_down_span():
     with pytest.raises(MeasureError, match="before release"):
         run(wake, par=PAR | {"t_release_ns": 30})
+
+
+# handover step and excursion
+
+def handover_columns(step, spike=0.0):
+    data = columns()
+    time = data["time"]
+    after = np.maximum(time - 250e-9, 0.0)
+    data["cmv"] = np.where(time >= 250e-9, 0.6 + step * np.exp(-after / 5e-9), 0.6 + step)
+    # a spike inside the handover, and two outside it that must not count
+    for at, height in ((260e-9, spike), (60e-9, 0.2), (300e-9, 0.2)):
+        data["cmv"] = data["cmv"] + np.where(np.abs(time - at) < 1e-9, height, 0.0)
+    return data
+
+
+@pytest.mark.parametrize("step", [4e-3, -4e-3])
+def test_wake_handover_step(step):
+    found = run(wake, data=handover_columns(step))
+    assert found["handover_mv"] == pytest.approx(4.0, abs=0.01)
+    assert found["cm_excursion_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+@pytest.mark.parametrize("step, spike", [(4e-3, 0.03), (-4e-3, -0.03), (4e-3, -0.03)])
+def test_wake_excursion_takes_the_largest(step, spike):
+    found = run(wake, data=handover_columns(step, spike))
+    assert found["cm_excursion_mv"] == pytest.approx(abs(spike + step * np.exp(-2)) * 1e3, rel=0.05)
+    assert found["handover_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_wake_clamp_after_ready_fails():
+    with pytest.raises(MeasureError, match="after READY"):
+        run(wake, data=columns(clamp_at=300e-9))
+
+
+def test_wake_clamp_never_released_fails():
+    data = columns()
+    data["clamp"] = np.full_like(data["time"], 1.2)
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        run(wake, data=data)
 
 
 # the settle search itself
@@ -161,7 +202,7 @@ def test_settle_already_settled():
 
 def test_rewake():
     found = run(rewake)
-    assert list(found) == ["ready_ns", "ready_margin_ns", "settle_ns"]
+    assert list(found) == ["ready_ns", "ready_margin_ns", "settle_ns", "handover_mv", "cm_excursion_mv"]
     assert found["ready_ns"] == pytest.approx(180.1, abs=0.01)
     assert found["settle_ns"] == pytest.approx(tail_settle(0.5, 40e-9, 0.02) * 1e9, abs=0.05)
 
@@ -173,15 +214,13 @@ def test_rewake_short_run_fails():
 
 # startup
 
-def startup_columns(stop, reference):
-    data = columns(stop=stop, ready_at=2100e-9)
-    data["idd_ref"] = np.full_like(data["time"], reference)
-    return data
+def startup_columns(stop):
+    return columns(stop=stop, ready_at=2100e-9)
 
 
 @pytest.mark.parametrize("reference, deviation", [(0.0196, 100 * 0.0004 / 0.0196), (0.0204, 100 * 0.0004 / 0.0204)])
 def test_startup(reference, deviation):
-    found = run(startup, data=startup_columns(5700e-9, reference))
+    found = run(startup, par=PAR | {"idd_ref_a": reference}, data=startup_columns(5700e-9))
     assert found["idd_dev_pct"] == pytest.approx(deviation, abs=1e-3)
     assert found["ready_ns"] == pytest.approx(2000.1, abs=0.01)
     assert found["ready_margin_ns"] == pytest.approx(2000.1 - tail_settle(0.5, 40e-9, 0.02) * 1e9, abs=0.05)
@@ -191,11 +230,27 @@ def test_startup(reference, deviation):
 def test_startup_run_counts_from_ready():
     # 3.6 us after release is enough for wake but not 3.5 us after READY
     with pytest.raises(MeasureError, match="after READY, short of 3500 ns"):
-        run(startup, data=startup_columns(3700e-9, 0.02))
+        run(startup, par=PAR | {"idd_ref_a": 0.02}, data=startup_columns(3700e-9))
 
 
 def test_startup_missing_reference():
-    data = startup_columns(5700e-9, 0.02)
-    del data["idd_ref"]
+    with pytest.raises(MeasureError, match="key idd_ref_a is missing"):
+        run(startup, data=startup_columns(5700e-9))
+
+
+def test_reference_current_is_the_last_100ns():
+    time = uneven_time(400e-9)
+    current = np.where(time > 300e-9, 0.021, 0.019)
+    assert reference_current(Data({"time": time, "idd_ref": current})) == pytest.approx(0.021, rel=1e-6)
+
+
+def test_reference_current_must_be_positive():
+    time = uneven_time(400e-9)
+    with pytest.raises(MeasureError, match="not positive"):
+        reference_current(Data({"time": time, "idd_ref": np.zeros_like(time)}))
+
+
+def test_reference_current_missing_column():
+    time = uneven_time(400e-9)
     with pytest.raises(MeasureError, match="column idd_ref is missing"):
-        run(startup, data=data)
+        reference_current(Data({"time": time, "idd": np.ones_like(time)}))

@@ -5,7 +5,7 @@ import numpy as np
 from . import MeasureError
 from .loop import gain_db, margins, tian_gain
 from .settle import SETTLED_SPAN, settle_time, settled
-from .waves import mean, minimum, rising_crossing, tones
+from .waves import falling_crossing, mean, minimum, rising_crossing, tones
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
@@ -147,24 +147,54 @@ def _release(par, data, settle_after_ready):
     return figures, time, release, idd_end, cmv_end
 
 
+def _handover(par, data, release, cmv_end):
+    """The clamped-to-active step: the common mode over the clock period before the clamp
+    releases against its settled value, and the largest raw excursion from that value
+    between PD release and READY."""
+    time = data.scale("time")
+    period = par.positive("t_clk_ns") * 1e-9
+    vdd = par.positive("vdd")
+    cmv = data.real("cmv")
+    clamp_off = falling_crossing(time, data.real("clamp"), vdd / 2, release)
+    ready_at = rising_crossing(time, data.real("ready"), vdd / 2, release)
+    if clamp_off > ready_at:
+        raise MeasureError("the clamp releases after READY")
+    if clamp_off - period < release:
+        raise MeasureError("the clamp releases within a clock period of PD release")
+    clamped = mean(time, cmv, clamp_off - period, clamp_off)
+    inside = cmv[(time > release) & (time < ready_at)]
+    ends = np.interp([release, ready_at], time, cmv)
+    excursion = np.abs(np.concatenate((inside, ends)) - cmv_end).max()
+    return [("handover_mv", abs(clamped - cmv_end) * 1e3), ("cm_excursion_mv", excursion * 1e3)]
+
+
 def wake(par, data):
     figures, time, release, idd_end, cmv_end = _release(par, data, False)
     if release - PD_SPAN < time[0]:
         raise MeasureError(f"run holds less than {PD_SPAN * 1e9:g} ns before release")
     idd = mean(time, data.real("idd"), release - PD_SPAN, release)
     cmv = mean(time, data.real("cmv"), release - PD_SPAN, release)
-    return figures + [("pd_idd_ua", idd * 1e6), ("pd_cm_shift_mv", abs(cmv - cmv_end) * 1e3)]
+    return figures + [("pd_idd_ua", idd * 1e6), ("pd_cm_shift_mv", abs(cmv - cmv_end) * 1e3)] + _handover(
+        par, data, release, cmv_end
+    )
 
 
 def rewake(par, data):
-    return _release(par, data, False)[0]
+    figures, _, release, _, cmv_end = _release(par, data, False)
+    return figures + _handover(par, data, release, cmv_end)
+
+
+def reference_current(data):
+    """Settled supply current of the reference core's own run."""
+    current = settled(data.scale("time"), data.real("idd_ref"))
+    if current <= 0:
+        raise MeasureError("settled idd_ref is not positive")
+    return current
 
 
 def startup(par, data):
-    figures, time, _, idd_end, _ = _release(par, data, True)
-    reference = settled(time, data.real("idd_ref"))
-    if reference <= 0:
-        raise MeasureError("settled idd_ref is not positive")
+    figures, _, _, idd_end, _ = _release(par, data, True)
+    reference = par.positive("idd_ref_a")
     return figures + [("idd_dev_pct", 100 * abs(idd_end - reference) / reference)]
 
 
@@ -208,6 +238,7 @@ BENCHES = {
     "wake": wake,
     "rewake": rewake,
     "startup": startup,
+    "coldpd": startup,
     "stab": stab,
     "noise": noise,
 }

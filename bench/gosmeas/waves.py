@@ -56,6 +56,11 @@ def rising_crossing(time, values, level, after):
     return times[k] + (level - trace[k]) / (trace[k + 1] - trace[k]) * (times[k + 1] - times[k])
 
 
+def falling_crossing(time, values, level, after):
+    """Time of the first falling crossing of level strictly after the given time."""
+    return rising_crossing(time, -np.asarray(values), -level, after)
+
+
 def periods(frequencies, start, stop):
     """Whole periods of each tone in the window, which must be whole to within 1e-6 of a period."""
     cycles = np.asarray(frequencies, dtype=float) * (stop - start)

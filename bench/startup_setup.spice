@@ -1,0 +1,18 @@
+* the macro through a 1 us supply ramp, rf and lo quiescent, clock running; the deck adds pd
+
+vdd vdd 0 pwl(0 0 1u {vdd})
+iref 0 iref 50u
+cpad_iref iref 0 150f
+
+* clock from 50 ohm with 100 ps edges
+vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+rclk clk_src clk 50
+rpd pd_src pd 50
+
+xrf 0 rf port_50
+xlo 0 lo port_50
+x1 rf lo iref clk pd ifp ifn ready vdd 0 gosmix
+xloadp ifp lp if_load
+xloadn ifn ln if_load
+
+.save v(ifp) v(ifn) v(ready) v(vdd) i(vdd)
