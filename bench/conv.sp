@@ -21,8 +21,9 @@ xloadp ifp lp if_load
 xloadn ifn ln if_load
 
 .save v(lp) v(ln) v(vdd) i(vdd) v(x1.vcm) v(x1.lop) v(x1.lon) v(x1.sp) v(x1.sn)
-.save @n.x1.xquad.xm1.nsg13_lv_nmos[vdss] @n.x1.xquad.xm2.nsg13_lv_nmos[vdss]
-.save @n.x1.xquad.xm3.nsg13_lv_nmos[vdss] @n.x1.xquad.xm4.nsg13_lv_nmos[vdss]
+* quad devices by search, numbered in a layout
+*quad-root x1
+*quad .save {device}[vdss]
 
 .control
 tran 0.5p 6n 0 1p
@@ -32,10 +33,7 @@ let outp = v(lp)
 let outn = v(ln)
 let idd = -i(vdd)
 let vcm = v(x1.vcm)
-let margin_1 = @n.x1.xquad.xm1.nsg13_lv_nmos[vdss] - abs(v(x1.lop) - v(x1.sp))
-let margin_2 = @n.x1.xquad.xm2.nsg13_lv_nmos[vdss] - abs(v(x1.lon) - v(x1.sp))
-let margin_3 = @n.x1.xquad.xm3.nsg13_lv_nmos[vdss] - abs(v(x1.lop) - v(x1.sn))
-let margin_4 = @n.x1.xquad.xm4.nsg13_lv_nmos[vdss] - abs(v(x1.lon) - v(x1.sn))
+*quad let margin_{n} = {device}[vdss] - abs(v({drain}) - v({source}))
 set wr_singlescale
 set wr_vecnames
 wrdata conv.dat outp outn idd vcm margin_1 margin_2 margin_3 margin_4

@@ -7,63 +7,11 @@ import sys
 from pathlib import Path
 
 from gosmeas import MeasureError
+from gosmeas.probes import expand
 from gosmeas.spice import ROOT, deck_text, nominal_header, simulate
 
 DECK = ROOT / "bench" / "mismatch.sp"
-QUAD_MARK = "* quad currents"
 FIGURE = re.compile(r"^(offset_v|zt_ohm|tia_offset_v|quad_id_\d+) = (\S+)$")
-SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I)
-
-
-def subcircuits(netlist):
-    """Each subcircuit's instance lines as (name, nets, cell), by lower-case subcircuit name."""
-    cells, current = {}, None
-    for line in netlist.splitlines():
-        line = line.strip()
-        match = SUBCKT.match(line)
-        if match:
-            current = cells.setdefault(match.group(1).lower(), [])
-        elif line.lower().startswith(".ends"):
-            current = None
-        elif current is not None and line[:1].lower() == "x":
-            fields = [field for field in line.split() if "=" not in field]
-            current.append((fields[0].lower(), [net.lower() for net in fields[1:-1]], fields[-1].lower()))
-    return cells
-
-
-def quad_devices(netlist, instance, cell):
-    """Probe paths of the quad's nMOS: gate on rfp or rfn, drain or source on lop or lon."""
-    cells = subcircuits(netlist)
-    found = []
-
-    def walk(path, name, depth):
-        if depth > 8:
-            raise MeasureError(f"{cell} nests deeper than 8 levels")
-        for inst, nets, master in cells.get(name, []):
-            if master == "sg13_lv_nmos" and len(nets) == 4:
-                drain, gate, source, _ = nets
-                if gate in ("rfp", "rfn") and {drain, source} & {"lop", "lon"}:
-                    found.append(f"@n.{path}.{inst}.nsg13_lv_nmos[ids]")
-            elif master in cells:
-                walk(f"{path}.{inst}", master, depth + 1)
-
-    walk(instance, cell.lower(), 0)
-    if len(found) != 4:
-        raise MeasureError(f"found {len(found)} quad devices in {cell}, not 4")
-    return found
-
-
-def probe_lines(paths):
-    lines = []
-    for number, path in enumerate(paths, 1):
-        lines += [f"let quad_id_{number} = {path}", f'echo "quad_id_{number} = $&quad_id_{number}"']
-    return "\n".join(lines)
-
-
-def with_probes(text, paths):
-    if text.count(QUAD_MARK) != 1:
-        raise MeasureError(f"the deck must hold '{QUAD_MARK}' once")
-    return text.replace(QUAD_MARK, probe_lines(paths))
 
 
 def parse(output):
@@ -98,9 +46,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    paths = quad_devices(netlist, "xquad", "gosmix_quad")
-    sample = simulate(with_probes(deck_text(DECK, header, netlist), paths), folder, "sample")
-    nominal = simulate(with_probes(deck_text(DECK, nominal_header(header), netlist), paths), folder, "nominal")
+    sample = simulate(expand(deck_text(DECK, header, netlist)), folder, "sample")
+    nominal = simulate(expand(deck_text(DECK, nominal_header(header), netlist)), folder, "nominal")
     for name, value in figures(parse(sample), parse(nominal)).items():
         print(f"{name} = {value:.6g}")
 

@@ -14,6 +14,7 @@ xlo 0 lo port_50
 xrfin rf vg rfp rfn 0 gosmix_rfin
 xloin lo vcm lop lon 0 gosmix_loin
 xquad lop lon rfp rfn sp sn 0 gosmix_quad
+*quad-root xquad
 xif sp sn tp tn tp tn tcm tcm fcm fcm iref bias_en clamp_en cm_ok por ifp ifn vg vcm vdd 0 gosmix_ifchain
 xloadp ifp lp if_load
 xloadn ifn ln if_load
@@ -28,7 +29,8 @@ let offset = v(ifp) - v(ifn)
 echo "offset_v = $&offset"
 let tia_offset = v(tp) - v(tn)
 echo "tia_offset_v = $&tia_offset"
-* quad currents
+*quad let quad_id_{n} = {device}[ids]
+*quad echo "quad_id_{n} = $&quad_id_{n}"
 ac lin 1 500meg 500meg
 let zt = mag(v(tp) - v(tn))
 echo "zt_ohm = $&zt"

@@ -16,6 +16,7 @@ xlo 0 lo port_50
 xrfin rf vg rfp rfn 0 gosmix_rfin
 xloin lo vcm lop lon 0 gosmix_loin
 xquad lop lon rfp rfn sp sn 0 gosmix_quad
+*quad-root xquad
 xif sp sn fbp fbn tp tn tcmo tcmi fcmo fcmi iref bias_en clamp_en cm_ok por ifp ifn vg vcm vdd 0 gosmix_ifchain
 xloadp ifp lp if_load
 xloadn ifn ln if_load
@@ -36,21 +37,19 @@ set wr_vecnames
 
 * idle quad current, the tia sinks must take all of the rf dc current
 op
-let quad_idc = abs(@n.xquad.xm1.nsg13_lv_nmos[ids])
-let quad_m2 = abs(@n.xquad.xm2.nsg13_lv_nmos[ids])
-let quad_m3 = abs(@n.xquad.xm3.nsg13_lv_nmos[ids])
-let quad_m4 = abs(@n.xquad.xm4.nsg13_lv_nmos[ids])
-if quad_m2 > quad_idc
-  let quad_idc = quad_m2
+*quad let quad_id_{n} = abs({device}[ids])
+let quad_idc = quad_id_1
+if quad_id_2 > quad_idc
+  let quad_idc = quad_id_2
 end
-if quad_m3 > quad_idc
-  let quad_idc = quad_m3
+if quad_id_3 > quad_idc
+  let quad_idc = quad_id_3
 end
-if quad_m4 > quad_idc
-  let quad_idc = quad_m4
+if quad_id_4 > quad_idc
+  let quad_idc = quad_id_4
 end
 let quad_idc_ua = quad_idc * 1e6
-echo "quad_idc_ua = $&quad_idc_ua"
+echo "quad_idc_ua = $&quad_idc_ua" > stab.par
 
 alterparam drive_tia=1
 alterparam inject=0
@@ -101,6 +100,6 @@ let tia_cm_i2 = ac4.tia_cm_i2
 let ifcm_v1 = ac5.ifcm_v1
 let ifcm_i1 = ac5.ifcm_i1
 wrdata stab.dat tia_dm_v1 tia_dm_i1 tia_dm_v2 tia_dm_i2 tia_cm_v1 tia_cm_i1 tia_cm_v2 tia_cm_i2 ifcm_v1 ifcm_i1 ifcm_v2 ifcm_i2
-echo "loops = tia_dm,tia_cm,ifcm" > stab.par
+echo "loops = tia_dm,tia_cm,ifcm" >> stab.par
 .endc
 .end

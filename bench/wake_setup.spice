@@ -4,10 +4,12 @@ vdd vdd 0 {vdd}
 iref 0 iref 50u
 cpad_iref iref 0 150f
 
-* clock from 50 ohm with 100 ps edges
+* clock and power-down from 50 ohm with 100 ps edges, each pin with its pad
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rclk clk_src clk 50
+cpad_clk clk 0 150f
 rpd pd_src pd 50
+cpad_pd pd 0 150f
 
 xrf 0 rf port_50
 xlo 0 lo port_50

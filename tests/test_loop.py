@@ -154,6 +154,17 @@ def test_stab_figures_per_loop():
     assert found["ifcm_pm_deg"] > found["tia_dm_pm_deg"] + 5
 
 
+def test_stab_passes_the_quad_current_on():
+    found = dict(stab(Par({"loops": "tia_dm", "quad_idc_ua": 5.25}), stab_data(["tia_dm"])))
+    assert list(found)[-1] == "quad_idc_ua"
+    assert found["quad_idc_ua"] == 5.25
+
+
+def test_stab_garbled_quad_current_fails():
+    with pytest.raises(MeasureError, match="not a number"):
+        stab(Par({"loops": "tia_dm", "quad_idc_ua": "5.2x"}), stab_data(["tia_dm"]))
+
+
 def test_stab_missing_key():
     with pytest.raises(MeasureError, match="key loops is missing"):
         stab(Par({}), stab_data(["tia_dm"]))

@@ -15,26 +15,6 @@ HEADER = """* typ temp=-40 vdd=1.08 sample 2
 .option seed=2
 """
 
-QUAD = """.subckt gosmix_quad lop lon rfp rfn sp sn vss
-XM1 lop rfp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-XM2 lon rfn sp vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-XM3 lop rfn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-XM4 lon rfp sn vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-XMS sp nb vss vss sg13_lv_nmos w=30u l=0.5u ng=6 m=1
-XC1 lop vss cparasitic C=6f
-.ends
-"""
-
-# a flat extraction names devices by number and may list terminals in another order
-EXTRACTED = """.subckt gosmix_quadtia lop lon rfp rfn sp sn vss
-X0 sn rfn lop vss sg13_lv_nmos w=4u l=0.13u
-X7 lop rfp sp vss sg13_lv_nmos w=4u l=0.13u
-X3 lon rfp sn vss sg13_lv_nmos w=4u l=0.13u
-X9 sp rfn lon vss sg13_lv_nmos w=4u l=0.13u
-X11 tp sp s1 vdd sg13_lv_pmos w=80u l=0.13u
-.ends
-"""
-
 SAMPLE = "noise\noffset_v = -3.5e-3\nzt_ohm = 412.0\ntia_offset_v = 2e-3\n" + "".join(
     f"quad_id_{k} = {value}\n" for k, value in enumerate([1e-6, -7e-6, 3e-6, 5e-6], 1)
 )
@@ -95,40 +75,9 @@ def test_figures_quad_current_takes_the_largest_magnitude(currents, largest):
     assert mismatch.figures(sample, sample)["quad_idc_ua"] == pytest.approx(largest)
 
 
-def test_quad_devices_in_the_schematic():
-    netlist = QUAD + ".subckt top a\nxquad lop lon rfp rfn sp sn 0 gosmix_quad\n.ends\n"
-    found = mismatch.quad_devices(netlist, "xquad", "gosmix_quad")
-    assert found == [f"@n.xquad.xm{k}.nsg13_lv_nmos[ids]" for k in range(1, 5)]
-
-
-def test_quad_devices_through_a_parent():
-    parent = ".subckt gosmix_quadtia lop lon rfp rfn sp sn vss\nxquad lop lon rfp rfn sp sn vss gosmix_quad\n.ends\n"
-    found = mismatch.quad_devices(QUAD + parent, "xqt", "gosmix_quadtia")
-    assert found[0] == "@n.xqt.xquad.xm1.nsg13_lv_nmos[ids]"
-    assert len(found) == 4
-
-
-def test_quad_devices_in_a_flat_extraction():
-    found = mismatch.quad_devices(EXTRACTED, "xqt", "gosmix_quadtia")
-    assert sorted(found) == sorted(f"@n.xqt.x{k}.nsg13_lv_nmos[ids]" for k in (0, 7, 3, 9))
-
-
-def test_quad_devices_missing_one_fails():
-    with pytest.raises(MeasureError, match="found 3 quad devices"):
-        mismatch.quad_devices(QUAD.replace("XM4 lon rfp", "XM4 lon nb"), "xquad", "gosmix_quad")
-
-
-def test_probes_replace_the_mark_once():
-    text = mismatch.with_probes("op\n* quad currents\nac\n", ["@n.a[ids]", "@n.b[ids]"])
-    assert "let quad_id_2 = @n.b[ids]" in text
-    assert "* quad currents" not in text
-    with pytest.raises(MeasureError):
-        mismatch.with_probes("op\nac\n", ["@n.a[ids]"])
-
-
 def test_deck_inlines_its_includes():
     text = mismatch.deck_text(mismatch.DECK, "* header\n", "* cells\n")
     assert ".subckt gosmix_ifchain" in text
     assert ".subckt if_load" in text
     assert ".include" not in text.lower()
-    assert text.count(mismatch.QUAD_MARK) == 1
+    assert text.count("*quad ") == 2

@@ -209,6 +209,9 @@ def stab(par, data):
         except MeasureError as error:
             raise MeasureError(f"loop {name}: {error}") from None
         figures += [(f"{name}_pm_deg", margin), (f"{name}_ugf_mhz", unity / 1e6), (f"{name}_lg500_db", at500)]
+    # the quad's idle current is read at the operating point before the loops are opened
+    if "quad_idc_ua" in par.values:
+        figures.append(("quad_idc_ua", par.number("quad_idc_ua")))
     return figures
 
 
