@@ -5,10 +5,13 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQ := $(BUILD)/seq/gosmix_seq.spice
+LAYOUT := $(BUILD)/layout/gosmix_quadtia.gds
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists seq test clean
+.PHONY: all netlists seq layout test clean
 
-all: netlists seq
+all: netlists seq layout
 
 netlists: $(NETLISTS)
 
@@ -23,6 +26,16 @@ seq: $(SEQ)
 
 $(SEQ): rtl/gosmix_seq.sv flow/synth_seq.sh flow/seq_spice.py
 	bash flow/synth_seq.sh $@
+
+layout: $(LAYOUT)
+
+# magic exits 0 after a script error, so the log is searched as well
+$(LAYOUT): layout/gosmix_quadtia.tcl layout/extblock.py
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >magic.log 2>&1
+	@! grep -E "^Error|couldn't find|Couldn't find|invalid command" $(@D)/magic.log
+	@test -s $@
+	$(PYTHON_EXE) layout/extblock.py $@
 
 test: all
 	python3 -m pytest -q tests

@@ -35,27 +35,3 @@ C {lab_pin.sym} 1100 -170 0 1 {name=l15 lab=sn}
 C {lab_pin.sym} 1100 -200 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -200 0 0 {name=M4 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {ron near 400 ohm, rs || rf sets the tia loop gain} 1110 -160 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1340 -230 0 1 {name=l17 lab=lop}
-C {lab_pin.sym} 1340 -170 0 1 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1340 -200 0 0 {name=C1 C=6f model=cparasitic spiceprefix=X}
-T {lo entry wiring} 1370 -160 0 0 0.15 0.15 {}
-C {lab_pin.sym} 300 -450 0 1 {name=l19 lab=lon}
-C {lab_pin.sym} 300 -390 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 -420 0 0 {name=C2 C=6f model=cparasitic spiceprefix=X}
-T {lo entry wiring} 330 -380 0 0 0.15 0.15 {}
-C {lab_pin.sym} 560 -450 0 1 {name=l21 lab=rfp}
-C {lab_pin.sym} 560 -390 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 560 -420 0 0 {name=C3 C=5f model=cparasitic spiceprefix=X}
-T {rf entry wiring} 590 -380 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 -450 0 1 {name=l23 lab=rfn}
-C {lab_pin.sym} 820 -390 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 820 -420 0 0 {name=C4 C=5f model=cparasitic spiceprefix=X}
-T {rf entry wiring} 850 -380 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1080 -450 0 1 {name=l25 lab=sp}
-C {lab_pin.sym} 1080 -390 0 1 {name=l26 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1080 -420 0 0 {name=C5 C=8f model=cparasitic spiceprefix=X}
-T {source rail to tia} 1110 -380 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1340 -450 0 1 {name=l27 lab=sn}
-C {lab_pin.sym} 1340 -390 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1340 -420 0 0 {name=C6 C=8f model=cparasitic spiceprefix=X}
-T {source rail to tia} 1370 -380 0 0 0.15 0.15 {}

@@ -184,13 +184,5 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1520 0 0 {name=M3LB w=2u l=0.26u ng=1 m=1 mo
 T {cmfb mirror} 330 -1480 0 0 0.15 0.15 {}
 C {lab_pin.sym} 560 -1550 0 1 {name=l105 lab=cmo}
 C {lab_pin.sym} 560 -1490 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 560 -1520 0 0 {name=CC w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
-T {cmfb dominant pole} 590 -1480 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 -1550 0 1 {name=l107 lab=tp}
-C {lab_pin.sym} 820 -1490 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 820 -1520 0 0 {name=CW1 C=15f model=cparasitic spiceprefix=X}
-T {output to if stage wiring} 850 -1480 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1080 -1550 0 1 {name=l109 lab=tn}
-C {lab_pin.sym} 1080 -1490 0 1 {name=l110 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1080 -1520 0 0 {name=CW2 C=15f model=cparasitic spiceprefix=X}
-T {output to if stage wiring} 1110 -1480 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 560 -1520 0 0 {name=CC w=28.27u l=28.27u m=2 model=cap_cmim spiceprefix=X}
+T {cmfb dominant pole, two mim plates of 30 um at most} 590 -1480 0 0 0.15 0.15 {}
