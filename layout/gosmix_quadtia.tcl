@@ -31,7 +31,10 @@ proc landing {x y side} {
 # mos units take the total width, the generator the finger width
 proc mos {name type w l nf nets} {
     set wf [expr {$w / double($nf)}]
-    list $name sg13_lv_$type [list w $wf l $l nf $nf guard 0 conn_gates 1] $nets [list $wf $l $nf]
+    set params [list w $wf l $l nf $nf guard 0 conn_gates 1]
+    # from 0.42 um the generator's gate pads sit 0.1 um from full-length source and drain vias
+    if {$l >= 0.42} { lappend params viasrc 90 viadrn 90 }
+    list $name sg13_lv_$type $params $nets [list $wf $l $nf]
 }
 proc res {name type w l nets} {
     list $name $type [list w $w l $l guard 0 bar 0] $nets [list $w $l]
@@ -210,9 +213,10 @@ proc mos_pins {unit side} {
     set yg [expr {$yc + $s * ($w / 2.0 + 0.22)}]
     if {$nf == 1} {
         # single gate pads are too small for Metal2's minimum area
+        set half [expr {max(0.1, ($l - 0.22) / 2.0)}]
         foreach dir {1 -1} {
             set yp [expr {$yc + $dir * ($w / 2.0 + 0.22)}]
-            rect m2 [expr {$xc - 0.1}] [expr {$yp - $dir * 0.145}] [expr {$xc + 0.1}] [expr {$yp + $dir * 0.6}]
+            rect m2 [expr {$xc - $half}] [expr {$yp - $dir * 0.145}] [expr {$xc + $half}] [expr {$yp + $dir * 0.6}]
         }
     }
     square via2 $xc $yg 0.1
@@ -227,7 +231,7 @@ proc mos_pins {unit side} {
             square via2 $xk $ys 0.1
             set lo [expr {min($lo, $xk)}]; set hi [expr {max($hi, $xk)}]
         }
-        rect m3 [expr {$lo - 0.15}] [expr {$ys - 0.15}] [expr {$hi + 0.15}] [expr {$ys + 0.15}]
+        rect m3 [expr {$lo - 0.15}] [expr {$ys - 0.2}] [expr {$hi + 0.15}] [expr {$ys + 0.2}]
         pin $net $xs $ys $side
     }
 }
