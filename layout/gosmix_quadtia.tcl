@@ -82,19 +82,25 @@ foreach {tag nets} {
 } { lappend quad [mos q$tag nmos 2 0.13 1 $nets] }
 lappend quad [mos qdr nmos 2 0.13 1 $qd]
 
-set pmos [concat $tails [list [gap 3]] $cmfb [list [gap 3]] $stage2 [list [gap 3]] $stage1]
+set pmos_bias [concat $tails [list [gap 3]] $cmfb]
+set pmos_pairs [concat $stage1 [list [gap 3]] $stage2]
 
-# bottom row: compensation cap, nmos, stage-1 loads, feedback and input caps, rsil array
+# bottom row: compensation cap and cmfb loads, rsil array between the feedback and
+# input caps, then the loads of both stages under the pairs; the input sinks go on
+# the top row beside the quad, so sp and sn run alike
 set comp [list [cap cc1 28.27 {cmo vss}] [cap cc2 28.27 {cmo vss}]]
 
-set nmos [list [mos mb1a nmos 55 0.5 11 {d1a nb vss}] [mos mb1b nmos 55 0.5 11 {d1b nb vss}]]
-foreach {tag net} {a1 tn b1 tp b2 tp a2 tn} { lappend nmos [mos m2l$tag nmos 12 0.26 2 [list $net cmi vss]] }
-lappend nmos [mos m3la nmos 2 0.26 1 {d3a d3a vss}] [mos m3lb nmos 2 0.26 1 {cmo d3a vss}]
+set cmfbn [list [mos m3la nmos 2 0.26 1 {d3a d3a vss}] [mos m3lb nmos 2 0.26 1 {cmo d3a vss}]]
+
+set sinks {}
 set i 0
 foreach net {sp sn sp sn sp sn nb x x nb sn sp sn sp sn sp} {
     incr i
-    lappend nmos [mos sink$i nmos 5 0.5 1 [list $net nb vss]]
+    lappend sinks [mos sink$i nmos 5 0.5 1 [list $net nb vss]]
 }
+
+set nloads [list [mos mb1a nmos 55 0.5 11 {d1a nb vss}] [mos mb1b nmos 55 0.5 11 {d1b nb vss}] [gap 3]]
+foreach {tag net} {a1 tn b1 tp b2 tp a2 tn} { lappend nloads [mos m2l$tag nmos 12 0.26 2 [list $net cmi vss]] }
 
 set loads [list [res r1a rppd 1 5.5 {d1a vcm}] [res r1b rppd 1 5.5 {d1b vcm}]]
 set capsl [list [cap cfa 10 {fbp sp}] [cap cia 16 {sp vss}]]
@@ -176,16 +182,20 @@ proc row_nets {units} {
     return $nets
 }
 set wide {vdd 2.0 vss 2.0}
-proc trunk_width {net} { expr {[dict exists $::wide $net] ? [dict get $::wide $net] : 0.5} }
+set trunk_space 0.8
+proc trunk_width {net} { expr {[dict exists $::wide $net] ? [dict get $::wide $net] : 0.4} }
 
-set top_units [concat $pmos [list [gap 5]] $quad]
-set bottom_units [concat $comp [list [gap 6]] $nmos [list [gap 4]] $loads [list [gap 6]] $capsl \
-    [list [gap 6]] $array [list [gap 6]] $capsr]
-set upper_nets [concat [row_nets $top_units] vss vdd]
-set lower_nets [concat [row_nets $bottom_units] vss]
+# a quiet net runs between the two halves of every differential pair
+set trunk_order {vdd d1a ib d1b s2 tp vcm tn s1 sp vss sn nb fbp x fbn cmi s3 d3a cmo lop lon rfp rfn}
+
+set top_units [concat $pmos_bias [list [gap 5]] $sinks [list [gap 3]] $quad [list [gap 5]] $pmos_pairs]
+set bottom_units [concat $comp [list [gap 5]] $cmfbn [list [gap 5]] $capsl [list [gap 5]] $array \
+    [list [gap 5]] $capsr [list [gap 5]] $loads [list [gap 4]] $nloads]
+set upper_nets [lsort -unique [concat [row_nets $top_units] vss vdd]]
+set lower_nets [lsort -unique [concat [row_nets $bottom_units] vss tp tn x]]
 set channel 0.0
-foreach net [lsort -unique [concat $upper_nets $lower_nets]] {
-    set channel [expr {$channel + 2 * ([trunk_width $net] + 0.6)}]
+foreach net [concat $upper_nets $lower_nets] {
+    set channel [expr {$channel + [trunk_width $net] + $trunk_space}]
 }
 set ytop [expr {$channel + 6.0}]
 
@@ -297,7 +307,7 @@ proc link {x1 x2 yh ytrack} {
     }
     rect m3 [expr {$x1 - 0.15}] [expr {$ytrack - 0.2}] [expr {$x2 + 0.15}] [expr {$ytrack + 0.2}]
 }
-foreach half {a b} track {1.0 2.0} ends {{tp x} {tn x}} {
+foreach half {a b} track {1.0 2.0} ends {{x tp} {x tn}} {
     set segs {}
     foreach unit $array {
         if {[string match rc$half* [lindex $unit 0]]} { lappend segs [lindex $unit 0] }
@@ -337,9 +347,11 @@ proc ring {units kind net side} {
         pin $net $x $y $side
     }
 }
-ring $pmos nwell vdd top
-ring $quad psub vss top
-ring $nmos psub vss bottom
+ring $pmos_bias nwell vdd top
+ring [concat $sinks $quad] psub vss top
+ring $pmos_pairs nwell vdd top
+ring $cmfbn psub vss bottom
+ring $nloads psub vss bottom
 
 # trunks: the upper half of the channel serves the top row, the lower half the bottom row
 proc track_plan {nets ystart dir} {
@@ -349,7 +361,7 @@ proc track_plan {nets ystart dir} {
         set w [trunk_width $net]
         set y [expr {$y + $dir * ($w / 2.0)}]
         dict set plan $net [snap5 $y]
-        set y [expr {$y + $dir * ($w / 2.0 + 0.6)}]
+        set y [expr {$y + $dir * ($w / 2.0 + $::trunk_space)}]
     }
     return $plan
 }
@@ -358,10 +370,17 @@ foreach p $pins {
     lassign $p net x y side
     if {$side eq "top"} { lappend upper_used $net } else { lappend lower_used $net }
 }
-set upper_used [lsort -unique $upper_used]
-set lower_used [lsort -unique $lower_used]
+proc in_order {nets} {
+    set nets [lsort -unique $nets]
+    set ordered {}
+    foreach net $::trunk_order { if {$net in $nets} { lappend ordered $net } }
+    foreach net $nets { if {$net ni $ordered} { lappend ordered $net } }
+    return $ordered
+}
+set upper_used [in_order $upper_used]
+set lower_used [in_order $lower_used]
 set lower [track_plan $lower_used 1.0 1]
-set upper [track_plan $upper_used [expr {$ytop - 2.0}] -1]
+set upper [track_plan $upper_used [expr {$ytop - 2.5}] -1]
 
 set span {}
 set taken {}
