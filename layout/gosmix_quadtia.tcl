@@ -44,7 +44,7 @@ proc cap {name a nets} {
 }
 proc gap {width} { list gap $width }
 
-# top row, pmos in one well, then the quad against the input pair
+# top row: tail mirrors and cmfb pair in one well, input sinks and quad, both pairs in a second well
 set pd [list vdd vdd vdd]
 set tails [list [mos dt1 pmos 12 0.26 2 $pd]]
 for {set i 1} {$i <= 5} {incr i} { lappend tails [mos t2l$i pmos 48 0.26 8 {s2 ib vdd}] }
@@ -201,12 +201,21 @@ set ytop [expr {$channel + 6.0}]
 
 place_row $top_units top $ytop
 place_row $bottom_units bottom -3.0
-foreach unit $array { lassign $::where([lindex $unit 0]) x y w h; set ::where([lindex $unit 0]) [list $x [expr {-4.0 - $h}] $w $h] }
-foreach unit [concat $comp $capsl $capsr] { lassign $::where([lindex $unit 0]) x y w h; set ::where([lindex $unit 0]) [list $x [expr {-8.0 - $h}] $w $h] }
+
+# the rsil array leaves room for its link tracks, the caps for their tabs
+proc lower_to {units ytop} {
+    foreach unit $units {
+        set name [lindex $unit 0]
+        lassign $::where($name) x y w h
+        set ::where($name) [list $x [expr {$ytop - $h}] $w $h]
+    }
+}
+lower_to $array -4.0
+lower_to [concat $comp $capsl $capsr] -8.0
 
 # the input pair and the rsil array share the axis x = 0
 lassign [extent $stage1] lo bot hi
-shift_units [concat $top_units] [expr {-($lo + $hi) / 2.0}]
+shift_units $top_units [expr {-($lo + $hi) / 2.0}]
 lassign [extent $array] lo bot hi
 shift_units $bottom_units [expr {-($lo + $hi) / 2.0}]
 
