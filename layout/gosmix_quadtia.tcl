@@ -106,12 +106,19 @@ set loads [list [res r1a rppd 1 5.5 {d1a vcm}] [res r1b rppd 1 5.5 {d1b vcm}]]
 set capsl [list [cap cfa 10 {fbp sp}] [cap cia 16 {sp vss}]]
 set capsr [list [cap cib 16 {sn vss}] [cap cfb 10 {fbn sn}]]
 
-# rc segments are chained in x order, so only the two chain ends are terminals here
-set array [list [res rdl rsil 2 204 {vss vss}]]
-foreach tag {b6 a6 b5 a5 b4 a4} { lappend array [res rc$tag rsil 2 204 {}] }
-lappend array [res rfa rsil 2 204 {sp fbp}] [res rfb rsil 2 204 {sn fbn}]
-foreach tag {a3 b3 a2 b2 a1 b1} { lappend array [res rc$tag rsil 2 204 {}] }
-lappend array [res rdr rsil 2 204 {vss vss}]
+# rsil array of 102 um segments: rf in two and the cm sense in twelve, rf common-centroid
+# at the pair axis and the sense mirrored outward; each resistor's segments are chained
+# in x order, so only the two chain ends are terminals
+set array [list [res rdl rsil 2 102 {vss vss}]]
+for {set i 12} {$i > 6} {incr i -1} {
+    lappend array [res rcb$i rsil 2 102 {}] [res rca$i rsil 2 102 {}]
+}
+lappend array [res rfa1 rsil 2 102 {}] [res rfb1 rsil 2 102 {}] \
+    [res rfb2 rsil 2 102 {}] [res rfa2 rsil 2 102 {}]
+for {set i 6} {$i > 0} {incr i -1} {
+    lappend array [res rca$i rsil 2 102 {}] [res rcb$i rsil 2 102 {}]
+}
+lappend array [res rdr rsil 2 102 {vss vss}]
 
 # placement: every unit is generated, then moved so that rows abut a channel at y = 0
 # gencell names an instance only when it makes a new cell, so cells come from
@@ -307,7 +314,7 @@ foreach unit $bottom_units {
     }
 }
 
-# rc chains: alternate far and near links between neighbours in x
+# chains: alternate far and near links between neighbours in x
 proc link {x1 x2 yh ytrack} {
     set over [expr {$ytrack > $yh ? 0.15 : -0.15}]
     foreach x [list $x1 $x2] {
@@ -316,14 +323,14 @@ proc link {x1 x2 yh ytrack} {
     }
     rect m3 [expr {$x1 - 0.15}] [expr {$ytrack - 0.2}] [expr {$x2 + 0.15}] [expr {$ytrack + 0.2}]
 }
-foreach half {a b} track {1.0 2.0} ends {{x tp} {x tn}} {
+foreach {prefix track ends} {rca 1.0 {x tp} rcb 2.0 {x tn} rfa 3.0 {fbp sp} rfb 4.0 {fbn sn}} {
     set segs {}
     foreach unit $array {
-        if {[string match rc$half* [lindex $unit 0]]} { lappend segs [lindex $unit 0] }
+        if {[string match $prefix* [lindex $unit 0]]} { lappend segs [lindex $unit 0] }
     }
     set segs [lsort -command {apply {{p q} {
         expr {[lindex [centre $p] 0] < [lindex [centre $q] 0] ? -1 : 1}}}} $segs]
-    for {set i 0} {$i < 5} {incr i} {
+    for {set i 0} {$i < [llength $segs] - 1} {incr i} {
         set p [lindex $segs $i]; set q [lindex $segs [expr {$i + 1}]]
         set end [expr {$i % 2 == 0 ? "far" : "near"}]
         set yh [head_y $p $end]
