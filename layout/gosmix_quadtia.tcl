@@ -192,8 +192,9 @@ set wide {vdd 2.0 vss 2.0}
 set trunk_space 0.8
 proc trunk_width {net} { expr {[dict exists $::wide $net] ? [dict get $::wide $net] : 0.4} }
 
-# a quiet net runs between the two halves of every differential pair
-set trunk_order {vdd d1a ib d1b s2 tp vcm tn s1 sp vss sn nb fbp x fbn cmi s3 d3a cmo lop lon rfp rfn}
+# the quad's nets run nearest the top row, to keep its stubs short; a quiet net
+# runs between the two halves of every tia pair
+set trunk_order {vdd lop lon rfp rfn d1a ib d1b s2 tp vcm tn s1 sp vss sn nb fbp x fbn cmi s3 d3a cmo}
 
 set top_units [concat $pmos_bias [list [gap 5]] $sinks [list [gap 3]] $quad [list [gap 5]] $pmos_pairs]
 set bottom_units [concat $comp [list [gap 5]] $cmfbn [list [gap 5]] $capsl [list [gap 5]] $array \
