@@ -4,7 +4,7 @@ gosmix_quadtia is the drawn core: the quad and the TIA with the sp, sn and feedb
 
 ## Floorplan
 
-Two rows of devices face a routing channel. Every device pin lands on Metal3 and drops on a vertical Metal4 stub to a Metal3 trunk of its net. The upper half of the channel serves the top row and the lower half the bottom row, and a Metal4 bridge joins the two trunks of a net where no stub runs. A quiet net (a rail, a bias or a common-mode node) runs between the two halves of every differential pair.
+Two rows of devices face a routing channel. Every device pin lands on Metal3 and drops on a vertical Metal4 stub to a Metal3 trunk of its net. The upper half of the channel serves the top row and the lower half the bottom row, and a Metal4 bridge joins the two trunks of a net where no stub runs. The quad's LO and RF trunks run nearest the top row, which keeps their stubs short, and a quiet net (a rail, a bias or a common-mode node) runs between the two halves of every TIA pair.
 
 | Row | Contents, left to right |
 |---|---|
