@@ -9,7 +9,7 @@ LAYOUT := $(BUILD)/layout/gosmix_quadtia.gds
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists seq layout test clean
+.PHONY: all netlists seq layout picture test clean
 
 all: netlists seq layout
 
@@ -36,6 +36,10 @@ $(LAYOUT): layout/gosmix_quadtia.tcl layout/extblock.py
 	@! grep -E "^Error|couldn't find|Couldn't find|invalid command" $(@D)/magic.log
 	@test -s $@
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# the picture is committed, so it is redrawn by hand after a layout change
+picture: $(LAYOUT)
+	$(PYTHON_EXE) doc/layout_png.py $< doc/layout.png
 
 test: all
 	python3 -m pytest -q tests

@@ -12,7 +12,7 @@ COLOURS = {
 }
 
 
-def render(gds, png, width=1400, height=900):
+def render(gds, png, width=1400):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -27,9 +27,11 @@ def render(gds, png, width=1400, height=900):
         node.frame_color = colour
         node.dither_pattern = 1 if (layer, datatype) in ((31, 0), (67, 0), (126, 0)) else 0
         view.insert_layer(view.end_layers(), node)
+    box = layout.top_cell().bbox()
+    height = max(200, round(width * box.height() / box.width()) + 40)
     view.zoom_fit()
     view.save_image(png, width, height)
-    return layout.top_cell().bbox()
+    return box
 
 
 if __name__ == "__main__":
