@@ -250,8 +250,10 @@ proc mos_pins {unit side} {
     landing $xc $yg $side
     pin $ng $xc $yg $side
 
-    foreach {net parity xs ys} [list $nd 0 [expr {$xc - 0.6}] [expr {$yc - $s * $w / 4.0}] \
-                                     $ns 1 [expr {$xc + 0.6}] [expr {$yc + $s * $w / 4.0}]] {
+    # drain and source stubs sit as far from the gate stub as the unit allows
+    set off [expr {max(0.6, min(1.5, [lindex $::where($name) 2] / 2.0 - 0.3))}]
+    foreach {net parity xs ys} [list $nd 0 [expr {$xc - $off}] [expr {$yc - $s * $w / 4.0}] \
+                                     $ns 1 [expr {$xc + $off}] [expr {$yc + $s * $w / 4.0}]] {
         set lo $xs; set hi $xs
         for {set k $parity} {$k <= $nf} {incr k 2} {
             set xk [expr {$xc + ($k - $nf / 2.0) * $pitch}]
