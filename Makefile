@@ -5,10 +5,13 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQ := $(BUILD)/seq/gosmix_seq.spice
+LAYOUT := $(BUILD)/layout/gosmix_quadtia.gds
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists seq test crossings clean
+.PHONY: all netlists seq layout picture test crossings clean
 
-all: netlists seq
+all: netlists seq layout
 
 netlists: $(NETLISTS)
 
@@ -23,6 +26,20 @@ seq: $(SEQ)
 
 $(SEQ): rtl/gosmix_seq.sv flow/synth_seq.sh flow/seq_spice.py
 	bash flow/synth_seq.sh $@
+
+layout: $(LAYOUT)
+
+# magic exits 0 after a script error, so the log is searched as well
+$(LAYOUT): layout/gosmix_quadtia.tcl layout/extblock.py
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >magic.log 2>&1
+	@! grep -E "^Error|couldn't find|Couldn't find|invalid command" $(@D)/magic.log
+	@test -s $@
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# the picture is committed, so it is redrawn by hand after a layout change
+picture: $(LAYOUT)
+	$(PYTHON_EXE) doc/layout_png.py $< doc/layout.png
 
 test: all
 	python3 -m pytest -q tests
