@@ -23,7 +23,7 @@ xloadn ifn ln if_load
 .save v(lp) v(ln) v(vdd) i(vdd) v(x1.vcm) v(x1.lop) v(x1.lon) v(x1.sp) v(x1.sn)
 * quad devices by search, numbered in a layout
 *quad-root x1
-*quad .save {device}[vdss]
+*quad .save {vdss}
 
 .control
 tran 0.5p 6n 0 1p
@@ -33,7 +33,7 @@ let outp = v(lp)
 let outn = v(ln)
 let idd = -i(vdd)
 let vcm = v(x1.vcm)
-*quad let margin_{n} = {device}[vdss] - abs(v({drain}) - v({source}))
+*quad let margin_{n} = {vdss} - abs(v({drain}) - v({source}))
 set wr_singlescale
 set wr_vecnames
 wrdata conv.dat outp outn idd vcm margin_1 margin_2 margin_3 margin_4

@@ -24,7 +24,7 @@ xloadn ifn ln if_load
 .save v(lp) v(ln) v(x1.lop) v(x1.lon) v(x1.sp) v(x1.sn)
 * quad devices by search, numbered in a layout
 *quad-root x1
-*quad .save {device}[vdss]
+*quad .save {vdss}
 
 .control
 tran 0.5p 13n 0 1p
@@ -32,7 +32,7 @@ tran 0.5p 13n 0 1p
 * window of one 100 mhz period after settling
 let outp = v(lp)
 let outn = v(ln)
-*quad let margin_{n} = {device}[vdss] - abs(v({drain}) - v({source}))
+*quad let margin_{n} = {vdss} - abs(v({drain}) - v({source}))
 set wr_singlescale
 set wr_vecnames
 wrdata iip3.dat outp outn margin_1 margin_2 margin_3 margin_4

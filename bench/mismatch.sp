@@ -13,9 +13,9 @@ xrf 0 rf port_50
 xlo 0 lo port_50
 xrfin rf vg rfp rfn 0 gosmix_rfin
 xloin lo vcm lop lon 0 gosmix_loin
-xquad lop lon rfp rfn sp sn 0 gosmix_quad
-*quad-root xquad
-xif sp sn tp tn tp tn tcm tcm fcm fcm iref bias_en clamp_en cm_ok por ifp ifn vg vcm vdd 0 gosmix_ifchain
+xqt lop lon rfp rfn sp sn tp tn tp tn tcm tcm vcm ib_tia vdd 0 gosmix_quadtia
+*quad-root xqt
+xif tp tn fcm fcm iref bias_en clamp_en cm_ok por ifp ifn vg vcm ib_tia vdd 0 gosmix_ifchain
 xloadp ifp lp if_load
 xloadn ifn ln if_load
 
@@ -29,7 +29,7 @@ let offset = v(ifp) - v(ifn)
 echo "offset_v = $&offset"
 let tia_offset = v(tp) - v(tn)
 echo "tia_offset_v = $&tia_offset"
-*quad let quad_id_{n} = {device}[ids]
+*quad let quad_id_{n} = {ids}
 *quad echo "quad_id_{n} = $&quad_id_{n}"
 ac lin 1 500meg 500meg
 let zt = mag(v(tp) - v(tn))

@@ -15,9 +15,9 @@ xrf 0 rf port_50
 xlo 0 lo port_50
 xrfin rf vg rfp rfn 0 gosmix_rfin
 xloin lo vcm lop lon 0 gosmix_loin
-xquad lop lon rfp rfn sp sn 0 gosmix_quad
-*quad-root xquad
-xif sp sn fbp fbn tp tn tcmo tcmi fcmo fcmi iref bias_en clamp_en cm_ok por ifp ifn vg vcm vdd 0 gosmix_ifchain
+xqt lop lon rfp rfn sp sn fbp fbn tp tn tcmo tcmi vcm ib_tia vdd 0 gosmix_quadtia
+*quad-root xqt
+xif tp tn fcmo fcmi iref bias_en clamp_en cm_ok por ifp ifn vg vcm ib_tia vdd 0 gosmix_ifchain
 xloadp ifp lp if_load
 xloadn ifn ln if_load
 
@@ -37,7 +37,7 @@ set wr_vecnames
 
 * idle quad current, the tia sinks must take all of the rf dc current
 op
-*quad let quad_id_{n} = abs({device}[ids])
+*quad let quad_id_{n} = abs({ids})
 let quad_idc = quad_id_1
 if quad_id_2 > quad_idc
   let quad_idc = quad_id_2

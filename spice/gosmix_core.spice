@@ -1,4 +1,4 @@
-* gosmix_core: baluns, quad, tia, if amplifier, buffers and bias
+* gosmix_core: baluns, drawn quad and tia, if amplifier, buffers and bias
 
 * rf input: balun tap for the voltage step-up, tuned at the gates
 .subckt gosmix_rfin rf vg rfp rfn vss
@@ -16,9 +16,8 @@ xwirep lop vss cparasitic c=10f
 xwiren lon vss cparasitic c=10f
 .ends gosmix_loin
 
-* if chain with its three loops open at cell ports
-.subckt gosmix_ifchain sp sn fbp fbn tp tn tcmo tcmi fcmo fcmi iref bias_en clamp_en cm_ok por ifp ifn vg vcm vdd vss
-xtia sp sn fbp fbn tp tn tcmo tcmi vcm ib_tia vdd vss gosmix_tia
+* if chain after the tia, its servo loop open at cell ports
+.subckt gosmix_ifchain tp tn fcmo fcmi iref bias_en clamp_en cm_ok por ifp ifn vg vcm ib_tia vdd vss
 xifamp tp tn ap an ib_if vdd vss gosmix_ifamp
 xbuf ap an ifp ifn bias_en clamp_en vifcm fcmo fcmi ib_buf vdd vss gosmix_buf
 xbias iref bias_en clamp_en ifp ifn vg vcm vifcm ib_tia ib_if ib_buf cm_ok por vdd vss gosmix_bias
@@ -34,8 +33,8 @@ xwireib3 ib_buf vss cparasitic c=30f
 .subckt gosmix_core rf lo iref bias_en clamp_en cm_ok por ifp ifn vdd vss
 xrfin rf vg rfp rfn vss gosmix_rfin
 xloin lo vcm lop lon vss gosmix_loin
-xquad lop lon rfp rfn sp sn vss gosmix_quad
 
-* tia feedback, tia cmfb and if servo joined here
-xifchain sp sn tp tn tp tn tcm tcm fcm fcm iref bias_en clamp_en cm_ok por ifp ifn vg vcm vdd vss gosmix_ifchain
+* tia feedback, tia cmfb and if servo joined here; the core's wire loads come from its extraction
+xqt lop lon rfp rfn sp sn tp tn tp tn tcm tcm vcm ib_tia vdd vss gosmix_quadtia
+xifchain tp tn fcm fcm iref bias_en clamp_en cm_ok por ifp ifn vg vcm ib_tia vdd vss gosmix_ifchain
 .ends gosmix_core

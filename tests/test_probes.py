@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 from gosmeas import MeasureError  # noqa: E402
-from gosmeas.probes import expand, quad_devices  # noqa: E402
+from gosmeas.probes import expand, fields, quad_devices  # noqa: E402
 
 QUAD = """.subckt gosmix_quad lop lon rfp rfn sp sn vss
 XM1 lop rfp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
@@ -35,20 +35,30 @@ xquad lop lon rfp rfn sp sn vss gosmix_quad
 
 def test_schematic_devices_and_nodes():
     found = quad_devices(QUAD, "xquad", ["a", "b", "c", "d", "e", "f", "0"], "gosmix_quad")
-    assert [device for device, _, _ in found] == [f"@n.xquad.xm{k}.nsg13_lv_nmos" for k in range(1, 5)]
+    assert [units for units, _, _ in found] == [[(f"@n.xquad.xm{k}.nsg13_lv_nmos", 1)] for k in range(1, 5)]
     assert found[0][1:] == ("a", "e")
     assert found[3][1:] == ("b", "f")
 
 
 def test_inner_nets_take_the_instance_path():
     found = quad_devices(QUAD + CORE, "x1", ["lo", "rf", "0"], "core")
-    assert found[0] == ("@n.x1.xquad.xm1.nsg13_lv_nmos", "x1.lop", "x1.sp")
+    assert found[0] == ([("@n.x1.xquad.xm1.nsg13_lv_nmos", 1)], "x1.lop", "x1.sp")
 
 
 def test_flat_extraction_keeps_its_terminal_order():
     found = quad_devices(EXTRACTED, "xqt", ["lop", "lon", "rfp", "rfn", "sp", "sn", "0"], "gosmix_quadtia")
-    assert sorted(device for device, _, _ in found) == sorted(f"@n.xqt.x{k}.nsg13_lv_nmos" for k in (0, 3, 7, 9))
-    assert ("@n.xqt.x0.nsg13_lv_nmos", "sn", "lop") in found
+    assert ([("@n.xqt.x0.nsg13_lv_nmos", -1)], "lop", "sn") in found
+    assert ([("@n.xqt.x7.nsg13_lv_nmos", 1)], "lop", "sp") in found
+
+
+def test_parallel_units_form_one_device_with_signed_currents():
+    split = EXTRACTED.replace(".ends", "X12 sp rfp lop vss sg13_lv_nmos w=2u l=0.13u\n.ends")
+    found = quad_devices(split, "xqt", ["lop", "lon", "rfp", "rfn", "sp", "sn", "0"], "gosmix_quadtia")
+    units, lo, far = next(device for device in found if device[2] == "sp" and device[1] == "lop")
+    assert units == [("@n.xqt.x7.nsg13_lv_nmos", 1), ("@n.xqt.x12.nsg13_lv_nmos", -1)]
+    values = fields(units, lo, far, 2)
+    assert values["ids"] == "(+ @n.xqt.x7.nsg13_lv_nmos[ids] - @n.xqt.x12.nsg13_lv_nmos[ids])"
+    assert values["vdss"] == "@n.xqt.x7.nsg13_lv_nmos[vdss]"
 
 
 def test_three_devices_fail():
@@ -63,7 +73,7 @@ def test_wrong_net_count_fails():
 
 
 def test_expand_fills_each_template():
-    deck = QUAD + "xq a b c d e f 0 gosmix_quad\n*quad-root xq\n.control\n*quad let m_{n} = {device}[vdss] - v({drain})\n.endc\n"
+    deck = QUAD + "xq a b c d e f 0 gosmix_quad\n*quad-root xq\n.control\n*quad let m_{n} = {vdss} - v({drain})\n.endc\n"
     text = expand(deck)
     assert "let m_1 = @n.xq.xm1.nsg13_lv_nmos[vdss] - v(a)" in text
     assert "let m_4 = @n.xq.xm4.nsg13_lv_nmos[vdss] - v(b)" in text

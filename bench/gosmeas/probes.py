@@ -28,11 +28,13 @@ def subcircuits(netlist):
 def quad_devices(netlist, instance, nets, cell):
     """The quad's four nMOS below an instance: gate on rfp or rfn, drain or source on lop or lon.
 
-    Each is (device path, drain node, source node) with node names as the deck sees them, so that
-    the same search serves a schematic and a flat extraction, whose devices are numbered.
+    A layout may draw a device as parallel units and may swap drain and source, so units with the
+    same gate and terminals form one device. Each device is (units, LO node, source node): units
+    are (probe path, sign) with the sign that turns the unit's ids into the current from the LO
+    node to the source node, and nodes are named as the deck sees them.
     """
     cells = subcircuits(netlist)
-    found = []
+    devices = {}
 
     def node(path, mapping, net):
         return mapping.get(net, f"{path}.{net}")
@@ -44,8 +46,10 @@ def quad_devices(netlist, instance, nets, cell):
             if master == "sg13_lv_nmos" and len(inst_nets) == 4:
                 drain, gate, source, _ = inst_nets
                 if gate in ("rfp", "rfn") and {drain, source} & {"lop", "lon"}:
-                    found.append((f"@n.{path}.{inst}.nsg13_lv_nmos", node(path, mapping, drain),
-                                  node(path, mapping, source)))
+                    sign = 1 if drain in ("lop", "lon") else -1
+                    lo, far = (drain, source) if sign > 0 else (source, drain)
+                    key = (node(path, mapping, gate), node(path, mapping, lo), node(path, mapping, far))
+                    devices.setdefault(key, []).append((f"@n.{path}.{inst}.nsg13_lv_nmos", sign))
             elif master in cells:
                 ports = cells[master]["ports"]
                 if len(ports) != len(inst_nets):
@@ -56,14 +60,21 @@ def quad_devices(netlist, instance, nets, cell):
     if cell.lower() not in cells:
         raise MeasureError(f"no subcircuit {cell} in the netlist")
     walk(instance.lower(), cell.lower(), {port: net.lower() for port, net in zip(cells[cell.lower()]["ports"], nets)}, 0)
-    if len(found) != 4:
-        raise MeasureError(f"found {len(found)} quad devices in {cell}, not 4")
-    return found
+    if len(devices) != 4:
+        raise MeasureError(f"found {len(devices)} quad devices in {cell}, not 4")
+    return [(units, lo, far) for (_, lo, far), units in devices.items()]
+
+
+def fields(units, lo, far, number):
+    """Template values of one device: {ids} sums its units from the LO node, {vdss} is its first
+    unit's, which parallel units at the same terminal voltages share."""
+    ids = " ".join(f"{'+' if sign > 0 else '-'} {path}[ids]" for path, sign in units)
+    return {"n": number, "ids": f"({ids})", "vdss": f"{units[0][0]}[vdss]", "drain": lo, "source": far}
 
 
 def expand(text):
-    """Each '*quad ' line becomes four lines, one a quad device, with {n}, {device}, {drain} and
-    {source} filled in; the devices are found below the instance that '*quad-root' names."""
+    """Each '*quad ' line becomes four lines, one a quad device, with {n}, {ids}, {vdss}, {drain}
+    and {source} filled in; the devices are found below the instance that '*quad-root' names."""
     lines = text.splitlines()
     roots = [line for line in lines if line.lower().startswith(ROOT_LINE)]
     if len(roots) != 1:
@@ -80,16 +91,16 @@ def expand(text):
             instance = line.split()
     if instance is None:
         raise MeasureError(f"the deck has no top-level instance {root}")
-    fields = [field for field in instance if "=" not in field]
-    devices = quad_devices(text, fields[0], fields[1:-1], fields[-1])
+    words = [word for word in instance if "=" not in word]
+    devices = quad_devices(text, words[0], words[1:-1], words[-1])
     out = []
     for line in lines:
         if line.lower().startswith(ROOT_LINE):
             continue
         if line.startswith(TEMPLATE):
             template = line[len(TEMPLATE):]
-            for number, (device, drain, source) in enumerate(devices, 1):
-                out.append(template.format(n=number, device=device, drain=drain, source=source))
+            for number, (units, lo, far) in enumerate(devices, 1):
+                out.append(template.format(**fields(units, lo, far, number)))
         else:
             out.append(line)
     return "\n".join(out) + "\n"
