@@ -3,7 +3,7 @@
 * rf input: balun tap for the voltage step-up, tuned at the gates
 .subckt gosmix_rfin rf vg rfp rfn vss
 xbalun rf_nc rf vg rfp rfn vss gosmix_balun
-xtune rfp rfn cap_cmim w=7.6u l=7.6u m=1
+xtune rfp rfn cap_cmim w=8u l=8u m=1
 xwirep rfp vss cparasitic c=10f
 xwiren rfn vss cparasitic c=10f
 .ends gosmix_rfin

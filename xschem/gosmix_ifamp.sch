@@ -79,7 +79,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 820 -640 0 0 {name=MATN w=20u l=0.26u ng=4 m=1 mo
 T {stage a tail half, 0.5 ma} 850 -600 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1080 -670 0 1 {name=l41 lab=sap}
 C {lab_pin.sym} 1080 -610 0 1 {name=l42 lab=san}
-C {sg13g2_pr/rppd.sym} 1080 -640 0 0 {name=RAD body=vss w=2u l=1.4u b=0 m=1 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1080 -640 0 0 {name=RAD body=vss w=2u l=2u b=0 m=1 model=rppd spiceprefix=X}
 T {degeneration for linearity} 1110 -600 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1360 -670 0 1 {name=l43 lab=dan}
 C {lab_pin.sym} 1320 -640 0 0 {name=l44 lab=ga}
@@ -95,12 +95,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 -860 0 0 {name=MAN w=20u l=0.13u ng=4 m=1 mod
 T {stage a pair} 330 -820 0 0 0.15 0.15 {}
 C {lab_pin.sym} 560 -890 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 560 -830 0 1 {name=l52 lab=dap}
-C {sg13g2_pr/rppd.sym} 560 -860 0 0 {name=RAL1 body=vss w=2u l=5u b=0 m=1 model=rppd spiceprefix=X}
-T {stage a load, gain near 2 with degeneration} 590 -820 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 560 -860 0 0 {name=RAL1 body=vss w=2u l=4.1u b=0 m=1 model=rppd spiceprefix=X}
+T {stage a load, sets the conversion gain} 590 -820 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 -890 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 820 -830 0 1 {name=l54 lab=dan}
-C {sg13g2_pr/rppd.sym} 820 -860 0 0 {name=RAL2 body=vss w=2u l=5u b=0 m=1 model=rppd spiceprefix=X}
-T {stage a load, gain near 2 with degeneration} 850 -820 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 820 -860 0 0 {name=RAL2 body=vss w=2u l=4.1u b=0 m=1 model=rppd spiceprefix=X}
+T {stage a load, sets the conversion gain} 850 -820 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1080 -890 0 1 {name=l55 lab=dap}
 C {lab_pin.sym} 1080 -830 0 1 {name=l56 lab=gb}
 C {sg13g2_pr/cap_cmim.sym} 1080 -860 0 0 {name=CBP w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
@@ -135,8 +135,8 @@ C {sg13g2_pr/rppd.sym} 1340 -1080 0 0 {name=RBD body=vss w=2u l=1.4u b=0 m=1 mod
 T {degeneration for the output swing} 1370 -1040 0 0 0.15 0.15 {}
 C {lab_pin.sym} 300 -1330 0 1 {name=l73 lab=sbp}
 C {lab_pin.sym} 300 -1270 0 1 {name=l74 lab=sbn}
-C {sg13g2_pr/cap_cmim.sym} 300 -1300 0 0 {name=CBD w=18u l=18u m=1 model=cap_cmim spiceprefix=X}
-T {zero near 1.5 ghz lifts the band edge} 330 -1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -1300 0 0 {name=CBD w=30u l=30u m=1 model=cap_cmim spiceprefix=X}
+T {zero near 0.65 ghz, peaking with cad} 330 -1260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 580 -1330 0 1 {name=l75 lab=outn}
 C {lab_pin.sym} 540 -1300 0 0 {name=l76 lab=gb}
 C {lab_pin.sym} 580 -1270 0 1 {name=l77 lab=sbp}
@@ -165,3 +165,7 @@ C {lab_pin.sym} 560 -1550 0 1 {name=l89 lab=outn}
 C {lab_pin.sym} 560 -1490 0 1 {name=l90 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 560 -1520 0 0 {name=CW2 C=20f model=cparasitic spiceprefix=X}
 T {output to follower wiring} 590 -1480 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 -1550 0 1 {name=l91 lab=sap}
+C {lab_pin.sym} 820 -1490 0 1 {name=l92 lab=san}
+C {sg13g2_pr/cap_cmim.sym} 820 -1520 0 0 {name=CAD w=32u l=32u m=1 model=cap_cmim spiceprefix=X}
+T {zero near 0.6 ghz offsets the tia feedback pole, 0.9 ghz at slow and hot} 850 -1480 0 0 0.15 0.15 {}
