@@ -1,6 +1,7 @@
 * gosmix_core: baluns, quad, tia, if amplifier, buffers and bias
 
 * rf input: balun tap for the voltage step-up, tuned at the gates
+* the mim is sized so that either capacitor corner loses about the same gain at 28.5 ghz
 .subckt gosmix_rfin rf vg rfp rfn vss
 xbalun rf_nc rf vg rfp rfn vss gosmix_balun
 xtune rfp rfn cap_cmim w=8u l=8u m=1

@@ -136,7 +136,7 @@ T {degeneration for the output swing} 1370 -1040 0 0 0.15 0.15 {}
 C {lab_pin.sym} 300 -1330 0 1 {name=l73 lab=sbp}
 C {lab_pin.sym} 300 -1270 0 1 {name=l74 lab=sbn}
 C {sg13g2_pr/cap_cmim.sym} 300 -1300 0 0 {name=CBD w=30u l=30u m=1 model=cap_cmim spiceprefix=X}
-T {zero near 0.65 ghz, peaking with cad} 330 -1260 0 0 0.15 0.15 {}
+T {zero near 0.55 ghz} 330 -1260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 580 -1330 0 1 {name=l75 lab=outn}
 C {lab_pin.sym} 540 -1300 0 0 {name=l76 lab=gb}
 C {lab_pin.sym} 580 -1270 0 1 {name=l77 lab=sbp}
@@ -168,4 +168,4 @@ T {output to follower wiring} 590 -1480 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 -1550 0 1 {name=l91 lab=sap}
 C {lab_pin.sym} 820 -1490 0 1 {name=l92 lab=san}
 C {sg13g2_pr/cap_cmim.sym} 820 -1520 0 0 {name=CAD w=32u l=32u m=1 model=cap_cmim spiceprefix=X}
-T {zero near 0.6 ghz offsets the tia feedback pole, 0.9 ghz at slow and hot} 850 -1480 0 0 0.15 0.15 {}
+T {zero near 0.35 ghz holds the band edge at slow and hot, where the tia feedback pole falls to 0.9 ghz} 850 -1480 0 0 0.15 0.15 {}
