@@ -9,8 +9,14 @@ gosmix start-up with power-down low through a 1 us supply ramp
 * power-down never asserted; the power-on reset holds the sequencer
 vpd pd_src 0 0
 
+* the run ends 3.6 us after ready rises, or at 14 us without it
 .control
-tran 1n 12u 0 2n
+stop when v(ready) > 0.5
+tran 1n 14u 0 2n
+let t_end = time[length(time) - 1] + 3.6u
+delete all
+stop when time > $&t_end
+resume
 let idd = -i(vdd)
 let cmv = (v(ifp) + v(ifn)) / 2
 let ready = v(ready)

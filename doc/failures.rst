@@ -38,3 +38,9 @@ Handover dip of 22 mV at clamp release
 
 Transient stops at the cm_ok edge
    Wake and start-up runs stopped with 'timestep too small' at the cm_ok transition, at typical in one run and at slow_cold in another. The control nets between the sequencer and the core got their estimated wire loads (20 fF), and the reference pin its 150 fF pad capacitance in the benches.
+
+Start-up run stopped at the PD pin
+   With the reference core moved into its own run, the start-up run at typical stopped at 6.6 us with 'timestep too small' at node pd. The PD and clock pins were driven from 50 Ohm with nothing on them but gate capacitance. Every bench now puts 150 fF of pad capacitance on both pins, as it does on the other pins.
+
+Quad probes lost on the extracted core
+   The layout draws each quad device as two single-finger units and extraction numbers them, so the benches' probes by device name found nothing. The decks now name the quad by template lines, and the benches find the four devices by their gate and terminal nets in the netlist, summing the units of each with the sign of their drain.
