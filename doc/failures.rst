@@ -44,3 +44,15 @@ Start-up run stopped at the PD pin
 
 Quad probes lost on the extracted core
    The layout draws each quad device as two single-finger units and extraction numbers them, so the benches' probes by device name found nothing. The decks now name the quad by template lines, and the benches find the four devices by their gate and terminal nets in the netlist, summing the units of each with the sign of their drain.
+
+IF bandwidth at slow and hot set by the TIA, not the RF tank
+   With a differential current into sp and sn, the IF path alone fell 3 dB at 1.0 GHz at slow_hot. The feedback rsil reaches about 1.06 kOhm there (its corner and 3100 ppm/K), which puts the TIA's Rf Cf pole near 0.9 GHz. The tank had been lifting that band edge by about 1.2 dB. Capacitors across the degeneration of both IF pairs (zeros near 0.35 and 0.55 GHz) hold the band edge at 1.28 GHz on the schematic.
+
+RF tank tuned 1.5 GHz high
+   An AC run of the RF input alone put the tank's peak at 30.0 GHz at typical and 31.1 GHz at the fast capacitor corner, 4.8 dB down at 28.5 GHz, which left fast_cold at 3.47 dB. Swapping one library at a time at fast_cold showed the MIM corner worth 2.4 dB and rsil 1.2 dB. The tuning MIM went from 7.6 to 8.0 um, so both capacitor corners lose about the same, and fast_cold rose to 5.67 dB on the schematic.
+
+MOS capacitors and rsil degeneration rejected for the gain spread
+   A MOS tuning capacitor cost 1.5 dB of peak gain and moved the peak 1.26 GHz between the ff and ss gate corners, no better than the MIM. rsil degeneration in the first IF pair tracked the TIA pole but changed nothing at 500 MHz and above.
+
+RF tank detuned by the drawn core
+   The extraction puts 15 to 16 fF on each gate net against the 5 fF that the quad's schematic estimated, which lowers the tank. On the extracted core with the 8.0 um MIM, slow_cold fell to 5.24 dB and the bandwidth at slow_hot to 1.17 GHz. A 7.8 um MIM recentres the tank for the extraction: 6.03 to 9.77 dB over the five corners and 1.24 GHz at slow_hot.

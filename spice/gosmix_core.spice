@@ -1,10 +1,11 @@
 * gosmix_core: baluns, drawn quad and tia, if amplifier, buffers and bias
 
 * rf input: balun tap for the voltage step-up, tuned at the gates
-* the mim is sized so that either capacitor corner loses about the same gain at 28.5 ghz
+* the mim is sized so that either capacitor corner loses about the same gain at 28.5 ghz,
+* with the gate capacitance of the extracted core (about 10 ff a side over the schematic's)
 .subckt gosmix_rfin rf vg rfp rfn vss
 xbalun rf_nc rf vg rfp rfn vss gosmix_balun
-xtune rfp rfn cap_cmim w=8u l=8u m=1
+xtune rfp rfn cap_cmim w=7.8u l=7.8u m=1
 xwirep rfp vss cparasitic c=10f
 xwiren rfn vss cparasitic c=10f
 .ends gosmix_rfin
