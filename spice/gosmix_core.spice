@@ -1,4 +1,4 @@
-* gosmix_core: baluns, quad, tia, if amplifier, buffers and bias
+* gosmix_core: baluns, quad, tia, if amplifier, buffers, if common-mode loop and bias
 
 * rf input: balun tap for the voltage step-up, tuned at the gates
 .subckt gosmix_rfin rf vg rfp rfn vss
@@ -20,8 +20,10 @@ xwiren lon vss cparasitic c=10f
 .subckt gosmix_ifchain sp sn fbp fbn tp tn tcmo tcmi fcmo fcmi iref bias_en clamp_en cm_ok por ifp ifn vg vcm vdd vss
 xtia sp sn fbp fbn tp tn tcmo tcmi vcm ib_tia vdd vss gosmix_tia
 xifamp tp tn ap an ib_if vdd vss gosmix_ifamp
-xbuf ap an ifp ifn bias_en clamp_en vifcm fcmo fcmi ib_buf vdd vss gosmix_buf
-xbias iref bias_en clamp_en ifp ifn vg vcm vifcm ib_tia ib_if ib_buf cm_ok por vdd vss gosmix_bias
+xbuf ap an ifp ifn clamp_en fcmi ib_buf vdd vss gosmix_buf
+xifcm ifp ifn vifcm iref ib_buf bias_en clamp_en fcmo cm_ok vdd vss gosmix_ifcm
+xbias iref bias_en vg vcm vifcm ib_tia ib_if ib_buf vdd vss gosmix_bias
+xpor por vdd vss gosmix_por
 xwiretp tp vss cparasitic c=10f
 xwiretn tn vss cparasitic c=10f
 xwirevcm vcm vss cparasitic c=40f
@@ -29,6 +31,8 @@ xwirevg vg vss cparasitic c=40f
 xwireib1 ib_tia vss cparasitic c=30f
 xwireib2 ib_if vss cparasitic c=30f
 xwireib3 ib_buf vss cparasitic c=30f
+xwirecm fcmo vss cparasitic c=30f
+xwirevifcm vifcm vss cparasitic c=20f
 .ends gosmix_ifchain
 
 .subckt gosmix_core rf lo iref bias_en clamp_en cm_ok por ifp ifn vdd vss

@@ -1,0 +1,537 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} 40 -40 0 0 {name=p1 lab=ifp}
+C {iopin.sym} 40 -70 0 0 {name=p2 lab=ifn}
+C {ipin.sym} 40 -100 0 0 {name=p3 lab=vifcm}
+C {ipin.sym} 40 -130 0 0 {name=p4 lab=iref}
+C {ipin.sym} 40 -160 0 0 {name=p5 lab=ib}
+C {ipin.sym} 40 -190 0 0 {name=p6 lab=bias_en}
+C {ipin.sym} 40 -220 0 0 {name=p7 lab=clamp_en}
+C {opin.sym} 40 -250 0 0 {name=p8 lab=cmo}
+C {opin.sym} 40 -280 0 0 {name=p9 lab=cm_ok}
+C {iopin.sym} 40 -310 0 0 {name=p10 lab=vdd}
+C {iopin.sym} 40 -340 0 0 {name=p11 lab=vss}
+C {lab_pin.sym} 320 -230 0 1 {name=l1 lab=bias_b}
+C {lab_pin.sym} 280 -200 0 0 {name=l2 lab=bias_en}
+C {lab_pin.sym} 320 -170 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 320 -200 0 1 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=MI1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bias_en inverter} 330 -160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -170 0 1 {name=l5 lab=bias_b}
+C {lab_pin.sym} 540 -200 0 0 {name=l6 lab=bias_en}
+C {lab_pin.sym} 580 -230 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} 580 -200 0 1 {name=l8 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -200 0 0 {name=MI2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bias_en inverter} 590 -160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -230 0 1 {name=l9 lab=ceb}
+C {lab_pin.sym} 800 -200 0 0 {name=l10 lab=bias_en}
+C {lab_pin.sym} 840 -170 0 1 {name=l11 lab=cex}
+C {lab_pin.sym} 840 -200 0 1 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -200 0 0 {name=MI3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp drive nand} 850 -160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -230 0 1 {name=l13 lab=cex}
+C {lab_pin.sym} 1060 -200 0 0 {name=l14 lab=clamp_en}
+C {lab_pin.sym} 1100 -170 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 1100 -200 0 1 {name=l16 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -200 0 0 {name=MI4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp drive nand} 1110 -160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -170 0 1 {name=l17 lab=ceb}
+C {lab_pin.sym} 1320 -200 0 0 {name=l18 lab=bias_en}
+C {lab_pin.sym} 1360 -230 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 1360 -200 0 1 {name=l20 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -200 0 0 {name=MI5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamp drive nand} 1370 -160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -390 0 1 {name=l21 lab=ceb}
+C {lab_pin.sym} 280 -420 0 0 {name=l22 lab=clamp_en}
+C {lab_pin.sym} 320 -450 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 320 -420 0 1 {name=l24 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -420 0 0 {name=MI6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamp drive nand} 330 -380 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -450 0 1 {name=l25 lab=ce}
+C {lab_pin.sym} 540 -420 0 0 {name=l26 lab=ceb}
+C {lab_pin.sym} 580 -390 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 580 -420 0 1 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -420 0 0 {name=MI7 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp drive inverter} 590 -380 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -390 0 1 {name=l29 lab=ce}
+C {lab_pin.sym} 800 -420 0 0 {name=l30 lab=ceb}
+C {lab_pin.sym} 840 -450 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 840 -420 0 1 {name=l32 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -420 0 0 {name=MI8 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamp drive inverter} 850 -380 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -450 0 1 {name=l33 lab=pb}
+C {lab_pin.sym} 1060 -420 0 0 {name=l34 lab=iref}
+C {lab_pin.sym} 1100 -390 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 1100 -420 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -420 0 0 {name=MB1 w=0.5u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {always-on bias from iref, 0.25 ua} 1110 -380 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -390 0 1 {name=l37 lab=pb}
+C {lab_pin.sym} 1320 -420 0 0 {name=l38 lab=pb}
+C {lab_pin.sym} 1360 -450 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 1360 -420 0 1 {name=l40 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -420 0 0 {name=MB2 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {always-on bias diode} 1370 -380 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -610 0 1 {name=l41 lab=s1}
+C {lab_pin.sym} 280 -640 0 0 {name=l42 lab=pb}
+C {lab_pin.sym} 320 -670 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 320 -640 0 1 {name=l44 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -640 0 0 {name=MT w=4u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair tail, 1 ua in every state} 330 -600 0 0 0.15 0.15 {}
+C {lab_pin.sym} 560 -670 0 1 {name=l45 lab=ifp}
+C {lab_pin.sym} 560 -610 0 1 {name=l46 lab=sns}
+C {sg13g2_pr/rhigh.sym} 560 -640 0 0 {name=RSP body=vss w=0.5u l=40u b=0 m=1 model=rhigh spiceprefix=X}
+T {pin sense, 110 kohm} 590 -600 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 -670 0 1 {name=l47 lab=ifn}
+C {lab_pin.sym} 820 -610 0 1 {name=l48 lab=sns}
+C {sg13g2_pr/rhigh.sym} 820 -640 0 0 {name=RSN body=vss w=0.5u l=40u b=0 m=1 model=rhigh spiceprefix=X}
+T {pin sense, 110 kohm} 850 -600 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -610 0 1 {name=l49 lab=d1a}
+C {lab_pin.sym} 1060 -640 0 0 {name=l50 lab=sns}
+C {lab_pin.sym} 1100 -670 0 1 {name=l51 lab=s1}
+C {lab_pin.sym} 1100 -640 0 1 {name=l52 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -640 0 0 {name=M1A w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair, pin side} 1110 -600 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -610 0 1 {name=l53 lab=o1}
+C {lab_pin.sym} 1320 -640 0 0 {name=l54 lab=vifcm}
+C {lab_pin.sym} 1360 -670 0 1 {name=l55 lab=s1}
+C {lab_pin.sym} 1360 -640 0 1 {name=l56 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -640 0 0 {name=M1B w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair, reference side} 1370 -600 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -890 0 1 {name=l57 lab=d1a}
+C {lab_pin.sym} 280 -860 0 0 {name=l58 lab=d1a}
+C {lab_pin.sym} 320 -830 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 320 -860 0 1 {name=l60 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -860 0 0 {name=M1LA w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {first stage mirror} 330 -820 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -890 0 1 {name=l61 lab=o1}
+C {lab_pin.sym} 540 -860 0 0 {name=l62 lab=d1a}
+C {lab_pin.sym} 580 -830 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 580 -860 0 1 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -860 0 0 {name=M1LB w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {first stage mirror} 590 -820 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -890 0 1 {name=l65 lab=pb2}
+C {lab_pin.sym} 800 -860 0 0 {name=l66 lab=iref}
+C {lab_pin.sym} 840 -830 0 1 {name=l67 lab=b3x}
+C {lab_pin.sym} 840 -860 0 1 {name=l68 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -860 0 0 {name=MB3 w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second stage bias, 10 ua} 850 -820 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -890 0 1 {name=l69 lab=b3x}
+C {lab_pin.sym} 1060 -860 0 0 {name=l70 lab=bias_en}
+C {lab_pin.sym} 1100 -830 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 1100 -860 0 1 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -860 0 0 {name=MB4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {off in power-down} 1110 -820 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -830 0 1 {name=l73 lab=pb2}
+C {lab_pin.sym} 1320 -860 0 0 {name=l74 lab=pb2}
+C {lab_pin.sym} 1360 -890 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 1360 -860 0 1 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -860 0 0 {name=MB5 w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second stage bias diode} 1370 -820 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -1050 0 1 {name=l77 lab=pb2}
+C {lab_pin.sym} 280 -1080 0 0 {name=l78 lab=bias_en}
+C {lab_pin.sym} 320 -1110 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} 320 -1080 0 1 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -1080 0 0 {name=MB6 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {off in power-down} 330 -1040 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -1110 0 1 {name=l81 lab=cmo}
+C {lab_pin.sym} 540 -1080 0 0 {name=l82 lab=o1}
+C {lab_pin.sym} 580 -1050 0 1 {name=l83 lab=m2x}
+C {lab_pin.sym} 580 -1080 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -1080 0 0 {name=M2N w=16u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second stage, 32 ua at the balanced first stage} 590 -1040 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -1110 0 1 {name=l85 lab=m2x}
+C {lab_pin.sym} 800 -1080 0 0 {name=l86 lab=pwb}
+C {lab_pin.sym} 840 -1050 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 840 -1080 0 1 {name=l88 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -1080 0 0 {name=M2NS w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {off in the precharge window} 850 -1040 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -1050 0 1 {name=l89 lab=cmo}
+C {lab_pin.sym} 1060 -1080 0 0 {name=l90 lab=pb2}
+C {lab_pin.sym} 1100 -1110 0 1 {name=l91 lab=m2y}
+C {lab_pin.sym} 1100 -1080 0 1 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -1080 0 0 {name=M2L w=12.8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second stage load, 32 ua, 0.13 v from vdd at slow and cold} 1110 -1040 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -1050 0 1 {name=l93 lab=m2y}
+C {lab_pin.sym} 1320 -1080 0 0 {name=l94 lab=pw}
+C {lab_pin.sym} 1360 -1110 0 1 {name=l95 lab=vdd}
+C {lab_pin.sym} 1360 -1080 0 1 {name=l96 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -1080 0 0 {name=M2LS w=16u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {off in the precharge window} 1370 -1040 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -1330 0 1 {name=l97 lab=cmo}
+C {lab_pin.sym} 280 -1300 0 0 {name=l98 lab=bias_b}
+C {lab_pin.sym} 320 -1270 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 320 -1300 0 1 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1300 0 0 {name=MOFF w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower gates low in power-down, blocks header leakage} 330 -1260 0 0 0.15 0.15 {}
+C {lab_pin.sym} 560 -1330 0 1 {name=l101 lab=cc}
+C {lab_pin.sym} 560 -1270 0 1 {name=l102 lab=cmo}
+C {sg13g2_pr/cap_cmim.sym} 560 -1300 0 0 {name=CC w=16u l=16u m=1 model=cap_cmim spiceprefix=X}
+T {miller compensation} 590 -1260 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -1330 0 1 {name=l103 lab=o1}
+C {lab_pin.sym} 800 -1300 0 0 {name=l104 lab=pwb}
+C {lab_pin.sym} 840 -1270 0 1 {name=l105 lab=cc}
+C {lab_pin.sym} 840 -1300 0 1 {name=l106 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -1300 0 0 {name=MCC1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {miller cap on the first stage output} 850 -1260 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -1330 0 1 {name=l107 lab=d1a}
+C {lab_pin.sym} 1060 -1300 0 0 {name=l108 lab=pw}
+C {lab_pin.sym} 1100 -1270 0 1 {name=l109 lab=cc}
+C {lab_pin.sym} 1100 -1300 0 1 {name=l110 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -1300 0 0 {name=MCC2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {miller cap parked on the mirror diode in the precharge window} 1110 -1260 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -1330 0 1 {name=l111 lab=o1}
+C {lab_pin.sym} 1320 -1300 0 0 {name=l112 lab=pw}
+C {lab_pin.sym} 1360 -1270 0 1 {name=l113 lab=d1a}
+C {lab_pin.sym} 1360 -1300 0 1 {name=l114 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -1300 0 0 {name=MOD w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {first stage held balanced in the precharge window} 1370 -1260 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -1490 0 1 {name=l115 lab=vclamp}
+C {lab_pin.sym} 280 -1520 0 0 {name=l116 lab=pb}
+C {lab_pin.sym} 320 -1550 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 320 -1520 0 1 {name=l118 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -1520 0 0 {name=MH1 w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {power-down hold source, 0.5 ua} 330 -1480 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -1550 0 1 {name=l119 lab=vclamp}
+C {lab_pin.sym} 540 -1520 0 0 {name=l120 lab=o1}
+C {lab_pin.sym} 580 -1490 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 580 -1520 0 1 {name=l122 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -1520 0 0 {name=MH2 w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {power-down hold sink, density of m1lb} 590 -1480 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -1550 0 1 {name=l123 lab=mcd}
+C {lab_pin.sym} 800 -1520 0 0 {name=l124 lab=cmo}
+C {lab_pin.sym} 840 -1490 0 1 {name=l125 lab=vclamp}
+C {lab_pin.sym} 840 -1520 0 1 {name=l126 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -1520 0 0 {name=MCF w=15u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp follower, with mkf a 1/6 replica of an if follower} 850 -1480 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -1490 0 1 {name=l127 lab=mcd}
+C {lab_pin.sym} 1060 -1520 0 0 {name=l128 lab=pwb2}
+C {lab_pin.sym} 1100 -1550 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 1100 -1520 0 1 {name=l130 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -1520 0 0 {name=MCH w=16u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica of the if follower header, off in power-down and in the precharge window} 1110 -1480 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -1550 0 1 {name=l131 lab=vclamp}
+C {lab_pin.sym} 1320 -1520 0 0 {name=l132 lab=ib}
+C {lab_pin.sym} 1360 -1490 0 1 {name=l133 lab=csx}
+C {lab_pin.sym} 1360 -1520 0 1 {name=l134 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -1520 0 0 {name=MCS w=33.6u l=0.26u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp sink, 1/6 replica of an if sink} 1370 -1480 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -1770 0 1 {name=l135 lab=csx}
+C {lab_pin.sym} 280 -1740 0 0 {name=l136 lab=cs}
+C {lab_pin.sym} 320 -1710 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 320 -1740 0 1 {name=l138 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1740 0 0 {name=MCS2 w=67u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp sink foot, on with the follower header} 330 -1700 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -1770 0 1 {name=l139 lab=ifp}
+C {lab_pin.sym} 540 -1740 0 0 {name=l140 lab=clamp_en}
+C {lab_pin.sym} 580 -1710 0 1 {name=l141 lab=vclamp}
+C {lab_pin.sym} 580 -1740 0 1 {name=l142 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -1740 0 0 {name=SP w=40u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pin switch} 590 -1700 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -1770 0 1 {name=l143 lab=ifn}
+C {lab_pin.sym} 800 -1740 0 0 {name=l144 lab=clamp_en}
+C {lab_pin.sym} 840 -1710 0 1 {name=l145 lab=vclamp}
+C {lab_pin.sym} 840 -1740 0 1 {name=l146 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -1740 0 0 {name=SN w=40u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pin switch} 850 -1700 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -1770 0 1 {name=l147 lab=kd}
+C {lab_pin.sym} 1060 -1740 0 0 {name=l148 lab=cmo}
+C {lab_pin.sym} 1100 -1710 0 1 {name=l149 lab=vclamp}
+C {lab_pin.sym} 1100 -1740 0 1 {name=l150 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -1740 0 0 {name=MKF w=5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp follower quarter that is sensed} 1110 -1700 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -1710 0 1 {name=l151 lab=kd}
+C {lab_pin.sym} 1320 -1740 0 0 {name=l152 lab=kd}
+C {lab_pin.sym} 1360 -1770 0 1 {name=l153 lab=kh}
+C {lab_pin.sym} 1360 -1740 0 1 {name=l154 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -1740 0 0 {name=MKD w=16u l=0.26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sense mirror} 1370 -1700 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -1930 0 1 {name=l155 lab=kh}
+C {lab_pin.sym} 280 -1960 0 0 {name=l156 lab=pwb2}
+C {lab_pin.sym} 320 -1990 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} 320 -1960 0 1 {name=l158 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -1960 0 0 {name=MKH w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {off in power-down and in the precharge window} 330 -1920 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -1930 0 1 {name=l159 lab=ka}
+C {lab_pin.sym} 540 -1960 0 0 {name=l160 lab=kd}
+C {lab_pin.sym} 580 -1990 0 1 {name=l161 lab=vdd}
+C {lab_pin.sym} 580 -1960 0 1 {name=l162 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -1960 0 0 {name=MKM1 w=4u l=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sense mirror, 1/4} 590 -1920 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -1930 0 1 {name=l163 lab=kb}
+C {lab_pin.sym} 800 -1960 0 0 {name=l164 lab=kd}
+C {lab_pin.sym} 840 -1990 0 1 {name=l165 lab=vdd}
+C {lab_pin.sym} 840 -1960 0 1 {name=l166 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -1960 0 0 {name=MKM2 w=4u l=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sense mirror, 1/4} 850 -1920 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -1990 0 1 {name=l167 lab=ka}
+C {lab_pin.sym} 1060 -1960 0 0 {name=l168 lab=ib}
+C {lab_pin.sym} 1100 -1930 0 1 {name=l169 lab=k1x}
+C {lab_pin.sym} 1100 -1960 0 1 {name=l170 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -1960 0 0 {name=MKS1 w=2.35u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sixteenth of sink plus 80 ua threshold} 1110 -1920 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -1990 0 1 {name=l171 lab=k1x}
+C {lab_pin.sym} 1320 -1960 0 0 {name=l172 lab=cs}
+C {lab_pin.sym} 1360 -1930 0 1 {name=l173 lab=vss}
+C {lab_pin.sym} 1360 -1960 0 1 {name=l174 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -1960 0 0 {name=MKS1F w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {off unless clamping} 1370 -1920 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -2210 0 1 {name=l175 lab=kb}
+C {lab_pin.sym} 280 -2180 0 0 {name=l176 lab=ib}
+C {lab_pin.sym} 320 -2150 0 1 {name=l177 lab=k2x}
+C {lab_pin.sym} 320 -2180 0 1 {name=l178 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -2180 0 0 {name=MKS2 w=1.85u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sixteenth of sink less 80 ua threshold} 330 -2140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -2210 0 1 {name=l179 lab=k2x}
+C {lab_pin.sym} 540 -2180 0 0 {name=l180 lab=cs}
+C {lab_pin.sym} 580 -2150 0 1 {name=l181 lab=vss}
+C {lab_pin.sym} 580 -2180 0 1 {name=l182 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -2180 0 0 {name=MKS2F w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {off unless clamping} 590 -2140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -2210 0 1 {name=l183 lab=kab}
+C {lab_pin.sym} 800 -2180 0 0 {name=l184 lab=ka}
+C {lab_pin.sym} 840 -2150 0 1 {name=l185 lab=vss}
+C {lab_pin.sym} 840 -2180 0 1 {name=l186 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -2180 0 0 {name=MK1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {source flag inverter} 850 -2140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -2150 0 1 {name=l187 lab=kab}
+C {lab_pin.sym} 1060 -2180 0 0 {name=l188 lab=ka}
+C {lab_pin.sym} 1100 -2210 0 1 {name=l189 lab=vdd}
+C {lab_pin.sym} 1100 -2180 0 1 {name=l190 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -2180 0 0 {name=MK2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {source flag inverter} 1110 -2140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -2210 0 1 {name=l191 lab=okb}
+C {lab_pin.sym} 1320 -2180 0 0 {name=l192 lab=kab}
+C {lab_pin.sym} 1360 -2150 0 1 {name=l193 lab=k3x}
+C {lab_pin.sym} 1360 -2180 0 1 {name=l194 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -2180 0 0 {name=MK3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ok nand} 1370 -2140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -2430 0 1 {name=l195 lab=k3x}
+C {lab_pin.sym} 280 -2400 0 0 {name=l196 lab=kb}
+C {lab_pin.sym} 320 -2370 0 1 {name=l197 lab=k4x}
+C {lab_pin.sym} 320 -2400 0 1 {name=l198 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -2400 0 0 {name=MK4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ok nand} 330 -2360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -2430 0 1 {name=l199 lab=k4x}
+C {lab_pin.sym} 540 -2400 0 0 {name=l200 lab=cs}
+C {lab_pin.sym} 580 -2370 0 1 {name=l201 lab=vss}
+C {lab_pin.sym} 580 -2400 0 1 {name=l202 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -2400 0 0 {name=MK5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ok nand} 590 -2360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -2370 0 1 {name=l203 lab=okb}
+C {lab_pin.sym} 800 -2400 0 0 {name=l204 lab=kab}
+C {lab_pin.sym} 840 -2430 0 1 {name=l205 lab=vdd}
+C {lab_pin.sym} 840 -2400 0 1 {name=l206 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -2400 0 0 {name=MK6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ok nand} 850 -2360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -2370 0 1 {name=l207 lab=okb}
+C {lab_pin.sym} 1060 -2400 0 0 {name=l208 lab=kb}
+C {lab_pin.sym} 1100 -2430 0 1 {name=l209 lab=vdd}
+C {lab_pin.sym} 1100 -2400 0 1 {name=l210 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -2400 0 0 {name=MK7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ok nand} 1110 -2360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -2370 0 1 {name=l211 lab=okb}
+C {lab_pin.sym} 1320 -2400 0 0 {name=l212 lab=cs}
+C {lab_pin.sym} 1360 -2430 0 1 {name=l213 lab=vdd}
+C {lab_pin.sym} 1360 -2400 0 1 {name=l214 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -2400 0 0 {name=MK8 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ok nand} 1370 -2360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -2650 0 1 {name=l215 lab=cm_ok}
+C {lab_pin.sym} 280 -2620 0 0 {name=l216 lab=okb}
+C {lab_pin.sym} 320 -2590 0 1 {name=l217 lab=vss}
+C {lab_pin.sym} 320 -2620 0 1 {name=l218 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -2620 0 0 {name=MK9 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ok inverter} 330 -2580 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -2590 0 1 {name=l219 lab=cm_ok}
+C {lab_pin.sym} 540 -2620 0 0 {name=l220 lab=okb}
+C {lab_pin.sym} 580 -2650 0 1 {name=l221 lab=vdd}
+C {lab_pin.sym} 580 -2620 0 1 {name=l222 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -2620 0 0 {name=MK10 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ok inverter} 590 -2580 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -2650 0 1 {name=l223 lab=ka}
+C {lab_pin.sym} 800 -2620 0 0 {name=l224 lab=pwb2}
+C {lab_pin.sym} 840 -2590 0 1 {name=l225 lab=vss}
+C {lab_pin.sym} 840 -2620 0 1 {name=l226 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -2620 0 0 {name=MK11 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {flag defined when off} 850 -2580 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -2590 0 1 {name=l227 lab=kb}
+C {lab_pin.sym} 1060 -2620 0 0 {name=l228 lab=cs}
+C {lab_pin.sym} 1100 -2650 0 1 {name=l229 lab=vdd}
+C {lab_pin.sym} 1100 -2620 0 1 {name=l230 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -2620 0 0 {name=MK12 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {flag defined when off} 1110 -2580 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -2590 0 1 {name=l231 lab=dw}
+C {lab_pin.sym} 1320 -2620 0 0 {name=l232 lab=bias_b}
+C {lab_pin.sym} 1360 -2650 0 1 {name=l233 lab=vdd}
+C {lab_pin.sym} 1360 -2620 0 1 {name=l234 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -2620 0 0 {name=MW1 w=0.15u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {slow rise, ends the precharge window} 1370 -2580 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -2870 0 1 {name=l235 lab=dw}
+C {lab_pin.sym} 280 -2840 0 0 {name=l236 lab=bias_b}
+C {lab_pin.sym} 320 -2810 0 1 {name=l237 lab=vss}
+C {lab_pin.sym} 320 -2840 0 1 {name=l238 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -2840 0 0 {name=MW2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {window reset in power-down} 330 -2800 0 0 0.15 0.15 {}
+C {lab_pin.sym} 560 -2870 0 1 {name=l239 lab=dw}
+C {lab_pin.sym} 560 -2810 0 1 {name=l240 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 560 -2840 0 0 {name=CW w=16u l=16u m=1 model=cap_cmim spiceprefix=X}
+T {window delay, near 90 ns} 590 -2800 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -2870 0 1 {name=l241 lab=dwb}
+C {lab_pin.sym} 800 -2840 0 0 {name=l242 lab=dw}
+C {lab_pin.sym} 840 -2810 0 1 {name=l243 lab=vss}
+C {lab_pin.sym} 840 -2840 0 1 {name=l244 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -2840 0 0 {name=MW3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {window inverter} 850 -2800 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -2810 0 1 {name=l245 lab=dwb}
+C {lab_pin.sym} 1060 -2840 0 0 {name=l246 lab=dw}
+C {lab_pin.sym} 1100 -2870 0 1 {name=l247 lab=vdd}
+C {lab_pin.sym} 1100 -2840 0 1 {name=l248 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -2840 0 0 {name=MW4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {window inverter} 1110 -2800 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -2870 0 1 {name=l249 lab=pwb}
+C {lab_pin.sym} 1320 -2840 0 0 {name=l250 lab=bias_en}
+C {lab_pin.sym} 1360 -2810 0 1 {name=l251 lab=w5x}
+C {lab_pin.sym} 1360 -2840 0 1 {name=l252 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -2840 0 0 {name=MW5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {window nand} 1370 -2800 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -3090 0 1 {name=l253 lab=w5x}
+C {lab_pin.sym} 280 -3060 0 0 {name=l254 lab=dwb}
+C {lab_pin.sym} 320 -3030 0 1 {name=l255 lab=vss}
+C {lab_pin.sym} 320 -3060 0 1 {name=l256 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -3060 0 0 {name=MW6 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {window nand} 330 -3020 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -3030 0 1 {name=l257 lab=pwb}
+C {lab_pin.sym} 540 -3060 0 0 {name=l258 lab=bias_en}
+C {lab_pin.sym} 580 -3090 0 1 {name=l259 lab=vdd}
+C {lab_pin.sym} 580 -3060 0 1 {name=l260 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -3060 0 0 {name=MW7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {window nand} 590 -3020 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -3030 0 1 {name=l261 lab=pwb}
+C {lab_pin.sym} 800 -3060 0 0 {name=l262 lab=dwb}
+C {lab_pin.sym} 840 -3090 0 1 {name=l263 lab=vdd}
+C {lab_pin.sym} 840 -3060 0 1 {name=l264 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -3060 0 0 {name=MW8 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {window nand} 850 -3020 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -3090 0 1 {name=l265 lab=pw}
+C {lab_pin.sym} 1060 -3060 0 0 {name=l266 lab=pwb}
+C {lab_pin.sym} 1100 -3030 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} 1100 -3060 0 1 {name=l268 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -3060 0 0 {name=MW9 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {window inverter} 1110 -3020 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -3030 0 1 {name=l269 lab=pw}
+C {lab_pin.sym} 1320 -3060 0 0 {name=l270 lab=pwb}
+C {lab_pin.sym} 1360 -3090 0 1 {name=l271 lab=vdd}
+C {lab_pin.sym} 1360 -3060 0 1 {name=l272 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -3060 0 0 {name=MW10 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {window inverter} 1370 -3020 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -3310 0 1 {name=l273 lab=ppd}
+C {lab_pin.sym} 280 -3280 0 0 {name=l274 lab=ib}
+C {lab_pin.sym} 320 -3250 0 1 {name=l275 lab=vss}
+C {lab_pin.sym} 320 -3280 0 1 {name=l276 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -3280 0 0 {name=MPN w=8u l=0.26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {precharge current, twice the if buffer bias, 200 ua} 330 -3240 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -3250 0 1 {name=l277 lab=ppd}
+C {lab_pin.sym} 540 -3280 0 0 {name=l278 lab=ppd}
+C {lab_pin.sym} 580 -3310 0 1 {name=l279 lab=vdd}
+C {lab_pin.sym} 580 -3280 0 1 {name=l280 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -3280 0 0 {name=MPD w=16u l=0.26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {precharge mirror} 590 -3240 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -3250 0 1 {name=l281 lab=cmo}
+C {lab_pin.sym} 800 -3280 0 0 {name=l282 lab=ppd}
+C {lab_pin.sym} 840 -3310 0 1 {name=l283 lab=pps}
+C {lab_pin.sym} 840 -3280 0 1 {name=l284 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -3280 0 0 {name=MPS w=16u l=0.26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {precharge source into the follower bias net} 850 -3240 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -3250 0 1 {name=l285 lab=pps}
+C {lab_pin.sym} 1060 -3280 0 0 {name=l286 lab=pwb}
+C {lab_pin.sym} 1100 -3310 0 1 {name=l287 lab=vdd}
+C {lab_pin.sym} 1100 -3280 0 1 {name=l288 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -3280 0 0 {name=MPSW w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {on in the precharge window} 1110 -3240 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -3310 0 1 {name=l289 lab=rdx}
+C {lab_pin.sym} 1320 -3280 0 0 {name=l290 lab=cmo}
+C {lab_pin.sym} 1360 -3250 0 1 {name=l291 lab=vclamp}
+C {lab_pin.sym} 1360 -3280 0 1 {name=l292 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -3280 0 0 {name=MRD w=5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica diode, density of the if followers at 200 ua} 1370 -3240 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -3530 0 1 {name=l293 lab=cmo}
+C {lab_pin.sym} 280 -3500 0 0 {name=l294 lab=pw}
+C {lab_pin.sym} 320 -3470 0 1 {name=l295 lab=rdx}
+C {lab_pin.sym} 320 -3500 0 1 {name=l296 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -3500 0 0 {name=MRDW w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {on in the precharge window} 330 -3460 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -3530 0 1 {name=l297 lab=vclamp}
+C {lab_pin.sym} 540 -3500 0 0 {name=l298 lab=ib}
+C {lab_pin.sym} 580 -3470 0 1 {name=l299 lab=rsx}
+C {lab_pin.sym} 580 -3500 0 1 {name=l300 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3500 0 0 {name=MRS w=8u l=0.26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {takes the replica diode current} 590 -3460 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -3530 0 1 {name=l301 lab=rsx}
+C {lab_pin.sym} 800 -3500 0 0 {name=l302 lab=pw}
+C {lab_pin.sym} 840 -3470 0 1 {name=l303 lab=vss}
+C {lab_pin.sym} 840 -3500 0 1 {name=l304 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -3500 0 0 {name=MRSW w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {on in the precharge window} 850 -3460 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -3530 0 1 {name=l305 lab=csb}
+C {lab_pin.sym} 1060 -3500 0 0 {name=l306 lab=ce}
+C {lab_pin.sym} 1100 -3470 0 1 {name=l307 lab=s1x}
+C {lab_pin.sym} 1100 -3500 0 1 {name=l308 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -3500 0 0 {name=MS1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp drive after the window, nand} 1110 -3460 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -3530 0 1 {name=l309 lab=s1x}
+C {lab_pin.sym} 1320 -3500 0 0 {name=l310 lab=pwb}
+C {lab_pin.sym} 1360 -3470 0 1 {name=l311 lab=s2x}
+C {lab_pin.sym} 1360 -3500 0 1 {name=l312 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -3500 0 0 {name=MS2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp drive after the window, nand} 1370 -3460 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -3750 0 1 {name=l313 lab=s2x}
+C {lab_pin.sym} 280 -3720 0 0 {name=l314 lab=bias_en}
+C {lab_pin.sym} 320 -3690 0 1 {name=l315 lab=vss}
+C {lab_pin.sym} 320 -3720 0 1 {name=l316 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -3720 0 0 {name=MS3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp drive after the window, nand} 330 -3680 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -3690 0 1 {name=l317 lab=csb}
+C {lab_pin.sym} 540 -3720 0 0 {name=l318 lab=ce}
+C {lab_pin.sym} 580 -3750 0 1 {name=l319 lab=vdd}
+C {lab_pin.sym} 580 -3720 0 1 {name=l320 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -3720 0 0 {name=MS4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamp drive after the window, nand} 590 -3680 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -3690 0 1 {name=l321 lab=csb}
+C {lab_pin.sym} 800 -3720 0 0 {name=l322 lab=pwb}
+C {lab_pin.sym} 840 -3750 0 1 {name=l323 lab=vdd}
+C {lab_pin.sym} 840 -3720 0 1 {name=l324 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -3720 0 0 {name=MS5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamp drive after the window, nand} 850 -3680 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -3690 0 1 {name=l325 lab=csb}
+C {lab_pin.sym} 1060 -3720 0 0 {name=l326 lab=bias_en}
+C {lab_pin.sym} 1100 -3750 0 1 {name=l327 lab=vdd}
+C {lab_pin.sym} 1100 -3720 0 1 {name=l328 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -3720 0 0 {name=MS6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamp drive after the window, nand} 1110 -3680 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -3750 0 1 {name=l329 lab=cs}
+C {lab_pin.sym} 1320 -3720 0 0 {name=l330 lab=csb}
+C {lab_pin.sym} 1360 -3690 0 1 {name=l331 lab=vss}
+C {lab_pin.sym} 1360 -3720 0 1 {name=l332 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -3720 0 0 {name=MS7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp drive inverter} 1370 -3680 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -3910 0 1 {name=l333 lab=cs}
+C {lab_pin.sym} 280 -3940 0 0 {name=l334 lab=csb}
+C {lab_pin.sym} 320 -3970 0 1 {name=l335 lab=vdd}
+C {lab_pin.sym} 320 -3940 0 1 {name=l336 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -3940 0 0 {name=MS8 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamp drive inverter} 330 -3900 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -3970 0 1 {name=l337 lab=pwb2}
+C {lab_pin.sym} 540 -3940 0 0 {name=l338 lab=cs}
+C {lab_pin.sym} 580 -3910 0 1 {name=l339 lab=vss}
+C {lab_pin.sym} 580 -3940 0 1 {name=l340 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3940 0 0 {name=MS9 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {header drive} 590 -3900 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -3910 0 1 {name=l341 lab=pwb2}
+C {lab_pin.sym} 800 -3940 0 0 {name=l342 lab=cs}
+C {lab_pin.sym} 840 -3970 0 1 {name=l343 lab=vdd}
+C {lab_pin.sym} 840 -3940 0 1 {name=l344 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -3940 0 0 {name=MS10 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {header drive} 850 -3900 0 0 0.15 0.15 {}
