@@ -114,11 +114,11 @@ C {lab_pin.sym} 580 -860 0 1 {name=l64 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -860 0 0 {name=M1LB w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {first stage mirror} 590 -820 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 -890 0 1 {name=l65 lab=pb2}
-C {lab_pin.sym} 800 -860 0 0 {name=l66 lab=iref}
+C {lab_pin.sym} 800 -860 0 0 {name=l66 lab=ib}
 C {lab_pin.sym} 840 -830 0 1 {name=l67 lab=b3x}
 C {lab_pin.sym} 840 -860 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -860 0 0 {name=MB3 w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {second stage bias, 10 ua} 850 -820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -860 0 0 {name=MB3 w=1u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second stage bias, a quarter of the if buffer bias} 850 -820 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1100 -890 0 1 {name=l69 lab=b3x}
 C {lab_pin.sym} 1060 -860 0 0 {name=l70 lab=bias_en}
 C {lab_pin.sym} 1100 -830 0 1 {name=l71 lab=vss}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 1360 -830 0 1 {name=l73 lab=pb2}
 C {lab_pin.sym} 1320 -860 0 0 {name=l74 lab=pb2}
 C {lab_pin.sym} 1360 -890 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 1360 -860 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -860 0 0 {name=MB5 w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -860 0 0 {name=MB5 w=5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {second stage bias diode} 1370 -820 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -1050 0 1 {name=l77 lab=pb2}
 C {lab_pin.sym} 280 -1080 0 0 {name=l78 lab=bias_en}
@@ -153,8 +153,8 @@ C {lab_pin.sym} 1100 -1050 0 1 {name=l89 lab=cmo}
 C {lab_pin.sym} 1060 -1080 0 0 {name=l90 lab=pb2}
 C {lab_pin.sym} 1100 -1110 0 1 {name=l91 lab=m2y}
 C {lab_pin.sym} 1100 -1080 0 1 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -1080 0 0 {name=M2L w=12.8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {second stage load, 32 ua, 0.13 v from vdd at slow and cold} 1110 -1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -1080 0 0 {name=M2L w=6.4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second stage load, 32 ua, tracks the if buffer bias} 1110 -1040 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1360 -1050 0 1 {name=l93 lab=m2y}
 C {lab_pin.sym} 1320 -1080 0 0 {name=l94 lab=pw}
 C {lab_pin.sym} 1360 -1110 0 1 {name=l95 lab=vdd}
@@ -201,337 +201,379 @@ C {lab_pin.sym} 580 -1490 0 1 {name=l121 lab=vss}
 C {lab_pin.sym} 580 -1520 0 1 {name=l122 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -1520 0 0 {name=MH2 w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {power-down hold sink, density of m1lb} 590 -1480 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -1550 0 1 {name=l123 lab=mcd}
-C {lab_pin.sym} 800 -1520 0 0 {name=l124 lab=cmo}
+C {lab_pin.sym} 840 -1550 0 1 {name=l123 lab=ifp}
+C {lab_pin.sym} 800 -1520 0 0 {name=l124 lab=clamp_en}
 C {lab_pin.sym} 840 -1490 0 1 {name=l125 lab=vclamp}
 C {lab_pin.sym} 840 -1520 0 1 {name=l126 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -1520 0 0 {name=MCF w=15u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamp follower, with mkf a 1/6 replica of an if follower} 850 -1480 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -1490 0 1 {name=l127 lab=mcd}
-C {lab_pin.sym} 1060 -1520 0 0 {name=l128 lab=pwb2}
-C {lab_pin.sym} 1100 -1550 0 1 {name=l129 lab=vdd}
-C {lab_pin.sym} 1100 -1520 0 1 {name=l130 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -1520 0 0 {name=MCH w=16u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {replica of the if follower header, off in power-down and in the precharge window} 1110 -1480 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -1550 0 1 {name=l131 lab=vclamp}
-C {lab_pin.sym} 1320 -1520 0 0 {name=l132 lab=ib}
-C {lab_pin.sym} 1360 -1490 0 1 {name=l133 lab=csx}
-C {lab_pin.sym} 1360 -1520 0 1 {name=l134 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -1520 0 0 {name=MCS w=33.6u l=0.26u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamp sink, 1/6 replica of an if sink} 1370 -1480 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -1770 0 1 {name=l135 lab=csx}
-C {lab_pin.sym} 280 -1740 0 0 {name=l136 lab=cs}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -1520 0 0 {name=SP w=40u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pin switch} 850 -1480 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -1550 0 1 {name=l127 lab=ifn}
+C {lab_pin.sym} 1060 -1520 0 0 {name=l128 lab=clamp_en}
+C {lab_pin.sym} 1100 -1490 0 1 {name=l129 lab=vclamp}
+C {lab_pin.sym} 1100 -1520 0 1 {name=l130 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -1520 0 0 {name=SN w=40u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pin switch} 1110 -1480 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -1490 0 1 {name=l131 lab=dw}
+C {lab_pin.sym} 1320 -1520 0 0 {name=l132 lab=bias_b}
+C {lab_pin.sym} 1360 -1550 0 1 {name=l133 lab=vdd}
+C {lab_pin.sym} 1360 -1520 0 1 {name=l134 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -1520 0 0 {name=MW1 w=0.15u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {slow rise, ends the precharge window} 1370 -1480 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -1770 0 1 {name=l135 lab=dw}
+C {lab_pin.sym} 280 -1740 0 0 {name=l136 lab=bias_b}
 C {lab_pin.sym} 320 -1710 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 320 -1740 0 1 {name=l138 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1740 0 0 {name=MCS2 w=67u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamp sink foot, on with the follower header} 330 -1700 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -1770 0 1 {name=l139 lab=ifp}
-C {lab_pin.sym} 540 -1740 0 0 {name=l140 lab=clamp_en}
-C {lab_pin.sym} 580 -1710 0 1 {name=l141 lab=vclamp}
-C {lab_pin.sym} 580 -1740 0 1 {name=l142 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -1740 0 0 {name=SP w=40u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {pin switch} 590 -1700 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -1770 0 1 {name=l143 lab=ifn}
-C {lab_pin.sym} 800 -1740 0 0 {name=l144 lab=clamp_en}
-C {lab_pin.sym} 840 -1710 0 1 {name=l145 lab=vclamp}
-C {lab_pin.sym} 840 -1740 0 1 {name=l146 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -1740 0 0 {name=SN w=40u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {pin switch} 850 -1700 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -1770 0 1 {name=l147 lab=kd}
-C {lab_pin.sym} 1060 -1740 0 0 {name=l148 lab=cmo}
-C {lab_pin.sym} 1100 -1710 0 1 {name=l149 lab=vclamp}
-C {lab_pin.sym} 1100 -1740 0 1 {name=l150 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -1740 0 0 {name=MKF w=5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamp follower quarter that is sensed} 1110 -1700 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -1710 0 1 {name=l151 lab=kd}
-C {lab_pin.sym} 1320 -1740 0 0 {name=l152 lab=kd}
-C {lab_pin.sym} 1360 -1770 0 1 {name=l153 lab=kh}
-C {lab_pin.sym} 1360 -1740 0 1 {name=l154 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -1740 0 0 {name=MKD w=16u l=0.26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {sense mirror} 1370 -1700 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -1930 0 1 {name=l155 lab=kh}
-C {lab_pin.sym} 280 -1960 0 0 {name=l156 lab=pwb2}
-C {lab_pin.sym} 320 -1990 0 1 {name=l157 lab=vdd}
-C {lab_pin.sym} 320 -1960 0 1 {name=l158 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -1960 0 0 {name=MKH w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {off in power-down and in the precharge window} 330 -1920 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -1930 0 1 {name=l159 lab=ka}
-C {lab_pin.sym} 540 -1960 0 0 {name=l160 lab=kd}
-C {lab_pin.sym} 580 -1990 0 1 {name=l161 lab=vdd}
-C {lab_pin.sym} 580 -1960 0 1 {name=l162 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -1960 0 0 {name=MKM1 w=4u l=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {sense mirror, 1/4} 590 -1920 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -1930 0 1 {name=l163 lab=kb}
-C {lab_pin.sym} 800 -1960 0 0 {name=l164 lab=kd}
-C {lab_pin.sym} 840 -1990 0 1 {name=l165 lab=vdd}
-C {lab_pin.sym} 840 -1960 0 1 {name=l166 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -1960 0 0 {name=MKM2 w=4u l=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {sense mirror, 1/4} 850 -1920 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -1990 0 1 {name=l167 lab=ka}
-C {lab_pin.sym} 1060 -1960 0 0 {name=l168 lab=ib}
-C {lab_pin.sym} 1100 -1930 0 1 {name=l169 lab=k1x}
-C {lab_pin.sym} 1100 -1960 0 1 {name=l170 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -1960 0 0 {name=MKS1 w=2.35u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sixteenth of sink plus 80 ua threshold} 1110 -1920 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -1990 0 1 {name=l171 lab=k1x}
-C {lab_pin.sym} 1320 -1960 0 0 {name=l172 lab=cs}
-C {lab_pin.sym} 1360 -1930 0 1 {name=l173 lab=vss}
-C {lab_pin.sym} 1360 -1960 0 1 {name=l174 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -1960 0 0 {name=MKS1F w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {off unless clamping} 1370 -1920 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -2210 0 1 {name=l175 lab=kb}
-C {lab_pin.sym} 280 -2180 0 0 {name=l176 lab=ib}
-C {lab_pin.sym} 320 -2150 0 1 {name=l177 lab=k2x}
-C {lab_pin.sym} 320 -2180 0 1 {name=l178 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -2180 0 0 {name=MKS2 w=1.85u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sixteenth of sink less 80 ua threshold} 330 -2140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -2210 0 1 {name=l179 lab=k2x}
-C {lab_pin.sym} 540 -2180 0 0 {name=l180 lab=cs}
-C {lab_pin.sym} 580 -2150 0 1 {name=l181 lab=vss}
-C {lab_pin.sym} 580 -2180 0 1 {name=l182 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -2180 0 0 {name=MKS2F w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {off unless clamping} 590 -2140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -2210 0 1 {name=l183 lab=kab}
-C {lab_pin.sym} 800 -2180 0 0 {name=l184 lab=ka}
-C {lab_pin.sym} 840 -2150 0 1 {name=l185 lab=vss}
-C {lab_pin.sym} 840 -2180 0 1 {name=l186 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -2180 0 0 {name=MK1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {source flag inverter} 850 -2140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -2150 0 1 {name=l187 lab=kab}
-C {lab_pin.sym} 1060 -2180 0 0 {name=l188 lab=ka}
-C {lab_pin.sym} 1100 -2210 0 1 {name=l189 lab=vdd}
-C {lab_pin.sym} 1100 -2180 0 1 {name=l190 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -2180 0 0 {name=MK2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {source flag inverter} 1110 -2140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -2210 0 1 {name=l191 lab=okb}
-C {lab_pin.sym} 1320 -2180 0 0 {name=l192 lab=kab}
-C {lab_pin.sym} 1360 -2150 0 1 {name=l193 lab=k3x}
-C {lab_pin.sym} 1360 -2180 0 1 {name=l194 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -2180 0 0 {name=MK3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ok nand} 1370 -2140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -2430 0 1 {name=l195 lab=k3x}
-C {lab_pin.sym} 280 -2400 0 0 {name=l196 lab=kb}
-C {lab_pin.sym} 320 -2370 0 1 {name=l197 lab=k4x}
-C {lab_pin.sym} 320 -2400 0 1 {name=l198 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -2400 0 0 {name=MK4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ok nand} 330 -2360 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -2430 0 1 {name=l199 lab=k4x}
-C {lab_pin.sym} 540 -2400 0 0 {name=l200 lab=cs}
-C {lab_pin.sym} 580 -2370 0 1 {name=l201 lab=vss}
-C {lab_pin.sym} 580 -2400 0 1 {name=l202 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -2400 0 0 {name=MK5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ok nand} 590 -2360 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -2370 0 1 {name=l203 lab=okb}
-C {lab_pin.sym} 800 -2400 0 0 {name=l204 lab=kab}
-C {lab_pin.sym} 840 -2430 0 1 {name=l205 lab=vdd}
-C {lab_pin.sym} 840 -2400 0 1 {name=l206 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -2400 0 0 {name=MK6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {ok nand} 850 -2360 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -2370 0 1 {name=l207 lab=okb}
-C {lab_pin.sym} 1060 -2400 0 0 {name=l208 lab=kb}
-C {lab_pin.sym} 1100 -2430 0 1 {name=l209 lab=vdd}
-C {lab_pin.sym} 1100 -2400 0 1 {name=l210 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -2400 0 0 {name=MK7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {ok nand} 1110 -2360 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -2370 0 1 {name=l211 lab=okb}
-C {lab_pin.sym} 1320 -2400 0 0 {name=l212 lab=cs}
-C {lab_pin.sym} 1360 -2430 0 1 {name=l213 lab=vdd}
-C {lab_pin.sym} 1360 -2400 0 1 {name=l214 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -2400 0 0 {name=MK8 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {ok nand} 1370 -2360 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -2650 0 1 {name=l215 lab=cm_ok}
-C {lab_pin.sym} 280 -2620 0 0 {name=l216 lab=okb}
-C {lab_pin.sym} 320 -2590 0 1 {name=l217 lab=vss}
-C {lab_pin.sym} 320 -2620 0 1 {name=l218 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -2620 0 0 {name=MK9 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ok inverter} 330 -2580 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -2590 0 1 {name=l219 lab=cm_ok}
-C {lab_pin.sym} 540 -2620 0 0 {name=l220 lab=okb}
-C {lab_pin.sym} 580 -2650 0 1 {name=l221 lab=vdd}
-C {lab_pin.sym} 580 -2620 0 1 {name=l222 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -2620 0 0 {name=MK10 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {ok inverter} 590 -2580 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -2650 0 1 {name=l223 lab=ka}
-C {lab_pin.sym} 800 -2620 0 0 {name=l224 lab=pwb2}
-C {lab_pin.sym} 840 -2590 0 1 {name=l225 lab=vss}
-C {lab_pin.sym} 840 -2620 0 1 {name=l226 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -2620 0 0 {name=MK11 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {flag defined when off} 850 -2580 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -2590 0 1 {name=l227 lab=kb}
-C {lab_pin.sym} 1060 -2620 0 0 {name=l228 lab=cs}
-C {lab_pin.sym} 1100 -2650 0 1 {name=l229 lab=vdd}
-C {lab_pin.sym} 1100 -2620 0 1 {name=l230 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -2620 0 0 {name=MK12 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {flag defined when off} 1110 -2580 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -2590 0 1 {name=l231 lab=dw}
-C {lab_pin.sym} 1320 -2620 0 0 {name=l232 lab=bias_b}
-C {lab_pin.sym} 1360 -2650 0 1 {name=l233 lab=vdd}
-C {lab_pin.sym} 1360 -2620 0 1 {name=l234 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -2620 0 0 {name=MW1 w=0.15u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {slow rise, ends the precharge window} 1370 -2580 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -2870 0 1 {name=l235 lab=dw}
-C {lab_pin.sym} 280 -2840 0 0 {name=l236 lab=bias_b}
-C {lab_pin.sym} 320 -2810 0 1 {name=l237 lab=vss}
-C {lab_pin.sym} 320 -2840 0 1 {name=l238 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -2840 0 0 {name=MW2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {window reset in power-down} 330 -2800 0 0 0.15 0.15 {}
-C {lab_pin.sym} 560 -2870 0 1 {name=l239 lab=dw}
-C {lab_pin.sym} 560 -2810 0 1 {name=l240 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 560 -2840 0 0 {name=CW w=16u l=16u m=1 model=cap_cmim spiceprefix=X}
-T {window delay, near 90 ns} 590 -2800 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -2870 0 1 {name=l241 lab=dwb}
-C {lab_pin.sym} 800 -2840 0 0 {name=l242 lab=dw}
-C {lab_pin.sym} 840 -2810 0 1 {name=l243 lab=vss}
-C {lab_pin.sym} 840 -2840 0 1 {name=l244 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -2840 0 0 {name=MW3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {window inverter} 850 -2800 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -2810 0 1 {name=l245 lab=dwb}
-C {lab_pin.sym} 1060 -2840 0 0 {name=l246 lab=dw}
-C {lab_pin.sym} 1100 -2870 0 1 {name=l247 lab=vdd}
-C {lab_pin.sym} 1100 -2840 0 1 {name=l248 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -2840 0 0 {name=MW4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {window inverter} 1110 -2800 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -2870 0 1 {name=l249 lab=pwb}
-C {lab_pin.sym} 1320 -2840 0 0 {name=l250 lab=bias_en}
-C {lab_pin.sym} 1360 -2810 0 1 {name=l251 lab=w5x}
-C {lab_pin.sym} 1360 -2840 0 1 {name=l252 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -2840 0 0 {name=MW5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {window nand} 1370 -2800 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -3090 0 1 {name=l253 lab=w5x}
-C {lab_pin.sym} 280 -3060 0 0 {name=l254 lab=dwb}
-C {lab_pin.sym} 320 -3030 0 1 {name=l255 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1740 0 0 {name=MW2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {window reset in power-down} 330 -1700 0 0 0.15 0.15 {}
+C {lab_pin.sym} 560 -1770 0 1 {name=l139 lab=dw}
+C {lab_pin.sym} 560 -1710 0 1 {name=l140 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 560 -1740 0 0 {name=CW w=16u l=16u m=1 model=cap_cmim spiceprefix=X}
+T {window delay, near 90 ns} 590 -1700 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -1770 0 1 {name=l141 lab=dwb}
+C {lab_pin.sym} 800 -1740 0 0 {name=l142 lab=dw}
+C {lab_pin.sym} 840 -1710 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 840 -1740 0 1 {name=l144 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -1740 0 0 {name=MW3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {window inverter} 850 -1700 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -1710 0 1 {name=l145 lab=dwb}
+C {lab_pin.sym} 1060 -1740 0 0 {name=l146 lab=dw}
+C {lab_pin.sym} 1100 -1770 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 1100 -1740 0 1 {name=l148 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -1740 0 0 {name=MW4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {window inverter} 1110 -1700 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -1770 0 1 {name=l149 lab=pwb}
+C {lab_pin.sym} 1320 -1740 0 0 {name=l150 lab=bias_en}
+C {lab_pin.sym} 1360 -1710 0 1 {name=l151 lab=w5x}
+C {lab_pin.sym} 1360 -1740 0 1 {name=l152 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -1740 0 0 {name=MW5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {window nand} 1370 -1700 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -1990 0 1 {name=l153 lab=w5x}
+C {lab_pin.sym} 280 -1960 0 0 {name=l154 lab=dwb}
+C {lab_pin.sym} 320 -1930 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 320 -1960 0 1 {name=l156 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1960 0 0 {name=MW6 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {window nand} 330 -1920 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -1930 0 1 {name=l157 lab=pwb}
+C {lab_pin.sym} 540 -1960 0 0 {name=l158 lab=bias_en}
+C {lab_pin.sym} 580 -1990 0 1 {name=l159 lab=vdd}
+C {lab_pin.sym} 580 -1960 0 1 {name=l160 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -1960 0 0 {name=MW7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {window nand} 590 -1920 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -1930 0 1 {name=l161 lab=pwb}
+C {lab_pin.sym} 800 -1960 0 0 {name=l162 lab=dwb}
+C {lab_pin.sym} 840 -1990 0 1 {name=l163 lab=vdd}
+C {lab_pin.sym} 840 -1960 0 1 {name=l164 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -1960 0 0 {name=MW8 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {window nand} 850 -1920 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -1990 0 1 {name=l165 lab=pw}
+C {lab_pin.sym} 1060 -1960 0 0 {name=l166 lab=pwb}
+C {lab_pin.sym} 1100 -1930 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 1100 -1960 0 1 {name=l168 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -1960 0 0 {name=MW9 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {window inverter} 1110 -1920 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -1930 0 1 {name=l169 lab=pw}
+C {lab_pin.sym} 1320 -1960 0 0 {name=l170 lab=pwb}
+C {lab_pin.sym} 1360 -1990 0 1 {name=l171 lab=vdd}
+C {lab_pin.sym} 1360 -1960 0 1 {name=l172 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -1960 0 0 {name=MW10 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {window inverter} 1370 -1920 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -2210 0 1 {name=l173 lab=ppd}
+C {lab_pin.sym} 280 -2180 0 0 {name=l174 lab=ib}
+C {lab_pin.sym} 320 -2150 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 320 -2180 0 1 {name=l176 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -2180 0 0 {name=MPN w=8u l=0.26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {precharge current, twice the if buffer bias, 200 ua} 330 -2140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -2150 0 1 {name=l177 lab=ppd}
+C {lab_pin.sym} 540 -2180 0 0 {name=l178 lab=ppd}
+C {lab_pin.sym} 580 -2210 0 1 {name=l179 lab=vdd}
+C {lab_pin.sym} 580 -2180 0 1 {name=l180 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -2180 0 0 {name=MPD w=16u l=0.26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {precharge mirror} 590 -2140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -2210 0 1 {name=l181 lab=rdx}
+C {lab_pin.sym} 800 -2180 0 0 {name=l182 lab=cmo}
+C {lab_pin.sym} 840 -2150 0 1 {name=l183 lab=vclamp}
+C {lab_pin.sym} 840 -2180 0 1 {name=l184 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -2180 0 0 {name=MRD w=6.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica diode at the density of the if followers} 850 -2140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -2210 0 1 {name=l185 lab=cmo}
+C {lab_pin.sym} 1060 -2180 0 0 {name=l186 lab=pw}
+C {lab_pin.sym} 1100 -2150 0 1 {name=l187 lab=rdx}
+C {lab_pin.sym} 1100 -2180 0 1 {name=l188 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -2180 0 0 {name=MRDW w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {on in the precharge window} 1110 -2140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -2210 0 1 {name=l189 lab=vclamp}
+C {lab_pin.sym} 1320 -2180 0 0 {name=l190 lab=ib}
+C {lab_pin.sym} 1360 -2150 0 1 {name=l191 lab=rsx}
+C {lab_pin.sym} 1360 -2180 0 1 {name=l192 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -2180 0 0 {name=MRS w=8u l=0.26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {takes the replica diode current} 1370 -2140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -2430 0 1 {name=l193 lab=rsx}
+C {lab_pin.sym} 280 -2400 0 0 {name=l194 lab=pw}
+C {lab_pin.sym} 320 -2370 0 1 {name=l195 lab=vss}
+C {lab_pin.sym} 320 -2400 0 1 {name=l196 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -2400 0 0 {name=MRSW w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {on in the precharge window} 330 -2360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -2430 0 1 {name=l197 lab=csb}
+C {lab_pin.sym} 540 -2400 0 0 {name=l198 lab=ce}
+C {lab_pin.sym} 580 -2370 0 1 {name=l199 lab=s1x}
+C {lab_pin.sym} 580 -2400 0 1 {name=l200 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -2400 0 0 {name=MS1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp drive after the window, nand} 590 -2360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -2430 0 1 {name=l201 lab=s1x}
+C {lab_pin.sym} 800 -2400 0 0 {name=l202 lab=pwb}
+C {lab_pin.sym} 840 -2370 0 1 {name=l203 lab=s2x}
+C {lab_pin.sym} 840 -2400 0 1 {name=l204 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -2400 0 0 {name=MS2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp drive after the window, nand} 850 -2360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -2430 0 1 {name=l205 lab=s2x}
+C {lab_pin.sym} 1060 -2400 0 0 {name=l206 lab=bias_en}
+C {lab_pin.sym} 1100 -2370 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 1100 -2400 0 1 {name=l208 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -2400 0 0 {name=MS3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp drive after the window, nand} 1110 -2360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -2370 0 1 {name=l209 lab=csb}
+C {lab_pin.sym} 1320 -2400 0 0 {name=l210 lab=ce}
+C {lab_pin.sym} 1360 -2430 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 1360 -2400 0 1 {name=l212 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -2400 0 0 {name=MS4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamp drive after the window, nand} 1370 -2360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -2590 0 1 {name=l213 lab=csb}
+C {lab_pin.sym} 280 -2620 0 0 {name=l214 lab=pwb}
+C {lab_pin.sym} 320 -2650 0 1 {name=l215 lab=vdd}
+C {lab_pin.sym} 320 -2620 0 1 {name=l216 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -2620 0 0 {name=MS5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamp drive after the window, nand} 330 -2580 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -2590 0 1 {name=l217 lab=csb}
+C {lab_pin.sym} 540 -2620 0 0 {name=l218 lab=bias_en}
+C {lab_pin.sym} 580 -2650 0 1 {name=l219 lab=vdd}
+C {lab_pin.sym} 580 -2620 0 1 {name=l220 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -2620 0 0 {name=MS6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamp drive after the window, nand} 590 -2580 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -2650 0 1 {name=l221 lab=cs}
+C {lab_pin.sym} 800 -2620 0 0 {name=l222 lab=csb}
+C {lab_pin.sym} 840 -2590 0 1 {name=l223 lab=vss}
+C {lab_pin.sym} 840 -2620 0 1 {name=l224 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -2620 0 0 {name=MS7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp drive inverter} 850 -2580 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -2590 0 1 {name=l225 lab=cs}
+C {lab_pin.sym} 1060 -2620 0 0 {name=l226 lab=csb}
+C {lab_pin.sym} 1100 -2650 0 1 {name=l227 lab=vdd}
+C {lab_pin.sym} 1100 -2620 0 1 {name=l228 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -2620 0 0 {name=MS8 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamp drive inverter} 1110 -2580 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -2650 0 1 {name=l229 lab=pwb2}
+C {lab_pin.sym} 1320 -2620 0 0 {name=l230 lab=cs}
+C {lab_pin.sym} 1360 -2590 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 1360 -2620 0 1 {name=l232 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -2620 0 0 {name=MS9 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {header drive} 1370 -2580 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -2810 0 1 {name=l233 lab=pwb2}
+C {lab_pin.sym} 280 -2840 0 0 {name=l234 lab=cs}
+C {lab_pin.sym} 320 -2870 0 1 {name=l235 lab=vdd}
+C {lab_pin.sym} 320 -2840 0 1 {name=l236 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -2840 0 0 {name=MS10 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {header drive} 330 -2800 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -2810 0 1 {name=l237 lab=cmo}
+C {lab_pin.sym} 540 -2840 0 0 {name=l238 lab=ppd}
+C {lab_pin.sym} 580 -2870 0 1 {name=l239 lab=pps}
+C {lab_pin.sym} 580 -2840 0 1 {name=l240 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -2840 0 0 {name=MPS w=32u l=0.26u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {precharge source into the follower bias net} 590 -2800 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -2810 0 1 {name=l241 lab=pps}
+C {lab_pin.sym} 800 -2840 0 0 {name=l242 lab=pwb}
+C {lab_pin.sym} 840 -2870 0 1 {name=l243 lab=vdd}
+C {lab_pin.sym} 840 -2840 0 1 {name=l244 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -2840 0 0 {name=MPSW w=16u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {on in the precharge window} 850 -2800 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -2870 0 1 {name=l245 lab=mcd}
+C {lab_pin.sym} 1060 -2840 0 0 {name=l246 lab=cmo}
+C {lab_pin.sym} 1100 -2810 0 1 {name=l247 lab=vclamp}
+C {lab_pin.sym} 1100 -2840 0 1 {name=l248 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -2840 0 0 {name=MCF w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp follower, 1/6 replica of an if follower} 1110 -2800 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -2810 0 1 {name=l249 lab=mcd}
+C {lab_pin.sym} 1320 -2840 0 0 {name=l250 lab=pwb2}
+C {lab_pin.sym} 1360 -2870 0 1 {name=l251 lab=vdd}
+C {lab_pin.sym} 1360 -2840 0 1 {name=l252 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -2840 0 0 {name=MCH w=16.5u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica of the if follower header, its drop senses the clamp current} 1370 -2800 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -3090 0 1 {name=l253 lab=vclamp}
+C {lab_pin.sym} 280 -3060 0 0 {name=l254 lab=ib}
+C {lab_pin.sym} 320 -3030 0 1 {name=l255 lab=csx}
 C {lab_pin.sym} 320 -3060 0 1 {name=l256 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -3060 0 0 {name=MW6 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {window nand} 330 -3020 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -3030 0 1 {name=l257 lab=pwb}
-C {lab_pin.sym} 540 -3060 0 0 {name=l258 lab=bias_en}
-C {lab_pin.sym} 580 -3090 0 1 {name=l259 lab=vdd}
-C {lab_pin.sym} 580 -3060 0 1 {name=l260 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -3060 0 0 {name=MW7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {window nand} 590 -3020 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -3030 0 1 {name=l261 lab=pwb}
-C {lab_pin.sym} 800 -3060 0 0 {name=l262 lab=dwb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -3060 0 0 {name=MCS w=33.6u l=0.26u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp sink, 1/6 replica of an if sink} 330 -3020 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -3090 0 1 {name=l257 lab=csx}
+C {lab_pin.sym} 540 -3060 0 0 {name=l258 lab=cs}
+C {lab_pin.sym} 580 -3030 0 1 {name=l259 lab=vss}
+C {lab_pin.sym} 580 -3060 0 1 {name=l260 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3060 0 0 {name=MCS2 w=67u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp sink foot} 590 -3020 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -3030 0 1 {name=l261 lab=khi}
+C {lab_pin.sym} 800 -3060 0 0 {name=l262 lab=pwb2}
 C {lab_pin.sym} 840 -3090 0 1 {name=l263 lab=vdd}
 C {lab_pin.sym} 840 -3060 0 1 {name=l264 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -3060 0 0 {name=MW8 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {window nand} 850 -3020 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -3090 0 1 {name=l265 lab=pw}
-C {lab_pin.sym} 1060 -3060 0 0 {name=l266 lab=pwb}
-C {lab_pin.sym} 1100 -3030 0 1 {name=l267 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -3060 0 0 {name=MRH1 w=5.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one finger of the header at a third of sink plus 80 ua} 850 -3020 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -3090 0 1 {name=l265 lab=khi}
+C {lab_pin.sym} 1060 -3060 0 0 {name=l266 lab=ib}
+C {lab_pin.sym} 1100 -3030 0 1 {name=l267 lab=r1x}
 C {lab_pin.sym} 1100 -3060 0 1 {name=l268 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -3060 0 0 {name=MW9 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {window inverter} 1110 -3020 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -3030 0 1 {name=l269 lab=pw}
-C {lab_pin.sym} 1320 -3060 0 0 {name=l270 lab=pwb}
-C {lab_pin.sym} 1360 -3090 0 1 {name=l271 lab=vdd}
-C {lab_pin.sym} 1360 -3060 0 1 {name=l272 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -3060 0 0 {name=MW10 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {window inverter} 1370 -3020 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -3310 0 1 {name=l273 lab=ppd}
-C {lab_pin.sym} 280 -3280 0 0 {name=l274 lab=ib}
-C {lab_pin.sym} 320 -3250 0 1 {name=l275 lab=vss}
-C {lab_pin.sym} 320 -3280 0 1 {name=l276 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -3280 0 0 {name=MPN w=8u l=0.26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {precharge current, twice the if buffer bias, 200 ua} 330 -3240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -3250 0 1 {name=l277 lab=ppd}
-C {lab_pin.sym} 540 -3280 0 0 {name=l278 lab=ppd}
-C {lab_pin.sym} 580 -3310 0 1 {name=l279 lab=vdd}
-C {lab_pin.sym} 580 -3280 0 1 {name=l280 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -3280 0 0 {name=MPD w=16u l=0.26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {precharge mirror} 590 -3240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -3250 0 1 {name=l281 lab=cmo}
-C {lab_pin.sym} 800 -3280 0 0 {name=l282 lab=ppd}
-C {lab_pin.sym} 840 -3310 0 1 {name=l283 lab=pps}
-C {lab_pin.sym} 840 -3280 0 1 {name=l284 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -3280 0 0 {name=MPS w=16u l=0.26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {precharge source into the follower bias net} 850 -3240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -3250 0 1 {name=l285 lab=pps}
-C {lab_pin.sym} 1060 -3280 0 0 {name=l286 lab=pwb}
-C {lab_pin.sym} 1100 -3310 0 1 {name=l287 lab=vdd}
-C {lab_pin.sym} 1100 -3280 0 1 {name=l288 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -3280 0 0 {name=MPSW w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {on in the precharge window} 1110 -3240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -3310 0 1 {name=l289 lab=rdx}
-C {lab_pin.sym} 1320 -3280 0 0 {name=l290 lab=cmo}
-C {lab_pin.sym} 1360 -3250 0 1 {name=l291 lab=vclamp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -3060 0 0 {name=MRS1 w=11.1u l=0.26u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {third of sink plus 80 ua} 1110 -3020 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -3090 0 1 {name=l269 lab=r1x}
+C {lab_pin.sym} 1320 -3060 0 0 {name=l270 lab=cs}
+C {lab_pin.sym} 1360 -3030 0 1 {name=l271 lab=vss}
+C {lab_pin.sym} 1360 -3060 0 1 {name=l272 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -3060 0 0 {name=MRS1F w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {off unless clamping} 1370 -3020 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -3250 0 1 {name=l273 lab=klo}
+C {lab_pin.sym} 280 -3280 0 0 {name=l274 lab=pwb2}
+C {lab_pin.sym} 320 -3310 0 1 {name=l275 lab=vdd}
+C {lab_pin.sym} 320 -3280 0 1 {name=l276 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -3280 0 0 {name=MRH2 w=5.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one finger of the header at a third of sink less 80 ua} 330 -3240 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -3310 0 1 {name=l277 lab=klo}
+C {lab_pin.sym} 540 -3280 0 0 {name=l278 lab=ib}
+C {lab_pin.sym} 580 -3250 0 1 {name=l279 lab=r2x}
+C {lab_pin.sym} 580 -3280 0 1 {name=l280 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3280 0 0 {name=MRS2 w=8.7u l=0.26u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {third of sink less 80 ua} 590 -3240 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -3310 0 1 {name=l281 lab=r2x}
+C {lab_pin.sym} 800 -3280 0 0 {name=l282 lab=cs}
+C {lab_pin.sym} 840 -3250 0 1 {name=l283 lab=vss}
+C {lab_pin.sym} 840 -3280 0 1 {name=l284 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -3280 0 0 {name=MRS2F w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {off unless clamping} 850 -3240 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -3310 0 1 {name=l285 lab=oa}
+C {lab_pin.sym} 1060 -3280 0 0 {name=l286 lab=csb}
+C {lab_pin.sym} 1100 -3250 0 1 {name=l287 lab=vss}
+C {lab_pin.sym} 1100 -3280 0 1 {name=l288 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -3280 0 0 {name=MKPA w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {flags defined when off} 1110 -3240 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -3310 0 1 {name=l289 lab=ob}
+C {lab_pin.sym} 1320 -3280 0 0 {name=l290 lab=csb}
+C {lab_pin.sym} 1360 -3250 0 1 {name=l291 lab=vss}
 C {lab_pin.sym} 1360 -3280 0 1 {name=l292 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -3280 0 0 {name=MRD w=5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {replica diode, density of the if followers at 200 ua} 1370 -3240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -3530 0 1 {name=l293 lab=cmo}
-C {lab_pin.sym} 280 -3500 0 0 {name=l294 lab=pw}
-C {lab_pin.sym} 320 -3470 0 1 {name=l295 lab=rdx}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -3280 0 0 {name=MKPB w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {flags defined when off} 1370 -3240 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -3530 0 1 {name=l293 lab=k4x}
+C {lab_pin.sym} 280 -3500 0 0 {name=l294 lab=cs}
+C {lab_pin.sym} 320 -3470 0 1 {name=l295 lab=vss}
 C {lab_pin.sym} 320 -3500 0 1 {name=l296 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -3500 0 0 {name=MRDW w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {on in the precharge window} 330 -3460 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -3530 0 1 {name=l297 lab=vclamp}
-C {lab_pin.sym} 540 -3500 0 0 {name=l298 lab=ib}
-C {lab_pin.sym} 580 -3470 0 1 {name=l299 lab=rsx}
-C {lab_pin.sym} 580 -3500 0 1 {name=l300 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3500 0 0 {name=MRS w=8u l=0.26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {takes the replica diode current} 590 -3460 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -3530 0 1 {name=l301 lab=rsx}
-C {lab_pin.sym} 800 -3500 0 0 {name=l302 lab=pw}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -3500 0 0 {name=MK5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ok nand} 330 -3460 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -3470 0 1 {name=l297 lab=okb}
+C {lab_pin.sym} 540 -3500 0 0 {name=l298 lab=cs}
+C {lab_pin.sym} 580 -3530 0 1 {name=l299 lab=vdd}
+C {lab_pin.sym} 580 -3500 0 1 {name=l300 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -3500 0 0 {name=MK8 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ok nand} 590 -3460 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -3530 0 1 {name=l301 lab=cm_ok}
+C {lab_pin.sym} 800 -3500 0 0 {name=l302 lab=okb}
 C {lab_pin.sym} 840 -3470 0 1 {name=l303 lab=vss}
 C {lab_pin.sym} 840 -3500 0 1 {name=l304 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -3500 0 0 {name=MRSW w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {on in the precharge window} 850 -3460 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -3530 0 1 {name=l305 lab=csb}
-C {lab_pin.sym} 1060 -3500 0 0 {name=l306 lab=ce}
-C {lab_pin.sym} 1100 -3470 0 1 {name=l307 lab=s1x}
-C {lab_pin.sym} 1100 -3500 0 1 {name=l308 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -3500 0 0 {name=MS1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamp drive after the window, nand} 1110 -3460 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -3530 0 1 {name=l309 lab=s1x}
-C {lab_pin.sym} 1320 -3500 0 0 {name=l310 lab=pwb}
-C {lab_pin.sym} 1360 -3470 0 1 {name=l311 lab=s2x}
-C {lab_pin.sym} 1360 -3500 0 1 {name=l312 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -3500 0 0 {name=MS2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamp drive after the window, nand} 1370 -3460 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -3750 0 1 {name=l313 lab=s2x}
-C {lab_pin.sym} 280 -3720 0 0 {name=l314 lab=bias_en}
-C {lab_pin.sym} 320 -3690 0 1 {name=l315 lab=vss}
-C {lab_pin.sym} 320 -3720 0 1 {name=l316 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -3720 0 0 {name=MS3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamp drive after the window, nand} 330 -3680 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -3690 0 1 {name=l317 lab=csb}
-C {lab_pin.sym} 540 -3720 0 0 {name=l318 lab=ce}
-C {lab_pin.sym} 580 -3750 0 1 {name=l319 lab=vdd}
-C {lab_pin.sym} 580 -3720 0 1 {name=l320 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -3720 0 0 {name=MS4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {clamp drive after the window, nand} 590 -3680 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -3690 0 1 {name=l321 lab=csb}
-C {lab_pin.sym} 800 -3720 0 0 {name=l322 lab=pwb}
-C {lab_pin.sym} 840 -3750 0 1 {name=l323 lab=vdd}
-C {lab_pin.sym} 840 -3720 0 1 {name=l324 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -3720 0 0 {name=MS5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {clamp drive after the window, nand} 850 -3680 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -3690 0 1 {name=l325 lab=csb}
-C {lab_pin.sym} 1060 -3720 0 0 {name=l326 lab=bias_en}
-C {lab_pin.sym} 1100 -3750 0 1 {name=l327 lab=vdd}
-C {lab_pin.sym} 1100 -3720 0 1 {name=l328 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -3720 0 0 {name=MS6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {clamp drive after the window, nand} 1110 -3680 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -3750 0 1 {name=l329 lab=cs}
-C {lab_pin.sym} 1320 -3720 0 0 {name=l330 lab=csb}
-C {lab_pin.sym} 1360 -3690 0 1 {name=l331 lab=vss}
-C {lab_pin.sym} 1360 -3720 0 1 {name=l332 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -3720 0 0 {name=MS7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamp drive inverter} 1370 -3680 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -3910 0 1 {name=l333 lab=cs}
-C {lab_pin.sym} 280 -3940 0 0 {name=l334 lab=csb}
-C {lab_pin.sym} 320 -3970 0 1 {name=l335 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -3500 0 0 {name=MK9 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ok inverter} 850 -3460 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -3470 0 1 {name=l305 lab=cm_ok}
+C {lab_pin.sym} 1060 -3500 0 0 {name=l306 lab=okb}
+C {lab_pin.sym} 1100 -3530 0 1 {name=l307 lab=vdd}
+C {lab_pin.sym} 1100 -3500 0 1 {name=l308 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -3500 0 0 {name=MK10 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ok inverter} 1110 -3460 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -3470 0 1 {name=l309 lab=ga}
+C {lab_pin.sym} 1320 -3500 0 0 {name=l310 lab=ga}
+C {lab_pin.sym} 1360 -3530 0 1 {name=l311 lab=khi}
+C {lab_pin.sym} 1360 -3500 0 1 {name=l312 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -3500 0 0 {name=MQA1 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {common-gate comparator, reference side} 1370 -3460 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -3690 0 1 {name=l313 lab=oa}
+C {lab_pin.sym} 280 -3720 0 0 {name=l314 lab=ga}
+C {lab_pin.sym} 320 -3750 0 1 {name=l315 lab=mcd}
+C {lab_pin.sym} 320 -3720 0 1 {name=l316 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -3720 0 0 {name=MQA2 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {high while the clamp sources less than the sink plus threshold} 330 -3680 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -3750 0 1 {name=l317 lab=ga}
+C {lab_pin.sym} 540 -3720 0 0 {name=l318 lab=ib}
+C {lab_pin.sym} 580 -3690 0 1 {name=l319 lab=qax}
+C {lab_pin.sym} 580 -3720 0 1 {name=l320 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3720 0 0 {name=MQA3 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {comparator bias, 6 ua} 590 -3680 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -3750 0 1 {name=l321 lab=oa}
+C {lab_pin.sym} 800 -3720 0 0 {name=l322 lab=ib}
+C {lab_pin.sym} 840 -3690 0 1 {name=l323 lab=qax}
+C {lab_pin.sym} 840 -3720 0 1 {name=l324 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -3720 0 0 {name=MQA4 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {comparator bias, 6 ua} 850 -3680 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -3750 0 1 {name=l325 lab=qax}
+C {lab_pin.sym} 1060 -3720 0 0 {name=l326 lab=cs}
+C {lab_pin.sym} 1100 -3690 0 1 {name=l327 lab=vss}
+C {lab_pin.sym} 1100 -3720 0 1 {name=l328 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -3720 0 0 {name=MQA5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {off unless clamping} 1110 -3680 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -3690 0 1 {name=l329 lab=gb}
+C {lab_pin.sym} 1320 -3720 0 0 {name=l330 lab=gb}
+C {lab_pin.sym} 1360 -3750 0 1 {name=l331 lab=klo}
+C {lab_pin.sym} 1360 -3720 0 1 {name=l332 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -3720 0 0 {name=MQB1 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {common-gate comparator, reference side} 1370 -3680 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -3910 0 1 {name=l333 lab=ob}
+C {lab_pin.sym} 280 -3940 0 0 {name=l334 lab=gb}
+C {lab_pin.sym} 320 -3970 0 1 {name=l335 lab=mcd}
 C {lab_pin.sym} 320 -3940 0 1 {name=l336 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -3940 0 0 {name=MS8 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {clamp drive inverter} 330 -3900 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -3970 0 1 {name=l337 lab=pwb2}
-C {lab_pin.sym} 540 -3940 0 0 {name=l338 lab=cs}
-C {lab_pin.sym} 580 -3910 0 1 {name=l339 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -3940 0 0 {name=MQB2 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {high while the clamp sources less than the sink less threshold} 330 -3900 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -3970 0 1 {name=l337 lab=gb}
+C {lab_pin.sym} 540 -3940 0 0 {name=l338 lab=ib}
+C {lab_pin.sym} 580 -3910 0 1 {name=l339 lab=qbx}
 C {lab_pin.sym} 580 -3940 0 1 {name=l340 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3940 0 0 {name=MS9 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {header drive} 590 -3900 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -3910 0 1 {name=l341 lab=pwb2}
-C {lab_pin.sym} 800 -3940 0 0 {name=l342 lab=cs}
-C {lab_pin.sym} 840 -3970 0 1 {name=l343 lab=vdd}
-C {lab_pin.sym} 840 -3940 0 1 {name=l344 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -3940 0 0 {name=MS10 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {header drive} 850 -3900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3940 0 0 {name=MQB3 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {comparator bias, 6 ua} 590 -3900 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -3970 0 1 {name=l341 lab=ob}
+C {lab_pin.sym} 800 -3940 0 0 {name=l342 lab=ib}
+C {lab_pin.sym} 840 -3910 0 1 {name=l343 lab=qbx}
+C {lab_pin.sym} 840 -3940 0 1 {name=l344 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -3940 0 0 {name=MQB4 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {comparator bias, 6 ua} 850 -3900 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -3970 0 1 {name=l345 lab=qbx}
+C {lab_pin.sym} 1060 -3940 0 0 {name=l346 lab=cs}
+C {lab_pin.sym} 1100 -3910 0 1 {name=l347 lab=vss}
+C {lab_pin.sym} 1100 -3940 0 1 {name=l348 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -3940 0 0 {name=MQB5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {off unless clamping} 1110 -3900 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -3970 0 1 {name=l349 lab=obb}
+C {lab_pin.sym} 1320 -3940 0 0 {name=l350 lab=ob}
+C {lab_pin.sym} 1360 -3910 0 1 {name=l351 lab=vss}
+C {lab_pin.sym} 1360 -3940 0 1 {name=l352 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -3940 0 0 {name=MK1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {low flag inverter} 1370 -3900 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -4130 0 1 {name=l353 lab=obb}
+C {lab_pin.sym} 280 -4160 0 0 {name=l354 lab=ob}
+C {lab_pin.sym} 320 -4190 0 1 {name=l355 lab=vdd}
+C {lab_pin.sym} 320 -4160 0 1 {name=l356 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -4160 0 0 {name=MK2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {low flag inverter} 330 -4120 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -4190 0 1 {name=l357 lab=okb}
+C {lab_pin.sym} 540 -4160 0 0 {name=l358 lab=oa}
+C {lab_pin.sym} 580 -4130 0 1 {name=l359 lab=k3x}
+C {lab_pin.sym} 580 -4160 0 1 {name=l360 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -4160 0 0 {name=MK3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ok nand} 590 -4120 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -4190 0 1 {name=l361 lab=k3x}
+C {lab_pin.sym} 800 -4160 0 0 {name=l362 lab=obb}
+C {lab_pin.sym} 840 -4130 0 1 {name=l363 lab=k4x}
+C {lab_pin.sym} 840 -4160 0 1 {name=l364 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -4160 0 0 {name=MK4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ok nand} 850 -4120 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -4130 0 1 {name=l365 lab=okb}
+C {lab_pin.sym} 1060 -4160 0 0 {name=l366 lab=oa}
+C {lab_pin.sym} 1100 -4190 0 1 {name=l367 lab=vdd}
+C {lab_pin.sym} 1100 -4160 0 1 {name=l368 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -4160 0 0 {name=MK6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ok nand} 1110 -4120 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -4130 0 1 {name=l369 lab=okb}
+C {lab_pin.sym} 1320 -4160 0 0 {name=l370 lab=obb}
+C {lab_pin.sym} 1360 -4190 0 1 {name=l371 lab=vdd}
+C {lab_pin.sym} 1360 -4160 0 1 {name=l372 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -4160 0 0 {name=MK7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ok nand} 1370 -4120 0 0 0.15 0.15 {}
