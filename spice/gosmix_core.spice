@@ -18,11 +18,11 @@ xwiren lon vss cparasitic c=10f
 
 * if chain with its three loops open at cell ports
 .subckt gosmix_ifchain sp sn fbp fbn tp tn tcmo tcmi fcmo fcmi iref bias_en clamp_en cm_ok por ifp ifn vg vcm vdd vss
-xtia sp sn fbp fbn tp tn tcmo tcmi vcm ib_tia vdd vss gosmix_tia
-xifamp tp tn ap an ib_if vdd vss gosmix_ifamp
+xtia sp sn fbp fbn tp tn tcmo tcmi vcm ib_tia vdd_tia vss gosmix_tia
+xifamp tp tn ap an ib_if vdd_if vss gosmix_ifamp
 xbuf ap an ifp ifn clamp_en fcmi ib_buf vdd vss gosmix_buf
 xifcm ifp ifn vifcm iref ib_buf bias_en clamp_en fcmo cm_ok vdd vss gosmix_ifcm
-xbias iref bias_en vg vcm vifcm ib_tia ib_if ib_buf vdd vss gosmix_bias
+xbias iref bias_en vg vcm vifcm ib_tia ib_if ib_buf vdd_tia vdd_if vdd vss gosmix_bias
 xpor por vdd vss gosmix_por
 xwiretp tp vss cparasitic c=10f
 xwiretn tn vss cparasitic c=10f

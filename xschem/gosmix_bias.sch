@@ -12,8 +12,10 @@ C {opin.sym} 40 -160 0 0 {name=p5 lab=vifcm}
 C {opin.sym} 40 -190 0 0 {name=p6 lab=ib_tia}
 C {opin.sym} 40 -220 0 0 {name=p7 lab=ib_if}
 C {opin.sym} 40 -250 0 0 {name=p8 lab=ib_buf}
-C {iopin.sym} 40 -280 0 0 {name=p9 lab=vdd}
-C {iopin.sym} 40 -310 0 0 {name=p10 lab=vss}
+C {opin.sym} 40 -280 0 0 {name=p9 lab=vdd_tia}
+C {opin.sym} 40 -310 0 0 {name=p10 lab=vdd_if}
+C {iopin.sym} 40 -340 0 0 {name=p11 lab=vdd}
+C {iopin.sym} 40 -370 0 0 {name=p12 lab=vss}
 C {lab_pin.sym} 320 -230 0 1 {name=l1 lab=enb}
 C {lab_pin.sym} 280 -200 0 0 {name=l2 lab=bias_en}
 C {lab_pin.sym} 320 -170 0 1 {name=l3 lab=vss}
@@ -300,3 +302,27 @@ C {lab_pin.sym} 320 -2370 0 1 {name=l183 lab=vss}
 C {lab_pin.sym} 320 -2400 0 1 {name=l184 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -2400 0 0 {name=MS4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {off in power-down} 330 -2360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -2430 0 1 {name=l185 lab=hdrb}
+C {lab_pin.sym} 540 -2400 0 0 {name=l186 lab=bias_en}
+C {lab_pin.sym} 580 -2370 0 1 {name=l187 lab=vss}
+C {lab_pin.sym} 580 -2400 0 1 {name=l188 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -2400 0 0 {name=MHN w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {header driver} 590 -2360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -2370 0 1 {name=l189 lab=hdrb}
+C {lab_pin.sym} 800 -2400 0 0 {name=l190 lab=bias_en}
+C {lab_pin.sym} 840 -2430 0 1 {name=l191 lab=vdd}
+C {lab_pin.sym} 840 -2400 0 1 {name=l192 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -2400 0 0 {name=MHP w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {header driver} 850 -2360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -2370 0 1 {name=l193 lab=vdd_tia}
+C {lab_pin.sym} 1060 -2400 0 0 {name=l194 lab=hdrb}
+C {lab_pin.sym} 1100 -2430 0 1 {name=l195 lab=vdd}
+C {lab_pin.sym} 1100 -2400 0 1 {name=l196 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -2400 0 0 {name=MHT w=300u l=0.2u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tia supply header, 30 mv at 6 ma, long and narrow so the off stack with the tia cuts its leakage} 1110 -2360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -2370 0 1 {name=l197 lab=vdd_if}
+C {lab_pin.sym} 1320 -2400 0 0 {name=l198 lab=hdrb}
+C {lab_pin.sym} 1360 -2430 0 1 {name=l199 lab=vdd}
+C {lab_pin.sym} 1360 -2400 0 1 {name=l200 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -2400 0 0 {name=MHI w=225u l=0.2u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {if amplifier supply header, 30 mv at 4 ma} 1370 -2360 0 0 0.15 0.15 {}

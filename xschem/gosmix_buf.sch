@@ -99,8 +99,8 @@ C {lab_pin.sym} 320 -890 0 1 {name=l53 lab=fp}
 C {lab_pin.sym} 280 -860 0 0 {name=l54 lab=clamp_b}
 C {lab_pin.sym} 320 -830 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 320 -860 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -860 0 0 {name=MFTP w=400u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {foot, 12 mv at 5 ma, stacks the sink off while clamped} 330 -820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -860 0 0 {name=MFTP w=200u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {foot, 24 mv at 5 ma, as wide as the sink so the off stack cuts its leakage} 330 -820 0 0 0.15 0.15 {}
 C {lab_pin.sym} 580 -890 0 1 {name=l57 lab=ifn}
 C {lab_pin.sym} 540 -860 0 0 {name=l58 lab=ib}
 C {lab_pin.sym} 580 -830 0 1 {name=l59 lab=fn}
@@ -111,8 +111,8 @@ C {lab_pin.sym} 840 -890 0 1 {name=l61 lab=fn}
 C {lab_pin.sym} 800 -860 0 0 {name=l62 lab=clamp_b}
 C {lab_pin.sym} 840 -830 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 840 -860 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -860 0 0 {name=MFTN w=400u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {foot, 12 mv at 5 ma, stacks the sink off while clamped} 850 -820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -860 0 0 {name=MFTN w=200u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {foot, 24 mv at 5 ma, as wide as the sink so the off stack cuts its leakage} 850 -820 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1080 -890 0 1 {name=l65 lab=ifp}
 C {lab_pin.sym} 1080 -830 0 1 {name=l66 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1080 -860 0 0 {name=CW1 C=30f model=cparasitic spiceprefix=X}

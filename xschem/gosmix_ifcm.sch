@@ -117,8 +117,8 @@ C {lab_pin.sym} 840 -890 0 1 {name=l65 lab=pb2}
 C {lab_pin.sym} 800 -860 0 0 {name=l66 lab=ib}
 C {lab_pin.sym} 840 -830 0 1 {name=l67 lab=b3x}
 C {lab_pin.sym} 840 -860 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -860 0 0 {name=MB3 w=3u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {second stage bias, 3/4 of the if buffer bias} 850 -820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -860 0 0 {name=MB3 w=1u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second stage bias, a quarter of the if buffer bias} 850 -820 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1100 -890 0 1 {name=l69 lab=b3x}
 C {lab_pin.sym} 1060 -860 0 0 {name=l70 lab=bias_en}
 C {lab_pin.sym} 1100 -830 0 1 {name=l71 lab=vss}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 1360 -830 0 1 {name=l73 lab=pb2}
 C {lab_pin.sym} 1320 -860 0 0 {name=l74 lab=pb2}
 C {lab_pin.sym} 1360 -890 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 1360 -860 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -860 0 0 {name=MB5 w=75u l=0.5u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -860 0 0 {name=MB5 w=25u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {second stage bias diode, weak inversion} 1370 -820 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -1050 0 1 {name=l77 lab=pb2}
 C {lab_pin.sym} 280 -1080 0 0 {name=l78 lab=bias_en}
@@ -141,14 +141,14 @@ C {lab_pin.sym} 580 -1110 0 1 {name=l81 lab=cmo}
 C {lab_pin.sym} 540 -1080 0 0 {name=l82 lab=o1}
 C {lab_pin.sym} 580 -1050 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 580 -1080 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -1080 0 0 {name=M2N w=48u l=0.5u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {second stage, 100 ua at the balanced first stage} 590 -1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -1080 0 0 {name=M2N w=16u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second stage, 32 ua at the balanced first stage} 590 -1040 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 -1050 0 1 {name=l85 lab=cmo}
 C {lab_pin.sym} 800 -1080 0 0 {name=l86 lab=pb2}
 C {lab_pin.sym} 840 -1110 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 840 -1080 0 1 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -1080 0 0 {name=M2L w=96u l=0.5u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {second stage load, 100 ua, tracks the if buffer bias, saturated 0.1 v from vdd} 850 -1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -1080 0 0 {name=M2L w=32u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second stage load, 32 ua, tracks the if buffer bias, saturated 0.1 v from vdd} 850 -1040 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1100 -1110 0 1 {name=l89 lab=cmo}
 C {lab_pin.sym} 1060 -1080 0 0 {name=l90 lab=bias_b}
 C {lab_pin.sym} 1100 -1050 0 1 {name=l91 lab=vss}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 540 -1300 0 0 {name=l102 lab=pb2}
 C {lab_pin.sym} 580 -1330 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 580 -1300 0 1 {name=l104 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -1300 0 0 {name=M2RL w=32u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {second stage balance replica, a third of m2l} 590 -1260 0 0 0.15 0.15 {}
+T {second stage balance replica, copy of m2l} 590 -1260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 -1330 0 1 {name=l105 lab=o1r}
 C {lab_pin.sym} 820 -1270 0 1 {name=l106 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 820 -1300 0 0 {name=CR w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
@@ -185,13 +185,13 @@ C {lab_pin.sym} 1360 -1270 0 1 {name=l109 lab=vclamp}
 C {lab_pin.sym} 1320 -1300 0 0 {name=l110 lab=pb}
 C {lab_pin.sym} 1360 -1330 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 1360 -1300 0 1 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -1300 0 0 {name=MH1 w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {power-down hold source, 0.5 ua} 1370 -1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -1300 0 0 {name=MH1 w=4u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {power-down hold source, 1 ua covers the if sink leakage at fast and hot} 1370 -1260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -1550 0 1 {name=l113 lab=vclamp}
 C {lab_pin.sym} 280 -1520 0 0 {name=l114 lab=o1}
 C {lab_pin.sym} 320 -1490 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 320 -1520 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1520 0 0 {name=MH2 w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1520 0 0 {name=MH2 w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {power-down hold sink, density of m1lb} 330 -1480 0 0 0.15 0.15 {}
 C {lab_pin.sym} 580 -1550 0 1 {name=l117 lab=ifp}
 C {lab_pin.sym} 540 -1520 0 0 {name=l118 lab=clamp_en}
@@ -271,333 +271,339 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -1960 0 0 {name=MW10 w=1u l=0.13u ng=1 m=1 m
 T {window inverter} 1110 -1920 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1360 -1990 0 1 {name=l167 lab=ppd}
 C {lab_pin.sym} 1320 -1960 0 0 {name=l168 lab=ib}
-C {lab_pin.sym} 1360 -1930 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 1360 -1930 0 1 {name=l169 lab=mpx}
 C {lab_pin.sym} 1360 -1960 0 1 {name=l170 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -1960 0 0 {name=MPN w=8u l=0.26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {precharge current, twice the if buffer bias, 200 ua} 1370 -1920 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -2150 0 1 {name=l171 lab=ppd}
-C {lab_pin.sym} 280 -2180 0 0 {name=l172 lab=ppd}
-C {lab_pin.sym} 320 -2210 0 1 {name=l173 lab=vdd}
-C {lab_pin.sym} 320 -2180 0 1 {name=l174 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -2180 0 0 {name=MPD w=64u l=0.26u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {precharge mirror, near weak inversion so the source works 0.1 v from vdd} 330 -2140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -2210 0 1 {name=l175 lab=rdx}
-C {lab_pin.sym} 540 -2180 0 0 {name=l176 lab=cmo}
-C {lab_pin.sym} 580 -2150 0 1 {name=l177 lab=vclamp}
-C {lab_pin.sym} 580 -2180 0 1 {name=l178 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -2180 0 0 {name=MRD w=3.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {replica diode, twice the density of the if followers for its lower drain voltage} 590 -2140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -2150 0 1 {name=l179 lab=rdx}
-C {lab_pin.sym} 800 -2180 0 0 {name=l180 lab=pwb}
-C {lab_pin.sym} 840 -2210 0 1 {name=l181 lab=cmo}
-C {lab_pin.sym} 840 -2180 0 1 {name=l182 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -2180 0 0 {name=MRDW w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {on in the precharge window, a pmos since the net sits near vdd} 850 -2140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -2210 0 1 {name=l183 lab=vclamp}
-C {lab_pin.sym} 1060 -2180 0 0 {name=l184 lab=ib}
-C {lab_pin.sym} 1100 -2150 0 1 {name=l185 lab=rsx}
-C {lab_pin.sym} 1100 -2180 0 1 {name=l186 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -2180 0 0 {name=MRS w=8u l=0.26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {takes the replica diode current} 1110 -2140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -2210 0 1 {name=l187 lab=rsx}
-C {lab_pin.sym} 1320 -2180 0 0 {name=l188 lab=pw}
-C {lab_pin.sym} 1360 -2150 0 1 {name=l189 lab=vss}
+C {lab_pin.sym} 320 -2210 0 1 {name=l171 lab=mpx}
+C {lab_pin.sym} 280 -2180 0 0 {name=l172 lab=bias_en}
+C {lab_pin.sym} 320 -2150 0 1 {name=l173 lab=vss}
+C {lab_pin.sym} 320 -2180 0 1 {name=l174 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -2180 0 0 {name=MPNF w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cuts the mirror leakage in power-down} 330 -2140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -2150 0 1 {name=l175 lab=ppd}
+C {lab_pin.sym} 540 -2180 0 0 {name=l176 lab=ppd}
+C {lab_pin.sym} 580 -2210 0 1 {name=l177 lab=vdd}
+C {lab_pin.sym} 580 -2180 0 1 {name=l178 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -2180 0 0 {name=MPD w=64u l=0.26u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {precharge mirror, near weak inversion so the source works 0.1 v from vdd} 590 -2140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -2210 0 1 {name=l179 lab=rdx}
+C {lab_pin.sym} 800 -2180 0 0 {name=l180 lab=cmo}
+C {lab_pin.sym} 840 -2150 0 1 {name=l181 lab=vclamp}
+C {lab_pin.sym} 840 -2180 0 1 {name=l182 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -2180 0 0 {name=MRD w=3.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica diode, twice the density of the if followers for its lower drain voltage} 850 -2140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -2150 0 1 {name=l183 lab=rdx}
+C {lab_pin.sym} 1060 -2180 0 0 {name=l184 lab=pwb}
+C {lab_pin.sym} 1100 -2210 0 1 {name=l185 lab=cmo}
+C {lab_pin.sym} 1100 -2180 0 1 {name=l186 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -2180 0 0 {name=MRDW w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {on in the precharge window, a pmos since the net sits near vdd} 1110 -2140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -2210 0 1 {name=l187 lab=vclamp}
+C {lab_pin.sym} 1320 -2180 0 0 {name=l188 lab=ib}
+C {lab_pin.sym} 1360 -2150 0 1 {name=l189 lab=rsx}
 C {lab_pin.sym} 1360 -2180 0 1 {name=l190 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -2180 0 0 {name=MRSW w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {on in the precharge window} 1370 -2140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -2430 0 1 {name=l191 lab=csb}
-C {lab_pin.sym} 280 -2400 0 0 {name=l192 lab=ce}
-C {lab_pin.sym} 320 -2370 0 1 {name=l193 lab=s1x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -2180 0 0 {name=MRS w=8u l=0.26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {takes the replica diode current} 1370 -2140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -2430 0 1 {name=l191 lab=rsx}
+C {lab_pin.sym} 280 -2400 0 0 {name=l192 lab=pw}
+C {lab_pin.sym} 320 -2370 0 1 {name=l193 lab=vss}
 C {lab_pin.sym} 320 -2400 0 1 {name=l194 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -2400 0 0 {name=MS1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamp drive after the window, nand} 330 -2360 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -2430 0 1 {name=l195 lab=s1x}
-C {lab_pin.sym} 540 -2400 0 0 {name=l196 lab=pwb}
-C {lab_pin.sym} 580 -2370 0 1 {name=l197 lab=s2x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -2400 0 0 {name=MRSW w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {on in the precharge window} 330 -2360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -2430 0 1 {name=l195 lab=csb}
+C {lab_pin.sym} 540 -2400 0 0 {name=l196 lab=ce}
+C {lab_pin.sym} 580 -2370 0 1 {name=l197 lab=s1x}
 C {lab_pin.sym} 580 -2400 0 1 {name=l198 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -2400 0 0 {name=MS2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -2400 0 0 {name=MS1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {clamp drive after the window, nand} 590 -2360 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -2430 0 1 {name=l199 lab=s2x}
-C {lab_pin.sym} 800 -2400 0 0 {name=l200 lab=bias_en}
-C {lab_pin.sym} 840 -2370 0 1 {name=l201 lab=vss}
+C {lab_pin.sym} 840 -2430 0 1 {name=l199 lab=s1x}
+C {lab_pin.sym} 800 -2400 0 0 {name=l200 lab=pwb}
+C {lab_pin.sym} 840 -2370 0 1 {name=l201 lab=s2x}
 C {lab_pin.sym} 840 -2400 0 1 {name=l202 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -2400 0 0 {name=MS3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -2400 0 0 {name=MS2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {clamp drive after the window, nand} 850 -2360 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -2370 0 1 {name=l203 lab=csb}
-C {lab_pin.sym} 1060 -2400 0 0 {name=l204 lab=ce}
-C {lab_pin.sym} 1100 -2430 0 1 {name=l205 lab=vdd}
-C {lab_pin.sym} 1100 -2400 0 1 {name=l206 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -2400 0 0 {name=MS4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 -2430 0 1 {name=l203 lab=s2x}
+C {lab_pin.sym} 1060 -2400 0 0 {name=l204 lab=bias_en}
+C {lab_pin.sym} 1100 -2370 0 1 {name=l205 lab=vss}
+C {lab_pin.sym} 1100 -2400 0 1 {name=l206 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -2400 0 0 {name=MS3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {clamp drive after the window, nand} 1110 -2360 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1360 -2370 0 1 {name=l207 lab=csb}
-C {lab_pin.sym} 1320 -2400 0 0 {name=l208 lab=pwb}
+C {lab_pin.sym} 1320 -2400 0 0 {name=l208 lab=ce}
 C {lab_pin.sym} 1360 -2430 0 1 {name=l209 lab=vdd}
 C {lab_pin.sym} 1360 -2400 0 1 {name=l210 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -2400 0 0 {name=MS5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -2400 0 0 {name=MS4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {clamp drive after the window, nand} 1370 -2360 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -2590 0 1 {name=l211 lab=csb}
-C {lab_pin.sym} 280 -2620 0 0 {name=l212 lab=bias_en}
+C {lab_pin.sym} 280 -2620 0 0 {name=l212 lab=pwb}
 C {lab_pin.sym} 320 -2650 0 1 {name=l213 lab=vdd}
 C {lab_pin.sym} 320 -2620 0 1 {name=l214 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -2620 0 0 {name=MS6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -2620 0 0 {name=MS5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {clamp drive after the window, nand} 330 -2580 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -2650 0 1 {name=l215 lab=cs}
-C {lab_pin.sym} 540 -2620 0 0 {name=l216 lab=csb}
-C {lab_pin.sym} 580 -2590 0 1 {name=l217 lab=vss}
-C {lab_pin.sym} 580 -2620 0 1 {name=l218 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -2620 0 0 {name=MS7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamp drive inverter} 590 -2580 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -2590 0 1 {name=l219 lab=cs}
+C {lab_pin.sym} 580 -2590 0 1 {name=l215 lab=csb}
+C {lab_pin.sym} 540 -2620 0 0 {name=l216 lab=bias_en}
+C {lab_pin.sym} 580 -2650 0 1 {name=l217 lab=vdd}
+C {lab_pin.sym} 580 -2620 0 1 {name=l218 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -2620 0 0 {name=MS6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamp drive after the window, nand} 590 -2580 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -2650 0 1 {name=l219 lab=cs}
 C {lab_pin.sym} 800 -2620 0 0 {name=l220 lab=csb}
-C {lab_pin.sym} 840 -2650 0 1 {name=l221 lab=vdd}
-C {lab_pin.sym} 840 -2620 0 1 {name=l222 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -2620 0 0 {name=MS8 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 840 -2590 0 1 {name=l221 lab=vss}
+C {lab_pin.sym} 840 -2620 0 1 {name=l222 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -2620 0 0 {name=MS7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {clamp drive inverter} 850 -2580 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -2650 0 1 {name=l223 lab=pwb2}
-C {lab_pin.sym} 1060 -2620 0 0 {name=l224 lab=cs}
-C {lab_pin.sym} 1100 -2590 0 1 {name=l225 lab=vss}
-C {lab_pin.sym} 1100 -2620 0 1 {name=l226 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -2620 0 0 {name=MS9 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {header drive} 1110 -2580 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -2590 0 1 {name=l227 lab=pwb2}
+C {lab_pin.sym} 1100 -2590 0 1 {name=l223 lab=cs}
+C {lab_pin.sym} 1060 -2620 0 0 {name=l224 lab=csb}
+C {lab_pin.sym} 1100 -2650 0 1 {name=l225 lab=vdd}
+C {lab_pin.sym} 1100 -2620 0 1 {name=l226 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -2620 0 0 {name=MS8 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamp drive inverter} 1110 -2580 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -2650 0 1 {name=l227 lab=pwb2}
 C {lab_pin.sym} 1320 -2620 0 0 {name=l228 lab=cs}
-C {lab_pin.sym} 1360 -2650 0 1 {name=l229 lab=vdd}
-C {lab_pin.sym} 1360 -2620 0 1 {name=l230 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -2620 0 0 {name=MS10 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 -2590 0 1 {name=l229 lab=vss}
+C {lab_pin.sym} 1360 -2620 0 1 {name=l230 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -2620 0 0 {name=MS9 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {header drive} 1370 -2580 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -2810 0 1 {name=l231 lab=pps}
-C {lab_pin.sym} 280 -2840 0 0 {name=l232 lab=ppd}
+C {lab_pin.sym} 320 -2810 0 1 {name=l231 lab=pwb2}
+C {lab_pin.sym} 280 -2840 0 0 {name=l232 lab=cs}
 C {lab_pin.sym} 320 -2870 0 1 {name=l233 lab=vdd}
 C {lab_pin.sym} 320 -2840 0 1 {name=l234 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -2840 0 0 {name=MPS w=64u l=0.26u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {precharge source into the follower bias net} 330 -2800 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -2810 0 1 {name=l235 lab=cmo}
-C {lab_pin.sym} 540 -2840 0 0 {name=l236 lab=pwb}
-C {lab_pin.sym} 580 -2870 0 1 {name=l237 lab=pps}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -2840 0 0 {name=MS10 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {header drive} 330 -2800 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -2810 0 1 {name=l235 lab=pps}
+C {lab_pin.sym} 540 -2840 0 0 {name=l236 lab=ppd}
+C {lab_pin.sym} 580 -2870 0 1 {name=l237 lab=vdd}
 C {lab_pin.sym} 580 -2840 0 1 {name=l238 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -2840 0 0 {name=MPSW w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {on in the precharge window, a twin of mrdw so both open together} 590 -2800 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -2870 0 1 {name=l239 lab=mcd}
-C {lab_pin.sym} 800 -2840 0 0 {name=l240 lab=cmo}
-C {lab_pin.sym} 840 -2810 0 1 {name=l241 lab=vclamp}
-C {lab_pin.sym} 840 -2840 0 1 {name=l242 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -2840 0 0 {name=MCF w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamp follower, 1/6 replica of an if follower} 850 -2800 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -2810 0 1 {name=l243 lab=mcd}
-C {lab_pin.sym} 1060 -2840 0 0 {name=l244 lab=pwb2}
-C {lab_pin.sym} 1100 -2870 0 1 {name=l245 lab=vdd}
-C {lab_pin.sym} 1100 -2840 0 1 {name=l246 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -2840 0 0 {name=MCH w=16.5u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {replica of the if follower header, its drop senses the clamp current} 1110 -2800 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -2870 0 1 {name=l247 lab=vclamp}
-C {lab_pin.sym} 1320 -2840 0 0 {name=l248 lab=ib}
-C {lab_pin.sym} 1360 -2810 0 1 {name=l249 lab=csx}
-C {lab_pin.sym} 1360 -2840 0 1 {name=l250 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -2840 0 0 {name=MCS w=33.6u l=0.26u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamp sink, 1/6 replica of an if sink} 1370 -2800 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -3090 0 1 {name=l251 lab=csx}
-C {lab_pin.sym} 280 -3060 0 0 {name=l252 lab=cs}
-C {lab_pin.sym} 320 -3030 0 1 {name=l253 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -2840 0 0 {name=MPS w=64u l=0.26u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {precharge source into the follower bias net} 590 -2800 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -2810 0 1 {name=l239 lab=cmo}
+C {lab_pin.sym} 800 -2840 0 0 {name=l240 lab=pwb}
+C {lab_pin.sym} 840 -2870 0 1 {name=l241 lab=pps}
+C {lab_pin.sym} 840 -2840 0 1 {name=l242 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -2840 0 0 {name=MPSW w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {on in the precharge window, a twin of mrdw so both open together} 850 -2800 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -2870 0 1 {name=l243 lab=mcd}
+C {lab_pin.sym} 1060 -2840 0 0 {name=l244 lab=cmo}
+C {lab_pin.sym} 1100 -2810 0 1 {name=l245 lab=vclamp}
+C {lab_pin.sym} 1100 -2840 0 1 {name=l246 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -2840 0 0 {name=MCF w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp follower, 1/6 replica of an if follower} 1110 -2800 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -2810 0 1 {name=l247 lab=mcd}
+C {lab_pin.sym} 1320 -2840 0 0 {name=l248 lab=pwb2}
+C {lab_pin.sym} 1360 -2870 0 1 {name=l249 lab=vdd}
+C {lab_pin.sym} 1360 -2840 0 1 {name=l250 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -2840 0 0 {name=MCH w=16.5u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica of the if follower header, its drop senses the clamp current} 1370 -2800 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -3090 0 1 {name=l251 lab=vclamp}
+C {lab_pin.sym} 280 -3060 0 0 {name=l252 lab=ib}
+C {lab_pin.sym} 320 -3030 0 1 {name=l253 lab=csx}
 C {lab_pin.sym} 320 -3060 0 1 {name=l254 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -3060 0 0 {name=MCS2 w=67u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamp sink foot} 330 -3020 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -3030 0 1 {name=l255 lab=khi}
-C {lab_pin.sym} 540 -3060 0 0 {name=l256 lab=pwb2}
-C {lab_pin.sym} 580 -3090 0 1 {name=l257 lab=vdd}
-C {lab_pin.sym} 580 -3060 0 1 {name=l258 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -3060 0 0 {name=MRH1 w=5.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {one finger of the header at a third of sink plus 80 ua} 590 -3020 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -3090 0 1 {name=l259 lab=khi}
-C {lab_pin.sym} 800 -3060 0 0 {name=l260 lab=ib}
-C {lab_pin.sym} 840 -3030 0 1 {name=l261 lab=r1x}
-C {lab_pin.sym} 840 -3060 0 1 {name=l262 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -3060 0 0 {name=MRS1 w=11.1u l=0.26u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {third of sink plus 80 ua} 850 -3020 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -3090 0 1 {name=l263 lab=r1x}
-C {lab_pin.sym} 1060 -3060 0 0 {name=l264 lab=cs}
-C {lab_pin.sym} 1100 -3030 0 1 {name=l265 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -3060 0 0 {name=MCS w=33.6u l=0.26u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp sink, 1/6 replica of an if sink} 330 -3020 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -3090 0 1 {name=l255 lab=csx}
+C {lab_pin.sym} 540 -3060 0 0 {name=l256 lab=cs}
+C {lab_pin.sym} 580 -3030 0 1 {name=l257 lab=vss}
+C {lab_pin.sym} 580 -3060 0 1 {name=l258 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3060 0 0 {name=MCS2 w=16.8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp sink foot, half the sink width so the off stack cuts its leakage} 590 -3020 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -3030 0 1 {name=l259 lab=khi}
+C {lab_pin.sym} 800 -3060 0 0 {name=l260 lab=pwb2}
+C {lab_pin.sym} 840 -3090 0 1 {name=l261 lab=vdd}
+C {lab_pin.sym} 840 -3060 0 1 {name=l262 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -3060 0 0 {name=MRH1 w=5.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one finger of the header at a third of sink plus 80 ua} 850 -3020 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -3090 0 1 {name=l263 lab=khi}
+C {lab_pin.sym} 1060 -3060 0 0 {name=l264 lab=ib}
+C {lab_pin.sym} 1100 -3030 0 1 {name=l265 lab=r1x}
 C {lab_pin.sym} 1100 -3060 0 1 {name=l266 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -3060 0 0 {name=MRS1F w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {off unless clamping} 1110 -3020 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -3030 0 1 {name=l267 lab=klo}
-C {lab_pin.sym} 1320 -3060 0 0 {name=l268 lab=pwb2}
-C {lab_pin.sym} 1360 -3090 0 1 {name=l269 lab=vdd}
-C {lab_pin.sym} 1360 -3060 0 1 {name=l270 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -3060 0 0 {name=MRH2 w=5.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {one finger of the header at a third of sink less 80 ua} 1370 -3020 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -3310 0 1 {name=l271 lab=klo}
-C {lab_pin.sym} 280 -3280 0 0 {name=l272 lab=ib}
-C {lab_pin.sym} 320 -3250 0 1 {name=l273 lab=r2x}
-C {lab_pin.sym} 320 -3280 0 1 {name=l274 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -3280 0 0 {name=MRS2 w=8.7u l=0.26u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {third of sink less 80 ua} 330 -3240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -3310 0 1 {name=l275 lab=r2x}
-C {lab_pin.sym} 540 -3280 0 0 {name=l276 lab=cs}
-C {lab_pin.sym} 580 -3250 0 1 {name=l277 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -3060 0 0 {name=MRS1 w=11.1u l=0.26u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {third of sink plus 80 ua} 1110 -3020 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -3090 0 1 {name=l267 lab=r1x}
+C {lab_pin.sym} 1320 -3060 0 0 {name=l268 lab=cs}
+C {lab_pin.sym} 1360 -3030 0 1 {name=l269 lab=vss}
+C {lab_pin.sym} 1360 -3060 0 1 {name=l270 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -3060 0 0 {name=MRS1F w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {off unless clamping} 1370 -3020 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -3250 0 1 {name=l271 lab=klo}
+C {lab_pin.sym} 280 -3280 0 0 {name=l272 lab=pwb2}
+C {lab_pin.sym} 320 -3310 0 1 {name=l273 lab=vdd}
+C {lab_pin.sym} 320 -3280 0 1 {name=l274 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -3280 0 0 {name=MRH2 w=5.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one finger of the header at a third of sink less 80 ua} 330 -3240 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -3310 0 1 {name=l275 lab=klo}
+C {lab_pin.sym} 540 -3280 0 0 {name=l276 lab=ib}
+C {lab_pin.sym} 580 -3250 0 1 {name=l277 lab=r2x}
 C {lab_pin.sym} 580 -3280 0 1 {name=l278 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3280 0 0 {name=MRS2F w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {off unless clamping} 590 -3240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -3310 0 1 {name=l279 lab=oa}
-C {lab_pin.sym} 800 -3280 0 0 {name=l280 lab=csb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3280 0 0 {name=MRS2 w=8.7u l=0.26u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {third of sink less 80 ua} 590 -3240 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -3310 0 1 {name=l279 lab=r2x}
+C {lab_pin.sym} 800 -3280 0 0 {name=l280 lab=cs}
 C {lab_pin.sym} 840 -3250 0 1 {name=l281 lab=vss}
 C {lab_pin.sym} 840 -3280 0 1 {name=l282 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -3280 0 0 {name=MKPA w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {flags defined when off} 850 -3240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -3310 0 1 {name=l283 lab=ob}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -3280 0 0 {name=MRS2F w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {off unless clamping} 850 -3240 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -3310 0 1 {name=l283 lab=oa}
 C {lab_pin.sym} 1060 -3280 0 0 {name=l284 lab=csb}
 C {lab_pin.sym} 1100 -3250 0 1 {name=l285 lab=vss}
 C {lab_pin.sym} 1100 -3280 0 1 {name=l286 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -3280 0 0 {name=MKPB w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -3280 0 0 {name=MKPA w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {flags defined when off} 1110 -3240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -3310 0 1 {name=l287 lab=k4x}
-C {lab_pin.sym} 1320 -3280 0 0 {name=l288 lab=cs}
+C {lab_pin.sym} 1360 -3310 0 1 {name=l287 lab=ob}
+C {lab_pin.sym} 1320 -3280 0 0 {name=l288 lab=csb}
 C {lab_pin.sym} 1360 -3250 0 1 {name=l289 lab=vss}
 C {lab_pin.sym} 1360 -3280 0 1 {name=l290 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -3280 0 0 {name=MK5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ok nand} 1370 -3240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -3470 0 1 {name=l291 lab=okb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -3280 0 0 {name=MKPB w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {flags defined when off} 1370 -3240 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -3530 0 1 {name=l291 lab=k4x}
 C {lab_pin.sym} 280 -3500 0 0 {name=l292 lab=cs}
-C {lab_pin.sym} 320 -3530 0 1 {name=l293 lab=vdd}
-C {lab_pin.sym} 320 -3500 0 1 {name=l294 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -3500 0 0 {name=MK8 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -3470 0 1 {name=l293 lab=vss}
+C {lab_pin.sym} 320 -3500 0 1 {name=l294 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -3500 0 0 {name=MK5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {ok nand} 330 -3460 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -3530 0 1 {name=l295 lab=cm_ok}
-C {lab_pin.sym} 540 -3500 0 0 {name=l296 lab=okb}
-C {lab_pin.sym} 580 -3470 0 1 {name=l297 lab=vss}
-C {lab_pin.sym} 580 -3500 0 1 {name=l298 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3500 0 0 {name=MK9 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ok inverter} 590 -3460 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -3470 0 1 {name=l299 lab=cm_ok}
+C {lab_pin.sym} 580 -3470 0 1 {name=l295 lab=okb}
+C {lab_pin.sym} 540 -3500 0 0 {name=l296 lab=cs}
+C {lab_pin.sym} 580 -3530 0 1 {name=l297 lab=vdd}
+C {lab_pin.sym} 580 -3500 0 1 {name=l298 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -3500 0 0 {name=MK8 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ok nand} 590 -3460 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -3530 0 1 {name=l299 lab=cm_ok}
 C {lab_pin.sym} 800 -3500 0 0 {name=l300 lab=okb}
-C {lab_pin.sym} 840 -3530 0 1 {name=l301 lab=vdd}
-C {lab_pin.sym} 840 -3500 0 1 {name=l302 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -3500 0 0 {name=MK10 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 840 -3470 0 1 {name=l301 lab=vss}
+C {lab_pin.sym} 840 -3500 0 1 {name=l302 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -3500 0 0 {name=MK9 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {ok inverter} 850 -3460 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -3470 0 1 {name=l303 lab=ga}
-C {lab_pin.sym} 1060 -3500 0 0 {name=l304 lab=ga}
-C {lab_pin.sym} 1100 -3530 0 1 {name=l305 lab=khi}
+C {lab_pin.sym} 1100 -3470 0 1 {name=l303 lab=cm_ok}
+C {lab_pin.sym} 1060 -3500 0 0 {name=l304 lab=okb}
+C {lab_pin.sym} 1100 -3530 0 1 {name=l305 lab=vdd}
 C {lab_pin.sym} 1100 -3500 0 1 {name=l306 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -3500 0 0 {name=MQA1 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {common-gate comparator, reference side} 1110 -3460 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -3470 0 1 {name=l307 lab=oa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -3500 0 0 {name=MK10 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ok inverter} 1110 -3460 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -3470 0 1 {name=l307 lab=ga}
 C {lab_pin.sym} 1320 -3500 0 0 {name=l308 lab=ga}
-C {lab_pin.sym} 1360 -3530 0 1 {name=l309 lab=mcd}
+C {lab_pin.sym} 1360 -3530 0 1 {name=l309 lab=khi}
 C {lab_pin.sym} 1360 -3500 0 1 {name=l310 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -3500 0 0 {name=MQA2 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {high while the clamp sources less than the sink plus threshold} 1370 -3460 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -3750 0 1 {name=l311 lab=ga}
-C {lab_pin.sym} 280 -3720 0 0 {name=l312 lab=ib}
-C {lab_pin.sym} 320 -3690 0 1 {name=l313 lab=qax}
-C {lab_pin.sym} 320 -3720 0 1 {name=l314 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -3720 0 0 {name=MQA3 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {comparator bias, 6 ua} 330 -3680 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -3750 0 1 {name=l315 lab=oa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -3500 0 0 {name=MQA1 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {common-gate comparator, reference side} 1370 -3460 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -3690 0 1 {name=l311 lab=oa}
+C {lab_pin.sym} 280 -3720 0 0 {name=l312 lab=ga}
+C {lab_pin.sym} 320 -3750 0 1 {name=l313 lab=mcd}
+C {lab_pin.sym} 320 -3720 0 1 {name=l314 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -3720 0 0 {name=MQA2 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {high while the clamp sources less than the sink plus threshold} 330 -3680 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -3750 0 1 {name=l315 lab=ga}
 C {lab_pin.sym} 540 -3720 0 0 {name=l316 lab=ib}
 C {lab_pin.sym} 580 -3690 0 1 {name=l317 lab=qax}
 C {lab_pin.sym} 580 -3720 0 1 {name=l318 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3720 0 0 {name=MQA4 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3720 0 0 {name=MQA3 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {comparator bias, 6 ua} 590 -3680 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -3750 0 1 {name=l319 lab=qax}
-C {lab_pin.sym} 800 -3720 0 0 {name=l320 lab=cs}
-C {lab_pin.sym} 840 -3690 0 1 {name=l321 lab=vss}
+C {lab_pin.sym} 840 -3750 0 1 {name=l319 lab=oa}
+C {lab_pin.sym} 800 -3720 0 0 {name=l320 lab=ib}
+C {lab_pin.sym} 840 -3690 0 1 {name=l321 lab=qax}
 C {lab_pin.sym} 840 -3720 0 1 {name=l322 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -3720 0 0 {name=MQA5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {off unless clamping} 850 -3680 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -3690 0 1 {name=l323 lab=gb}
-C {lab_pin.sym} 1060 -3720 0 0 {name=l324 lab=gb}
-C {lab_pin.sym} 1100 -3750 0 1 {name=l325 lab=klo}
-C {lab_pin.sym} 1100 -3720 0 1 {name=l326 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -3720 0 0 {name=MQB1 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {common-gate comparator, reference side} 1110 -3680 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -3690 0 1 {name=l327 lab=ob}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -3720 0 0 {name=MQA4 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {comparator bias, 6 ua} 850 -3680 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -3750 0 1 {name=l323 lab=qax}
+C {lab_pin.sym} 1060 -3720 0 0 {name=l324 lab=cs}
+C {lab_pin.sym} 1100 -3690 0 1 {name=l325 lab=vss}
+C {lab_pin.sym} 1100 -3720 0 1 {name=l326 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -3720 0 0 {name=MQA5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {off unless clamping} 1110 -3680 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -3690 0 1 {name=l327 lab=gb}
 C {lab_pin.sym} 1320 -3720 0 0 {name=l328 lab=gb}
-C {lab_pin.sym} 1360 -3750 0 1 {name=l329 lab=mcd}
+C {lab_pin.sym} 1360 -3750 0 1 {name=l329 lab=klo}
 C {lab_pin.sym} 1360 -3720 0 1 {name=l330 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -3720 0 0 {name=MQB2 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {high while the clamp sources less than the sink less threshold} 1370 -3680 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -3970 0 1 {name=l331 lab=gb}
-C {lab_pin.sym} 280 -3940 0 0 {name=l332 lab=ib}
-C {lab_pin.sym} 320 -3910 0 1 {name=l333 lab=qbx}
-C {lab_pin.sym} 320 -3940 0 1 {name=l334 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -3940 0 0 {name=MQB3 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {comparator bias, 6 ua} 330 -3900 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -3970 0 1 {name=l335 lab=ob}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -3720 0 0 {name=MQB1 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {common-gate comparator, reference side} 1370 -3680 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -3910 0 1 {name=l331 lab=ob}
+C {lab_pin.sym} 280 -3940 0 0 {name=l332 lab=gb}
+C {lab_pin.sym} 320 -3970 0 1 {name=l333 lab=mcd}
+C {lab_pin.sym} 320 -3940 0 1 {name=l334 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -3940 0 0 {name=MQB2 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {high while the clamp sources less than the sink less threshold} 330 -3900 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -3970 0 1 {name=l335 lab=gb}
 C {lab_pin.sym} 540 -3940 0 0 {name=l336 lab=ib}
 C {lab_pin.sym} 580 -3910 0 1 {name=l337 lab=qbx}
 C {lab_pin.sym} 580 -3940 0 1 {name=l338 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3940 0 0 {name=MQB4 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3940 0 0 {name=MQB3 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {comparator bias, 6 ua} 590 -3900 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -3970 0 1 {name=l339 lab=qbx}
-C {lab_pin.sym} 800 -3940 0 0 {name=l340 lab=cs}
-C {lab_pin.sym} 840 -3910 0 1 {name=l341 lab=vss}
+C {lab_pin.sym} 840 -3970 0 1 {name=l339 lab=ob}
+C {lab_pin.sym} 800 -3940 0 0 {name=l340 lab=ib}
+C {lab_pin.sym} 840 -3910 0 1 {name=l341 lab=qbx}
 C {lab_pin.sym} 840 -3940 0 1 {name=l342 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -3940 0 0 {name=MQB5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {off unless clamping} 850 -3900 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -3970 0 1 {name=l343 lab=obb}
-C {lab_pin.sym} 1060 -3940 0 0 {name=l344 lab=ob}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -3940 0 0 {name=MQB4 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {comparator bias, 6 ua} 850 -3900 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -3970 0 1 {name=l343 lab=qbx}
+C {lab_pin.sym} 1060 -3940 0 0 {name=l344 lab=cs}
 C {lab_pin.sym} 1100 -3910 0 1 {name=l345 lab=vss}
 C {lab_pin.sym} 1100 -3940 0 1 {name=l346 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -3940 0 0 {name=MK1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {low flag inverter} 1110 -3900 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -3910 0 1 {name=l347 lab=obb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -3940 0 0 {name=MQB5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {off unless clamping} 1110 -3900 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -3970 0 1 {name=l347 lab=obb}
 C {lab_pin.sym} 1320 -3940 0 0 {name=l348 lab=ob}
-C {lab_pin.sym} 1360 -3970 0 1 {name=l349 lab=vdd}
-C {lab_pin.sym} 1360 -3940 0 1 {name=l350 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -3940 0 0 {name=MK2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 -3910 0 1 {name=l349 lab=vss}
+C {lab_pin.sym} 1360 -3940 0 1 {name=l350 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -3940 0 0 {name=MK1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {low flag inverter} 1370 -3900 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -4190 0 1 {name=l351 lab=okb}
-C {lab_pin.sym} 280 -4160 0 0 {name=l352 lab=oa}
-C {lab_pin.sym} 320 -4130 0 1 {name=l353 lab=k3x}
-C {lab_pin.sym} 320 -4160 0 1 {name=l354 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -4160 0 0 {name=MK3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ok nand} 330 -4120 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -4190 0 1 {name=l355 lab=k3x}
-C {lab_pin.sym} 540 -4160 0 0 {name=l356 lab=obb}
-C {lab_pin.sym} 580 -4130 0 1 {name=l357 lab=k4x}
+C {lab_pin.sym} 320 -4130 0 1 {name=l351 lab=obb}
+C {lab_pin.sym} 280 -4160 0 0 {name=l352 lab=ob}
+C {lab_pin.sym} 320 -4190 0 1 {name=l353 lab=vdd}
+C {lab_pin.sym} 320 -4160 0 1 {name=l354 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -4160 0 0 {name=MK2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {low flag inverter} 330 -4120 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -4190 0 1 {name=l355 lab=okb}
+C {lab_pin.sym} 540 -4160 0 0 {name=l356 lab=oa}
+C {lab_pin.sym} 580 -4130 0 1 {name=l357 lab=k3x}
 C {lab_pin.sym} 580 -4160 0 1 {name=l358 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -4160 0 0 {name=MK4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -4160 0 0 {name=MK3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {ok nand} 590 -4120 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -4130 0 1 {name=l359 lab=okb}
-C {lab_pin.sym} 800 -4160 0 0 {name=l360 lab=oa}
-C {lab_pin.sym} 840 -4190 0 1 {name=l361 lab=vdd}
-C {lab_pin.sym} 840 -4160 0 1 {name=l362 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -4160 0 0 {name=MK6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 840 -4190 0 1 {name=l359 lab=k3x}
+C {lab_pin.sym} 800 -4160 0 0 {name=l360 lab=obb}
+C {lab_pin.sym} 840 -4130 0 1 {name=l361 lab=k4x}
+C {lab_pin.sym} 840 -4160 0 1 {name=l362 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -4160 0 0 {name=MK4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {ok nand} 850 -4120 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1100 -4130 0 1 {name=l363 lab=okb}
-C {lab_pin.sym} 1060 -4160 0 0 {name=l364 lab=obb}
+C {lab_pin.sym} 1060 -4160 0 0 {name=l364 lab=oa}
 C {lab_pin.sym} 1100 -4190 0 1 {name=l365 lab=vdd}
 C {lab_pin.sym} 1100 -4160 0 1 {name=l366 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -4160 0 0 {name=MK7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -4160 0 0 {name=MK6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {ok nand} 1110 -4120 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1340 -4190 0 1 {name=l367 lab=o1}
-C {lab_pin.sym} 1340 -4130 0 1 {name=l368 lab=cmo}
-C {sg13g2_pr/cap_cmim.sym} 1340 -4160 0 0 {name=CC1 w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
-T {miller compensation while clamped} 1370 -4120 0 0 0.15 0.15 {}
-C {lab_pin.sym} 300 -4410 0 1 {name=l369 lab=cc2}
-C {lab_pin.sym} 300 -4350 0 1 {name=l370 lab=cmo}
-C {sg13g2_pr/cap_cmim.sym} 300 -4380 0 0 {name=CC2 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
-T {added miller compensation once released, for the faster follower plant} 330 -4340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -4410 0 1 {name=l371 lab=o1}
-C {lab_pin.sym} 540 -4380 0 0 {name=l372 lab=clamp_b}
-C {lab_pin.sym} 580 -4350 0 1 {name=l373 lab=cc2}
-C {lab_pin.sym} 580 -4380 0 1 {name=l374 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -4380 0 0 {name=MCC1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {added compensation on the first stage once released} 590 -4340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -4410 0 1 {name=l375 lab=o1r}
-C {lab_pin.sym} 800 -4380 0 0 {name=l376 lab=clamp_en}
+C {lab_pin.sym} 1360 -4130 0 1 {name=l367 lab=okb}
+C {lab_pin.sym} 1320 -4160 0 0 {name=l368 lab=obb}
+C {lab_pin.sym} 1360 -4190 0 1 {name=l369 lab=vdd}
+C {lab_pin.sym} 1360 -4160 0 1 {name=l370 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -4160 0 0 {name=MK7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ok nand} 1370 -4120 0 0 0.15 0.15 {}
+C {lab_pin.sym} 300 -4410 0 1 {name=l371 lab=o1}
+C {lab_pin.sym} 300 -4350 0 1 {name=l372 lab=cmo}
+C {sg13g2_pr/cap_cmim.sym} 300 -4380 0 0 {name=CC1 w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
+T {miller compensation while clamped} 330 -4340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 560 -4410 0 1 {name=l373 lab=cc2}
+C {lab_pin.sym} 560 -4350 0 1 {name=l374 lab=cmo}
+C {sg13g2_pr/cap_cmim.sym} 560 -4380 0 0 {name=CC2 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+T {added miller compensation once released, for the faster follower plant} 590 -4340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -4410 0 1 {name=l375 lab=o1}
+C {lab_pin.sym} 800 -4380 0 0 {name=l376 lab=clamp_b}
 C {lab_pin.sym} 840 -4350 0 1 {name=l377 lab=cc2}
 C {lab_pin.sym} 840 -4380 0 1 {name=l378 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -4380 0 0 {name=MCC2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {added compensation parked on the balance replica while clamped} 850 -4340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -4410 0 1 {name=l379 lab=clamp_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -4380 0 0 {name=MCC1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {added compensation on the first stage once released} 850 -4340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -4410 0 1 {name=l379 lab=o1r}
 C {lab_pin.sym} 1060 -4380 0 0 {name=l380 lab=clamp_en}
-C {lab_pin.sym} 1100 -4350 0 1 {name=l381 lab=vss}
+C {lab_pin.sym} 1100 -4350 0 1 {name=l381 lab=cc2}
 C {lab_pin.sym} 1100 -4380 0 1 {name=l382 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -4380 0 0 {name=MI9 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamp_en inverter} 1110 -4340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -4350 0 1 {name=l383 lab=clamp_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -4380 0 0 {name=MCC2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {added compensation parked on the balance replica while clamped} 1110 -4340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -4410 0 1 {name=l383 lab=clamp_b}
 C {lab_pin.sym} 1320 -4380 0 0 {name=l384 lab=clamp_en}
-C {lab_pin.sym} 1360 -4410 0 1 {name=l385 lab=vdd}
-C {lab_pin.sym} 1360 -4380 0 1 {name=l386 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -4380 0 0 {name=MI10 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 -4350 0 1 {name=l385 lab=vss}
+C {lab_pin.sym} 1360 -4380 0 1 {name=l386 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -4380 0 0 {name=MI9 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {clamp_en inverter} 1370 -4340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -4570 0 1 {name=l387 lab=clamp_b}
+C {lab_pin.sym} 280 -4600 0 0 {name=l388 lab=clamp_en}
+C {lab_pin.sym} 320 -4630 0 1 {name=l389 lab=vdd}
+C {lab_pin.sym} 320 -4600 0 1 {name=l390 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -4600 0 0 {name=MI10 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamp_en inverter} 330 -4560 0 0 0.15 0.15 {}
