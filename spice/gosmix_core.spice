@@ -21,7 +21,7 @@ xwiren lon vss cparasitic c=10f
 xtia sp sn fbp fbn tp tn tcmo tcmi vcm ib_tia vdd_tia vss gosmix_tia
 xifamp tp tn ap an ib_if vdd_if vss gosmix_ifamp
 xbuf ap an ifp ifn clamp_en fcmi ib_buf vdd vss gosmix_buf
-xifcm ifp ifn vifcm iref ib_buf bias_en clamp_en fcmo cm_ok vdd vss gosmix_ifcm
+xifcm ifp ifn vifcm iref ib_buf bias_en clamp_en fcmo sns sns cm_ok vdd vss gosmix_ifcm
 xbias iref bias_en vg vcm vifcm ib_tia ib_if ib_buf vdd_tia vdd_if vdd vss gosmix_bias
 xpor por vdd vss gosmix_por
 xwiretp tp vss cparasitic c=10f

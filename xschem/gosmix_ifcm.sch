@@ -12,9 +12,11 @@ C {ipin.sym} 40 -160 0 0 {name=p5 lab=ib}
 C {ipin.sym} 40 -190 0 0 {name=p6 lab=bias_en}
 C {ipin.sym} 40 -220 0 0 {name=p7 lab=clamp_en}
 C {opin.sym} 40 -250 0 0 {name=p8 lab=cmo}
-C {opin.sym} 40 -280 0 0 {name=p9 lab=cm_ok}
-C {iopin.sym} 40 -310 0 0 {name=p10 lab=vdd}
-C {iopin.sym} 40 -340 0 0 {name=p11 lab=vss}
+C {opin.sym} 40 -280 0 0 {name=p9 lab=sno}
+C {ipin.sym} 40 -310 0 0 {name=p10 lab=sni}
+C {opin.sym} 40 -340 0 0 {name=p11 lab=cm_ok}
+C {iopin.sym} 40 -370 0 0 {name=p12 lab=vdd}
+C {iopin.sym} 40 -400 0 0 {name=p13 lab=vss}
 C {lab_pin.sym} 320 -230 0 1 {name=l1 lab=bias_b}
 C {lab_pin.sym} 280 -200 0 0 {name=l2 lab=bias_en}
 C {lab_pin.sym} 320 -170 0 1 {name=l3 lab=vss}
@@ -82,15 +84,15 @@ C {lab_pin.sym} 320 -640 0 1 {name=l44 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -640 0 0 {name=MT w=4u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {input pair tail, 1 ua in every state} 330 -600 0 0 0.15 0.15 {}
 C {lab_pin.sym} 560 -670 0 1 {name=l45 lab=ifp}
-C {lab_pin.sym} 560 -610 0 1 {name=l46 lab=sns}
+C {lab_pin.sym} 560 -610 0 1 {name=l46 lab=sno}
 C {sg13g2_pr/rhigh.sym} 560 -640 0 0 {name=RSP body=vss w=0.5u l=40u b=0 m=1 model=rhigh spiceprefix=X}
 T {pin sense, 110 kohm} 590 -600 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 -670 0 1 {name=l47 lab=ifn}
-C {lab_pin.sym} 820 -610 0 1 {name=l48 lab=sns}
+C {lab_pin.sym} 820 -610 0 1 {name=l48 lab=sno}
 C {sg13g2_pr/rhigh.sym} 820 -640 0 0 {name=RSN body=vss w=0.5u l=40u b=0 m=1 model=rhigh spiceprefix=X}
 T {pin sense, 110 kohm} 850 -600 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1100 -610 0 1 {name=l49 lab=d1a}
-C {lab_pin.sym} 1060 -640 0 0 {name=l50 lab=sns}
+C {lab_pin.sym} 1060 -640 0 0 {name=l50 lab=sni}
 C {lab_pin.sym} 1100 -670 0 1 {name=l51 lab=s1}
 C {lab_pin.sym} 1100 -640 0 1 {name=l52 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -640 0 0 {name=M1A w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
