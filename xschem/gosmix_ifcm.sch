@@ -187,8 +187,8 @@ C {lab_pin.sym} 1360 -1270 0 1 {name=l109 lab=vclamp}
 C {lab_pin.sym} 1320 -1300 0 0 {name=l110 lab=pb}
 C {lab_pin.sym} 1360 -1330 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 1360 -1300 0 1 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -1300 0 0 {name=MH1 w=4u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {power-down hold source, 1 ua covers the if sink leakage at fast and hot} 1370 -1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -1300 0 0 {name=MH1 w=6u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {power-down hold source, 1.5 ua covers the if sink leakage at fast and hot} 1370 -1260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -1550 0 1 {name=l113 lab=vclamp}
 C {lab_pin.sym} 280 -1520 0 0 {name=l114 lab=o1}
 C {lab_pin.sym} 320 -1490 0 1 {name=l115 lab=vss}
