@@ -407,8 +407,8 @@ C {lab_pin.sym} 580 -3090 0 1 {name=l255 lab=csx}
 C {lab_pin.sym} 540 -3060 0 0 {name=l256 lab=cs}
 C {lab_pin.sym} 580 -3030 0 1 {name=l257 lab=vss}
 C {lab_pin.sym} 580 -3060 0 1 {name=l258 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3060 0 0 {name=MCS2 w=16.8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamp sink foot, half the sink width so the off stack cuts its leakage} 590 -3020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3060 0 0 {name=MCS2 w=33.6u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp sink foot, 1/6 of an if sink foot} 590 -3020 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 -3030 0 1 {name=l259 lab=khi}
 C {lab_pin.sym} 800 -3060 0 0 {name=l260 lab=pwb2}
 C {lab_pin.sym} 840 -3090 0 1 {name=l261 lab=vdd}
@@ -577,35 +577,19 @@ C {lab_pin.sym} 1360 -4190 0 1 {name=l369 lab=vdd}
 C {lab_pin.sym} 1360 -4160 0 1 {name=l370 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -4160 0 0 {name=MK7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {ok nand} 1370 -4120 0 0 0.15 0.15 {}
-C {lab_pin.sym} 300 -4410 0 1 {name=l371 lab=o1}
-C {lab_pin.sym} 300 -4350 0 1 {name=l372 lab=cmo}
-C {sg13g2_pr/cap_cmim.sym} 300 -4380 0 0 {name=CC1 w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
-T {miller compensation while clamped} 330 -4340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 560 -4410 0 1 {name=l373 lab=cc2}
-C {lab_pin.sym} 560 -4350 0 1 {name=l374 lab=cmo}
-C {sg13g2_pr/cap_cmim.sym} 560 -4380 0 0 {name=CC2 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
-T {added miller compensation once released, for the faster follower plant} 590 -4340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -4410 0 1 {name=l375 lab=o1}
-C {lab_pin.sym} 800 -4380 0 0 {name=l376 lab=clamp_b}
-C {lab_pin.sym} 840 -4350 0 1 {name=l377 lab=cc2}
-C {lab_pin.sym} 840 -4380 0 1 {name=l378 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -4380 0 0 {name=MCC1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {added compensation on the first stage once released} 850 -4340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -4410 0 1 {name=l379 lab=o1r}
-C {lab_pin.sym} 1060 -4380 0 0 {name=l380 lab=clamp_en}
-C {lab_pin.sym} 1100 -4350 0 1 {name=l381 lab=cc2}
-C {lab_pin.sym} 1100 -4380 0 1 {name=l382 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -4380 0 0 {name=MCC2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {added compensation parked on the balance replica while clamped} 1110 -4340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -4410 0 1 {name=l383 lab=clamp_b}
-C {lab_pin.sym} 1320 -4380 0 0 {name=l384 lab=clamp_en}
-C {lab_pin.sym} 1360 -4350 0 1 {name=l385 lab=vss}
-C {lab_pin.sym} 1360 -4380 0 1 {name=l386 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -4380 0 0 {name=MI9 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamp_en inverter} 1370 -4340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -4570 0 1 {name=l387 lab=clamp_b}
-C {lab_pin.sym} 280 -4600 0 0 {name=l388 lab=clamp_en}
-C {lab_pin.sym} 320 -4630 0 1 {name=l389 lab=vdd}
-C {lab_pin.sym} 320 -4600 0 1 {name=l390 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -4600 0 0 {name=MI10 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {clamp_en inverter} 330 -4560 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -4410 0 1 {name=l371 lab=clamp_b}
+C {lab_pin.sym} 280 -4380 0 0 {name=l372 lab=clamp_en}
+C {lab_pin.sym} 320 -4350 0 1 {name=l373 lab=vss}
+C {lab_pin.sym} 320 -4380 0 1 {name=l374 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -4380 0 0 {name=MI9 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp_en inverter} 330 -4340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -4350 0 1 {name=l375 lab=clamp_b}
+C {lab_pin.sym} 540 -4380 0 0 {name=l376 lab=clamp_en}
+C {lab_pin.sym} 580 -4410 0 1 {name=l377 lab=vdd}
+C {lab_pin.sym} 580 -4380 0 1 {name=l378 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -4380 0 0 {name=MI10 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamp_en inverter} 590 -4340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 -4410 0 1 {name=l379 lab=o1}
+C {lab_pin.sym} 820 -4350 0 1 {name=l380 lab=cmo}
+C {sg13g2_pr/cap_cmim.sym} 820 -4380 0 0 {name=CC w=16u l=16u m=1 model=cap_cmim spiceprefix=X}
+T {miller compensation} 850 -4340 0 0 0.15 0.15 {}
