@@ -221,8 +221,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -1520 0 0 {name=MW2 w=0.5u l=0.13u ng=1 m=1 
 T {window reset in power-down} 1370 -1480 0 0 0.15 0.15 {}
 C {lab_pin.sym} 300 -1770 0 1 {name=l133 lab=dw}
 C {lab_pin.sym} 300 -1710 0 1 {name=l134 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 -1740 0 0 {name=CW w=36u l=36u m=1 model=cap_cmim spiceprefix=X}
-T {window delay, near 100 ns, past the settling of the if amplifier} 330 -1700 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -1740 0 0 {name=CW w=30u l=30u m=1 model=cap_cmim spiceprefix=X}
+T {window delay, near 70 ns, past the settling of the if amplifier} 330 -1700 0 0 0.15 0.15 {}
 C {lab_pin.sym} 580 -1770 0 1 {name=l135 lab=dwb}
 C {lab_pin.sym} 540 -1740 0 0 {name=l136 lab=dw}
 C {lab_pin.sym} 580 -1710 0 1 {name=l137 lab=vss}
@@ -281,7 +281,7 @@ C {lab_pin.sym} 320 -2210 0 1 {name=l171 lab=mpx}
 C {lab_pin.sym} 280 -2180 0 0 {name=l172 lab=bias_en}
 C {lab_pin.sym} 320 -2150 0 1 {name=l173 lab=vss}
 C {lab_pin.sym} 320 -2180 0 1 {name=l174 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -2180 0 0 {name=MPNF w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -2180 0 0 {name=MPNF w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {cuts the mirror leakage in power-down} 330 -2140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 580 -2150 0 1 {name=l175 lab=ppd}
 C {lab_pin.sym} 540 -2180 0 0 {name=l176 lab=ppd}
