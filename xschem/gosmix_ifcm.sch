@@ -577,19 +577,15 @@ C {lab_pin.sym} 1360 -4190 0 1 {name=l369 lab=vdd}
 C {lab_pin.sym} 1360 -4160 0 1 {name=l370 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -4160 0 0 {name=MK7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {ok nand} 1370 -4120 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -4410 0 1 {name=l371 lab=clamp_b}
-C {lab_pin.sym} 280 -4380 0 0 {name=l372 lab=clamp_en}
-C {lab_pin.sym} 320 -4350 0 1 {name=l373 lab=vss}
-C {lab_pin.sym} 320 -4380 0 1 {name=l374 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -4380 0 0 {name=MI9 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamp_en inverter} 330 -4340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -4350 0 1 {name=l375 lab=clamp_b}
-C {lab_pin.sym} 540 -4380 0 0 {name=l376 lab=clamp_en}
-C {lab_pin.sym} 580 -4410 0 1 {name=l377 lab=vdd}
-C {lab_pin.sym} 580 -4380 0 1 {name=l378 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -4380 0 0 {name=MI10 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {clamp_en inverter} 590 -4340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 -4410 0 1 {name=l379 lab=o1}
-C {lab_pin.sym} 820 -4350 0 1 {name=l380 lab=cmo}
-C {sg13g2_pr/cap_cmim.sym} 820 -4380 0 0 {name=CC w=16u l=16u m=1 model=cap_cmim spiceprefix=X}
-T {miller compensation} 850 -4340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 300 -4410 0 1 {name=l371 lab=o1}
+C {lab_pin.sym} 300 -4350 0 1 {name=l372 lab=cmo}
+C {sg13g2_pr/cap_cmim.sym} 300 -4380 0 0 {name=CC w=16u l=16u m=1 model=cap_cmim spiceprefix=X}
+T {miller compensation} 330 -4340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 560 -4410 0 1 {name=l373 lab=vclamp}
+C {lab_pin.sym} 560 -4350 0 1 {name=l374 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 560 -4380 0 0 {name=CWV C=30f model=cparasitic spiceprefix=X}
+T {clamp wiring to both pin switches} 590 -4340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 -4410 0 1 {name=l375 lab=sno}
+C {lab_pin.sym} 820 -4350 0 1 {name=l376 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 820 -4380 0 0 {name=CWS C=10f model=cparasitic spiceprefix=X}
+T {sense wiring} 850 -4340 0 0 0.15 0.15 {}
