@@ -326,3 +326,7 @@ C {lab_pin.sym} 1360 -2430 0 1 {name=l199 lab=vdd}
 C {lab_pin.sym} 1360 -2400 0 1 {name=l200 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -2400 0 0 {name=MHI w=225u l=0.2u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {if amplifier supply header, 30 mv at 4 ma} 1370 -2360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 300 -2650 0 1 {name=l201 lab=iref}
+C {lab_pin.sym} 300 -2590 0 1 {name=l202 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 -2620 0 0 {name=CR1 w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
+T {reference decoupling, 1 pf} 330 -2580 0 0 0.15 0.15 {}
