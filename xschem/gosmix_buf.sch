@@ -123,9 +123,9 @@ C {sg13g2_pr/cap_cpara.sym} 1340 -860 0 0 {name=CW2 C=30f model=cparasitic spice
 T {pin wiring} 1370 -820 0 0 0.15 0.15 {}
 C {lab_pin.sym} 300 -1110 0 1 {name=l69 lab=gp}
 C {lab_pin.sym} 300 -1050 0 1 {name=l70 lab=hdr}
-C {sg13g2_pr/cap_cmim.sym} 300 -1080 0 0 {name=CKP w=6u l=6u m=1 model=cap_cmim spiceprefix=X}
-T {cancels the drain kick through the follower at header turn-on} 330 -1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -1080 0 0 {name=CKP w=4u l=4u m=1 model=cap_cmim spiceprefix=X}
+T {cancels part of the drain kick through the follower at header turn-on} 330 -1040 0 0 0.15 0.15 {}
 C {lab_pin.sym} 560 -1110 0 1 {name=l71 lab=gn}
 C {lab_pin.sym} 560 -1050 0 1 {name=l72 lab=hdr}
-C {sg13g2_pr/cap_cmim.sym} 560 -1080 0 0 {name=CKN w=6u l=6u m=1 model=cap_cmim spiceprefix=X}
-T {cancels the drain kick through the follower at header turn-on} 590 -1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 560 -1080 0 0 {name=CKN w=4u l=4u m=1 model=cap_cmim spiceprefix=X}
+T {cancels part of the drain kick through the follower at header turn-on} 590 -1040 0 0 0.15 0.15 {}
