@@ -13,9 +13,9 @@ xrf 0 rf port_50
 xlo 0 lo port_50
 xrfin rf vg rfp rfn 0 gosmix_rfin
 xloin lo vcm lop lon 0 gosmix_loin
-xqt lop lon rfp rfn sp sn tp tn tp tn tcm tcm vcm ib_tia vdd 0 gosmix_quadtia
+xqt lop lon rfp rfn sp sn tp tn tp tn tcm tcm vcm ib_tia vdd_tia 0 gosmix_quadtia
 *quad-root xqt
-xif tp tn fcm fcm iref bias_en clamp_en cm_ok por ifp ifn vg vcm ib_tia vdd 0 gosmix_ifchain
+xif tp tn fcm fcm iref bias_en clamp_en cm_ok por ifp ifn vg vcm ib_tia vdd_tia vdd 0 gosmix_ifchain
 xloadp ifp lp if_load
 xloadn ifn ln if_load
 

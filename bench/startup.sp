@@ -9,10 +9,11 @@ gosmix start-up after a 1 us supply ramp with power-down held
 * power-down held through the ramp, released at its end
 vpd pd_src 0 pwl(0 0 1u {vdd} 1000.1n 0)
 
-* the run ends 3.6 us after ready rises, or at 14 us without it
+* the run ends 3.6 us after ready rises, or at 6 us, which holds a run near 20 cpu-minutes;
+* a ready later than 1.4 us after release then fails for a short run, never passes
 .control
 stop when v(ready) > 0.5
-tran 1n 14u 0 2n
+tran 1n 6u 0 2n
 let t_end = time[length(time) - 1] + 3.6u
 delete all
 stop when time > $&t_end

@@ -1,4 +1,4 @@
-* gosmix_core: baluns, drawn quad and tia, if amplifier, buffers and bias
+* gosmix_core: baluns, drawn quad and tia, if amplifier, buffers, if common-mode loop and bias
 
 * rf input: balun tap for the voltage step-up, tuned at the gates
 * the mim is sized so that either capacitor corner loses about the same gain at 28.5 ghz,
@@ -18,11 +18,13 @@ xwirep lop vss cparasitic c=10f
 xwiren lon vss cparasitic c=10f
 .ends gosmix_loin
 
-* if chain after the tia, its servo loop open at cell ports
-.subckt gosmix_ifchain tp tn fcmo fcmi iref bias_en clamp_en cm_ok por ifp ifn vg vcm ib_tia vdd vss
-xifamp tp tn ap an ib_if vdd vss gosmix_ifamp
-xbuf ap an ifp ifn bias_en clamp_en vifcm fcmo fcmi ib_buf vdd vss gosmix_buf
-xbias iref bias_en clamp_en ifp ifn vg vcm vifcm ib_tia ib_if ib_buf cm_ok por vdd vss gosmix_bias
+* if chain after the tia, with the if common-mode loop open at cell ports
+.subckt gosmix_ifchain tp tn fcmo fcmi iref bias_en clamp_en cm_ok por ifp ifn vg vcm ib_tia vdd_tia vdd vss
+xifamp tp tn ap an ib_if vdd_if vss gosmix_ifamp
+xbuf ap an ifp ifn clamp_en fcmi ib_buf vdd vss gosmix_buf
+xifcm ifp ifn vifcm iref ib_buf bias_en clamp_en fcmo sns sns cm_ok vdd vss gosmix_ifcm
+xbias iref bias_en vg vcm vifcm ib_tia ib_if ib_buf vdd_tia vdd_if vdd vss gosmix_bias
+xpor por vdd vss gosmix_por
 xwiretp tp vss cparasitic c=10f
 xwiretn tn vss cparasitic c=10f
 xwirevcm vcm vss cparasitic c=40f
@@ -30,6 +32,8 @@ xwirevg vg vss cparasitic c=40f
 xwireib1 ib_tia vss cparasitic c=30f
 xwireib2 ib_if vss cparasitic c=30f
 xwireib3 ib_buf vss cparasitic c=30f
+xwirecm fcmo vss cparasitic c=30f
+xwirevifcm vifcm vss cparasitic c=20f
 .ends gosmix_ifchain
 
 .subckt gosmix_core rf lo iref bias_en clamp_en cm_ok por ifp ifn vdd vss
@@ -37,6 +41,6 @@ xrfin rf vg rfp rfn vss gosmix_rfin
 xloin lo vcm lop lon vss gosmix_loin
 
 * tia feedback, tia cmfb and if servo joined here; the core's wire loads come from its extraction
-xqt lop lon rfp rfn sp sn tp tn tp tn tcm tcm vcm ib_tia vdd vss gosmix_quadtia
-xifchain tp tn fcm fcm iref bias_en clamp_en cm_ok por ifp ifn vg vcm ib_tia vdd vss gosmix_ifchain
+xqt lop lon rfp rfn sp sn tp tn tp tn tcm tcm vcm ib_tia vdd_tia vss gosmix_quadtia
+xifchain tp tn fcm fcm iref bias_en clamp_en cm_ok por ifp ifn vg vcm ib_tia vdd_tia vdd vss gosmix_ifchain
 .ends gosmix_core
