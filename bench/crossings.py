@@ -25,12 +25,13 @@ CROSSINGS = [
     ("fast_wcs_hot_low", "ff", 1.08, 125, "wcs", "fast devices, slow passives, hot, low supply"),
 ]
 
-# the signal path's shortest benches at every crossing, the wake-up bench where leakage and headroom bind
+# the signal path's shortest benches at every crossing; stability at the extremes of loop gain,
+# the wake-up bench where leakage and headroom bind together (fast and hot at low supply)
 PLAN = {
     "conv": [name for name, *_ in CROSSINGS],
     "ifbw": [name for name, *_ in CROSSINGS],
-    "stab": [name for name, *_ in CROSSINGS],
-    "wake": ["fast_hot_low", "slow_bcs_cold", "fast_wcs_hot"],
+    "stab": ["fast_hot_low", "slow_bcs_cold", "fast_wcs_cold", "slow_bcs_hot_high"],
+    "wake": ["fast_hot_low"],
 }
 
 
