@@ -52,16 +52,16 @@ echo "vdd = 1" >> conv.par
 delete all
 alterparam lo_cos=1
 reset
-noise v(lpf, lnf) vrf_frozen lin 3 400meg 600meg
+noise v(lpf, lnf) vrf_frozen lin 1 500meg 500meg
 alterparam lo_cos=0.7071
 reset
-noise v(lpf, lnf) vrf_frozen lin 3 400meg 600meg
+noise v(lpf, lnf) vrf_frozen lin 1 500meg 500meg
 alterparam lo_cos=0
 reset
-noise v(lpf, lnf) vrf_frozen lin 3 400meg 600meg
+noise v(lpf, lnf) vrf_frozen lin 1 500meg 500meg
 alterparam lo_cos=-0.7071
 reset
-noise v(lpf, lnf) vrf_frozen lin 3 400meg 600meg
+noise v(lpf, lnf) vrf_frozen lin 1 500meg 500meg
 setplot noise7
 let onoise_1 = noise1.onoise_spectrum
 let onoise_2 = noise3.onoise_spectrum

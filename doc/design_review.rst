@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation before transistors were drawn. The table keeps each finding with the case that fails, its severity, the fix built into the first circuit (or the reason for none), and the run that covers it. The last column says whether that run meets its limit in the sign-off run named in the README. Numbers 1 to 16 come from the first review and R1 to R5 from the second.
+The plan was reviewed twice by reading and hand calculation before transistors were drawn. The table keeps each finding with the case that fails, its severity, the fix built into the first circuit (or the reason for none), and the run that covers it. The last column says whether that run meets its limit in the sign-off run named in the README. Numbers 1 to 16 come from the first review, R1 to R5 from the review of the first circuit, and 17 to 23 from the review of the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -42,13 +42,13 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - serious
      - Follower drain header and sinks switched by clamp_en.
      - wake.pd_cm_shift_mv, wake.pd_idd_ua at fast_hot
-     - no at fast_hot, from leakage
+     - yes, 9.57 uA and 3.4 mV at fast_hot
    * - 6
      - A 20 mV handover step at clamp release breaks the 2% supply-current window.
      - serious
      - The active pin common mode is servoed to vifcm through a replica follower, and the clamp holds the same vifcm (see R2).
      - wake.ready_margin_ns at every corner, stab.ifcm_pm_deg
-     - phase margin yes; READY margin only at typical and fast_hot
+     - phase margin yes; READY margin no at slow_hot (wake time) and slow_cold (see signoff/pending)
    * - 7
      - Settled values taken inside a 600 ns run read a 2.6% error as 0.9%.
      - serious
@@ -60,13 +60,13 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - serious
      - Class-AB clamp with a cm_ok flag. The sequencer waits for the synchronised cm_ok.
      - startup.ready_margin_ns at every corner
-     - yes at typical only; the slow_cold run stops at the cm_ok edge
+     - no: after a cold start the clamp charges the loads at about 1.5 mA and READY comes too late for the bounded run
    * - 9
      - A floor on the start-up current passes with a stage stuck at zero.
      - serious
      - startup.idd_dev_pct compares the settled current with an active reference core in the same deck.
      - startup.idd_dev_pct at every corner
-     - yes where the run completes (0.07 to 0.09%), no figure at slow_cold
+     - no figure at any corner, for the same reason
    * - 10
      - A PD pulse shorter than the flops' reset width clears bias_en but leaves READY high.
      - moderate
@@ -108,7 +108,7 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - moderate
      - The wake-type benches use a relaxed tolerance and the design's own wake-type rows run at the typical corner only. A start-up run still takes 35 to 40 CPU-minutes with the sequencer as transistors, past signoff's default 30-minute run limit.
      - CI wall time
-     - no, about 45 minutes on 8 cores
+     - no, see signoff/pending (ci_time)
    * - R1
      - pMOS feed sources add to the feedback resistors' DC current, so the quad carries about 1.1 mA a side.
      - serious
@@ -120,22 +120,64 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - serious
      - The servo always closes around a 1/20 replica follower that is biased in power-up too. The main followers copy its gate bias.
      - stab.ifcm_pm_deg, wake.ready_margin_ns on 4 mismatch samples at typical (own row)
-     - yes at typical; the nominal margin misses at slow_cold, slow_hot and fast_cold
+     - replaced by finding 17: the servo and its replica follower gave way to the IF common-mode loop
    * - R3
      - With PD low through the supply ramp the flops power up in any state.
      - serious
-     - A power-on reset in the bias cell acts with PD on the sequencer's reset and output gates.
+     - A power-on reset (now its own cell, gosmix_por) acts with PD on the sequencer's reset and output gates.
      - coldpd.ready_margin_ns and coldpd.idd_dev_pct at typical (own rows)
-     - yes
+     - no: the reset holds, but READY after the ramp waits for the clamp to charge the empty loads, as in finding 8
    * - R4
      - After a short power-down, cm_ok holds READY back for about 0.8 us.
      - moderate
-     - cm_ok senses only the common-mode clamp current, threshold 0.15 mA for both pins.
+     - cm_ok senses only the common-mode clamp current, now within plus and minus 80 uA.
      - rewake.ready_ns and rewake.ready_margin_ns at typical (own rows)
      - yes
    * - R5
      - No planned run has the quad and the TIA extracted together.
      - moderate
-     - A drawn parent cell that joins the quad and the TIA gets its own configuration of kind analog, holding conv and ifbw on its extracted netlist. Not built yet: no layout exists.
-     - pending
-     - pending
+     - gosmix_quadtia is drawn and has its own configuration of kind analog, and every signal bench of gosmix.toml runs its extraction.
+     - signoff/gosmix_quadtia.toml, conv, ifbw, iip3, stab, noise and mismatch on the extraction
+     - yes
+   * - 17
+     - At ss, 1.08 V, 125 C the follower gates start from their power-down level at clamp release and take about 14 ns to conduct while the sinks already draw 4 to 5 mA, which leaves a step near 10 mV on the pins.
+     - serious
+     - One IF common-mode loop (gosmix_ifcm) senses the pins and drives a 1/6 replica follower and sink while clamped, so the follower bias net already sits at its active level at release. A precharge window of about 70 ns after bias_en sets the net from a replica diode, and the sink feet ramp in with the loop closed.
+     - wake.handover_mv (own row, at most 4 mV) and wake.ready_margin_ns at every corner, the handover on mismatch samples
+     - no: 0.12 to 2.5 mV, but 5.0 mV at slow_hot, where the clamp releases before the clamped level settles
+   * - 18
+     - The 2% window was spent twice, once on the handover step and once on the cm_ok threshold, so READY rises about 0.22 mA short of settled at slow_cold.
+     - serious
+     - One budget for the 2% window: cm_ok is sensed as the drop across the clamp's header replica against plus and minus 80 uA, the handover step is measured as its own row, and the loop's input pair runs at 1 uA from iref in every state so that its error does not move with bias_en.
+     - startup.ready_margin_ns, wake.ready_margin_ns and wake.ready_ns at every corner
+     - no at slow_hot (wake 606 ns) and in the start-up runs; READY margin +65 to +73 ns at typ and the fast corners
+   * - 19
+     - Stacked switches counted by device, not by width, so the power-down current nears 14 uA at fast_hot.
+     - serious
+     - Each switch was sized from a leakage run at fast_hot: long pMOS supply headers for the TIA and IF amplifier, sink feet as wide as the sinks, a 1.5 uA hold, a 4 MOhm vifcm divider. 9.64 uA at fast_hot by block in the datasheet, 2.64 uA of it the sequencer.
+     - wake.pd_idd_ua and wake.pd_cm_shift_mv at fast_hot, conv at slow_cold, the leakage table in the datasheet
+     - yes, 9.57 uA and 3.4 mV at fast_hot
+   * - 20
+     - The drawn core could not be judged: removing the quad and TIA from the cell list stops the benches, the joined layout has no loop-break port, and LVS refuses wire loads in the leaf schematics.
+     - serious
+     - gosmix_quadtia keeps tp, tn, fbp, fbn, cmo and cmi as ports, joined in gosmix_core and opened by the stab bench. Every bench instantiates it, the leaf cells stay listed as its subcells, their wire loads were removed because the extraction replaces them, and the benches find the quad's devices by their nets because extraction renames them.
+     - signoff/gosmix_quadtia.toml (DRC, LVS, extraction, its own row), stab rows on the extraction
+     - yes, DRC, LVS and the row pass; stab rows met on the extraction
+   * - 21
+     - The IF common-mode loop in power-down has a clamp that carries only leakage, which can leave 15 to 32 degrees of phase margin.
+     - moderate
+     - The loop's stability is a row in each state: active (Tian probe at the follower bias input), power-down and clamped (probe at the pin sense, in copies of the chain held in each state).
+     - stab.ifcm_pd_pm_deg and stab.ifcm_clamp_pm_deg (own rows), stab.ifcm_pm_deg
+     - yes, 85 to 90 degrees in power-down and 55 to 70 clamped
+   * - 22
+     - Dropping the reference core's loads does not shorten the start-up run, and five corners plus the PD-low case cost about 230 CPU-minutes.
+     - moderate
+     - The start-up bench is a command that runs the reference core alone for 400 ns and then the macro alone, in the same run folder and corner.
+     - CI wall time, CPU time of each start-up run
+     - no: the macro alone still costs about 3.4 CPU-minutes per microsecond with the clock running, so the run stops at 2.4 us when READY has not risen and CI still exceeds its aim
+   * - 23
+     - Two gain remedies moved the worst corner instead of lifting it (an IF gain that tracks rsil, a halved RF tank Q).
+     - moderate
+     - Measured before any change: at fast_cold the MIM corner was worth 2.4 dB and rsil 1.2 dB, and the bandwidth at slow_hot was set by the TIA's Rf Cf pole, not by the tank. The tank was recentred (for the extraction's gate capacitance too) and capacitors across the IF pairs' degeneration restore the band edge.
+     - conv.cg_db and ifbw.bw_ghz at every corner and at the crossings (doc/crossings.rst)
+     - yes on the five corners (5.7 to 9.4 dB, 1.15 GHz at slow_hot); no at one crossing (1.98 dB at ss, -40 C with bcs passives)

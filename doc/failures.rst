@@ -56,3 +56,48 @@ MOS capacitors and rsil degeneration rejected for the gain spread
 
 RF tank detuned by the drawn core
    The extraction puts 15 to 16 fF on each gate net against the 5 fF that the quad's schematic estimated, which lowers the tank. On the extracted core with the 8.0 um MIM, slow_cold fell to 5.24 dB and the bandwidth at slow_hot to 1.17 GHz. A 7.8 um MIM recentres the tank for the extraction: 6.03 to 9.77 dB over the five corners and 1.24 GHz at slow_hot.
+
+IF common-mode loop too slow to set the follower bias at bias-on
+   With the pins held by 10 nF, the loop's error at bias-on was too small to bring the follower bias net up in time. A precharge window of about 70 ns after bias_en sets the net from a replica diode, and the loop takes over from there.
+
+Precharge net dragged down at the end of the window
+   The precharge source and the replica diode turned off at different thresholds and dumped charge into the net (-110 mV). Both are now pMOS twins switched on one edge.
+
+Precharge window ended inside the IF amplifier's start-up
+   The IF amplifier's turn-on couples into the follower gates, and a window that closed too early left that step on the pins. The window is timed from a bias-derived current and lasts about 70 ns.
+
+Balance error from a triode load in the loop amplifier
+   The second stage's pMOS load sat in the linear region near vdd. It is now wide and in weak inversion.
+
+Clamped loop ten times slower behind a long nMOS
+   A long second-stage nMOS loaded the first-stage output. It went back to 16 um by 0.5 um.
+
+Clamp current sense shifted the replica
+   A diode in the replica's drain, used to sense the clamp current, moved the replica by 90 mV. The current is now sensed as the drop across the header replica into common-gate comparators (an earlier nMOS-pair comparator had its pair in the linear region).
+
+Comparators drew 150 uA in power-down
+   Comparator loads with floating gates conducted in power-down. Their flags are now defined while off.
+
+Replica clamp under-biased by 13 mV
+   The clamp sink's foot switch was half its scaled width. It is now one sixth of an IF sink foot, as the replica is one sixth of a follower.
+
+Power-down current of 17.9 uA at fast_hot
+   The TIA and IF amplifier tails, the follower sinks and the bias branches leaked through switches that were narrower than needed or missing. Long pMOS supply headers now feed the TIA and the IF amplifier, the sink feet are as wide as the sinks, the hold source is 1.5 uA and the precharge mirror has a foot. Long-channel nMOS feet leaked more than minimum-length ones and were not used. The total is 9.64 uA at fast_hot (see the datasheet's table by block).
+
+Precharge starved at slow_cold
+   A foot of the precharge mirror sized for leakage alone starved the precharge at slow_cold and stretched the window to 190 ns. The foot is now 8 um.
+
+Magic's generators misplaced repeated units
+   magic::gencell names an instance only when it creates a new cell, so units with repeated parameters landed on top of each other. The layout script now makes each cell with gencell_makecell and places it with getcell at distinct staging spots before moving it.
+
+Devices drawn nf times too wide
+   Magic's MOS generator takes the finger width as w, so the first layout was nf times too wide and its tall devices broke LU.a. The script divides by the finger count.
+
+DRC faults of the first layout
+   At l of 0.42 um and more the generator put gate Metal2 pads 0.105 um from the source and drain vias (M2.b), which viasrc and viadrn of 90 cure. Single-finger gate pads and 0.3 um Metal3 landings were under minimum area (M2.d, M3.d) and got longer. Vias at riser ends and a via3 with no Metal3 failed V2.c1 and V3.c1. The first upper trunk sat 0.15 um from the ring landings (M3.b) and moved 0.5 um.
+
+rppd without EXTBlock
+   Magic writes rppd without EXTBlock, so LVS saw no resistor. layout/extblock.py adds the layer to the built GDS.
+
+MIM capacitor clipped at 30 um
+   The kit's cap_cmim generator silently clips a 40 um plate to 30 um. The TIA's CMFB capacitor is two 28.27 um plates (m = 2), within 0.01% of its value, in the schematic and the layout.

@@ -40,7 +40,7 @@ def if_response(spec, label):
     axis.axhline(-3, color="grey", linewidth=0.8, linestyle=":")
     axis.set_xlabel("IF (GHz)")
     axis.set_ylabel("gain against 100 MHz (dB)")
-    axis.set_title(f"IF response, schematic, {label}", fontsize=9)
+    axis.set_title(f"IF response, quad and TIA extracted, {label}", fontsize=9)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()
@@ -60,7 +60,7 @@ def wake(spec, label):
     axes[2].set_ylabel("ready (V)")
     axes[2].set_xlabel("time (ns)")
     axes[2].set_xlim(0, 1000)
-    axes[0].set_title(f"wake-up from power-down at typical, schematic, {label}", fontsize=9)
+    axes[0].set_title(f"wake-up from power-down at typical, quad and TIA extracted, {label}", fontsize=9)
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.tight_layout()
