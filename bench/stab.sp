@@ -3,7 +3,7 @@ gosmix loop stability, tian probes at the cell ports of the three loops
 .include bench/environment.spice
 .option method=gear reltol=1e-4
 
-.param drive_tia=0 drive_tiacm=0 drive_ifcm=0 drive_pd=0 drive_clamp=0 inject=0
+.param drive_tia=0 drive_tiacm=0 drive_ifcm=0 inject=0
 
 vdd vdd 0 {vdd}
 iref 0 iref 50u
@@ -21,32 +21,6 @@ xif tp tn fcmo fcmi iref bias_en clamp_en cm_ok por ifp ifn vg vcm ib_tia vdd_ti
 xloadp ifp lp if_load
 xloadn ifn ln if_load
 
-* the if common-mode loop held in power-down and clamped, broken at its pin sense
-.subckt cm_chain bias_en clamp_en scmo scmi ifp ifn vdd vss
-iref vss iref 50u
-xrf vss rf port_50
-xlo vss lo port_50
-xrfin rf vg rfp rfn vss gosmix_rfin
-xloin lo vcm lop lon vss gosmix_loin
-xqt lop lon rfp rfn sp sn tp tn tp tn tcm tcm vcm ib_tia vdd_tia vss gosmix_quadtia
-xifamp tp tn ap an ib_if vdd_if vss gosmix_ifamp
-xbuf ap an ifp ifn clamp_en fcm ib_buf vdd vss gosmix_buf
-xifcm ifp ifn vifcm iref ib_buf bias_en clamp_en fcm scmo scmi cm_ok vdd vss gosmix_ifcm
-xbias iref bias_en vg vcm vifcm ib_tia ib_if ib_buf vdd_tia vdd_if vdd vss gosmix_bias
-xwirecm fcm vss cparasitic c=30f
-.ends cm_chain
-
-xpd_bias pd_bias_en vdd 0 sg13g2_tielo
-xpd_clamp pd_clamp_en vdd 0 sg13g2_tiehi
-xpd pd_bias_en pd_clamp_en pd_scmo pd_scmi pd_ifp pd_ifn vdd 0 cm_chain
-xpd_loadp pd_ifp pd_lp if_load
-xpd_loadn pd_ifn pd_ln if_load
-xcl_bias cl_bias_en vdd 0 sg13g2_tiehi
-xcl_clamp cl_clamp_en vdd 0 sg13g2_tiehi
-xcl cl_bias_en cl_clamp_en cl_scmo cl_scmi cl_ifp cl_ifn vdd 0 cm_chain
-xcl_loadp cl_ifp cl_lp if_load
-xcl_loadn cl_ifn cl_ln if_load
-
 * probes, plus terminal toward the input each loop feeds
 vtia_p fbp tp dc 0 ac {0.5*drive_tia*(1-inject)}
 vtia_n fbn tn dc 0 ac {-0.5*drive_tia*(1-inject)}
@@ -56,10 +30,6 @@ vtiacm tcmi tcmo dc 0 ac {drive_tiacm*(1-inject)}
 itiacm 0 tcmi dc 0 ac {drive_tiacm*inject}
 vifcm fcmi fcmo dc 0 ac {drive_ifcm*(1-inject)}
 iifcm 0 fcmi dc 0 ac {drive_ifcm*inject}
-vcm_pd pd_scmi pd_scmo dc 0 ac {drive_pd*(1-inject)}
-icm_pd 0 pd_scmi dc 0 ac {drive_pd*inject}
-vcm_cl cl_scmi cl_scmo dc 0 ac {drive_clamp*(1-inject)}
-icm_cl 0 cl_scmi dc 0 ac {drive_clamp*inject}
 
 .control
 set wr_singlescale
@@ -84,12 +54,12 @@ echo "quad_idc_ua = $&quad_idc_ua" > stab.par
 alterparam drive_tia=1
 alterparam inject=0
 reset
-ac dec 20 1 100g
+ac dec 20 10k 100g
 let tia_dm_v1 = v(fbp) - v(fbn)
 let tia_dm_i1 = (i(vtia_p) - i(vtia_n)) / 2
 alterparam inject=1
 reset
-ac dec 20 1 100g
+ac dec 20 10k 100g
 let tia_dm_v2 = v(fbp) - v(fbn)
 let tia_dm_i2 = (i(vtia_p) - i(vtia_n)) / 2
 
@@ -97,12 +67,12 @@ alterparam drive_tia=0
 alterparam drive_tiacm=1
 alterparam inject=0
 reset
-ac dec 20 1 100g
+ac dec 20 10k 100g
 let tia_cm_v1 = v(tcmi)
 let tia_cm_i1 = i(vtiacm)
 alterparam inject=1
 reset
-ac dec 20 1 100g
+ac dec 20 10k 100g
 let tia_cm_v2 = v(tcmi)
 let tia_cm_i2 = i(vtiacm)
 
@@ -110,40 +80,14 @@ alterparam drive_tiacm=0
 alterparam drive_ifcm=1
 alterparam inject=0
 reset
-ac dec 20 1 100g
+ac dec 20 10k 100g
 let ifcm_v1 = v(fcmi)
 let ifcm_i1 = i(vifcm)
 alterparam inject=1
 reset
-ac dec 20 1 100g
+ac dec 20 10k 100g
 let ifcm_v2 = v(fcmi)
 let ifcm_i2 = i(vifcm)
-
-alterparam drive_ifcm=0
-alterparam drive_pd=1
-alterparam inject=0
-reset
-ac dec 20 1 100g
-let ifcm_pd_v1 = v(pd_scmi)
-let ifcm_pd_i1 = i(vcm_pd)
-alterparam inject=1
-reset
-ac dec 20 1 100g
-let ifcm_pd_v2 = v(pd_scmi)
-let ifcm_pd_i2 = i(vcm_pd)
-
-alterparam drive_pd=0
-alterparam drive_clamp=1
-alterparam inject=0
-reset
-ac dec 20 1 100g
-let ifcm_clamp_v1 = v(cl_scmi)
-let ifcm_clamp_i1 = i(vcm_cl)
-alterparam inject=1
-reset
-ac dec 20 1 100g
-let ifcm_clamp_v2 = v(cl_scmi)
-let ifcm_clamp_i2 = i(vcm_cl)
 
 let tia_dm_v1 = ac1.tia_dm_v1
 let tia_dm_i1 = ac1.tia_dm_i1
@@ -155,15 +99,9 @@ let tia_cm_v2 = ac4.tia_cm_v2
 let tia_cm_i2 = ac4.tia_cm_i2
 let ifcm_v1 = ac5.ifcm_v1
 let ifcm_i1 = ac5.ifcm_i1
-let ifcm_pd_v1 = ac7.ifcm_pd_v1
-let ifcm_pd_i1 = ac7.ifcm_pd_i1
-let ifcm_pd_v2 = ac8.ifcm_pd_v2
-let ifcm_pd_i2 = ac8.ifcm_pd_i2
-let ifcm_clamp_v1 = ac9.ifcm_clamp_v1
-let ifcm_clamp_i1 = ac9.ifcm_clamp_i1
 let ifcm_v2 = ac6.ifcm_v2
 let ifcm_i2 = ac6.ifcm_i2
-wrdata stab.dat tia_dm_v1 tia_dm_i1 tia_dm_v2 tia_dm_i2 tia_cm_v1 tia_cm_i1 tia_cm_v2 tia_cm_i2 ifcm_v1 ifcm_i1 ifcm_v2 ifcm_i2 ifcm_pd_v1 ifcm_pd_i1 ifcm_pd_v2 ifcm_pd_i2 ifcm_clamp_v1 ifcm_clamp_i1 ifcm_clamp_v2 ifcm_clamp_i2
-echo "loops = tia_dm,tia_cm,ifcm,ifcm_pd,ifcm_clamp" >> stab.par
+wrdata stab.dat tia_dm_v1 tia_dm_i1 tia_dm_v2 tia_dm_i2 tia_cm_v1 tia_cm_i1 tia_cm_v2 tia_cm_i2 ifcm_v1 ifcm_i1 ifcm_v2 ifcm_i2
+echo "loops = tia_dm,tia_cm,ifcm" >> stab.par
 .endc
 .end

@@ -243,5 +243,6 @@ BENCHES = {
     "startup": startup,
     "coldpd": startup,
     "stab": stab,
+    "stabcm": stab,
     "noise": noise,
 }
