@@ -1,4 +1,5 @@
 gosmix start-up with power-down low through a 1 us supply ramp
+.include spice/gosmix_quadtia.spice
 .include spice/gosmix_core.spice
 .include spice/gosmix.spice
 .include bench/environment.spice

@@ -1,4 +1,5 @@
 gosmix wake-up after a 300 ns power-down pulse that follows ready
+.include spice/gosmix_quadtia.spice
 .include spice/gosmix_core.spice
 .include spice/gosmix.spice
 .include bench/environment.spice

@@ -1,4 +1,5 @@
 gosmix start-up after a 1 us supply ramp with power-down held
+.include spice/gosmix_quadtia.spice
 .include spice/gosmix_core.spice
 .include spice/gosmix.spice
 .include bench/environment.spice

@@ -1,4 +1,5 @@
 gosmix reference core held active from a steady supply, for the start-up benches
+.include spice/gosmix_quadtia.spice
 .include spice/gosmix_core.spice
 .include bench/environment.spice
 .option method=gear reltol=1e-3

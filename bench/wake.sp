@@ -1,4 +1,5 @@
 gosmix wake-up from a steady power-down, rf and lo quiescent
+.include spice/gosmix_quadtia.spice
 .include spice/gosmix_core.spice
 .include spice/gosmix.spice
 .include bench/environment.spice

@@ -1,0 +1,48 @@
+"""Whole-macro transients with the sequencer as transistors and the drawn core's schematic.
+
+These runs hold 556 sequencer devices under a 100 MHz clock for microseconds, so the core
+keeps its schematic here to bound a run's CPU time; the signal benches run its extraction.
+Start-up benches first run the reference core alone, active, for its supply current.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import post
+from gosmeas import MeasureError
+from gosmeas.figures import reference_current
+from gosmeas.files import read_dat
+from gosmeas.spice import ROOT, deck_text, simulate
+
+BENCHES = ("wake", "rewake", "startup", "coldpd")
+REFERENCED = ("startup", "coldpd")
+REFERENCE = ROOT / "bench" / "startup_reference.sp"
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise MeasureError(f"usage: macro.py {'|'.join(BENCHES)}")
+    bench = argv[0]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    if "subckt gosmix_quadtia" in netlist.lower():
+        raise MeasureError("the netlist holds gosmix_quadtia, which the decks include as schematic")
+
+    if bench in REFERENCED:
+        simulate(deck_text(REFERENCE, header, netlist), folder, "reference")
+        current = reference_current(read_dat(folder / "reference.dat"))
+    simulate(deck_text(ROOT / "bench" / f"{bench}.sp", header, netlist), folder, bench)
+    if bench in REFERENCED:
+        with open(folder / f"{bench}.par", "a") as par:
+            par.write(f"idd_ref_a = {current:.9g}\n")
+    post.report(post.measure(bench, folder))
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"macro: {error}", file=sys.stderr)
+        sys.exit(1)
