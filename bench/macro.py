@@ -2,7 +2,8 @@
 
 These runs hold 556 sequencer devices under a 100 MHz clock for microseconds, so the core
 keeps its schematic here to bound a run's CPU time; the signal benches run its extraction.
-Start-up benches first run the reference core alone, active, for its supply current.
+The reference core runs first, alone and active, for the supply current and IF common mode
+that the macro must settle to, so a macro run can end 0.5 us after READY.
 """
 
 import os
@@ -11,13 +12,12 @@ from pathlib import Path
 
 import post
 from gosmeas import MeasureError
-from gosmeas.figures import reference_current
+from gosmeas.figures import reference_levels
 from gosmeas.files import read_dat
 from gosmeas.spice import ROOT, deck_text, simulate
 
 BENCHES = ("wake", "rewake", "startup", "coldpd")
-REFERENCED = ("startup", "coldpd")
-REFERENCE = ROOT / "bench" / "startup_reference.sp"
+REFERENCE = ROOT / "bench" / "reference.sp"
 
 
 def main(argv):
@@ -30,13 +30,11 @@ def main(argv):
     if "subckt gosmix_quadtia" in netlist.lower():
         raise MeasureError("the netlist holds gosmix_quadtia, which the decks include as schematic")
 
-    if bench in REFERENCED:
-        simulate(deck_text(REFERENCE, header, netlist), folder, "reference")
-        current = reference_current(read_dat(folder / "reference.dat"))
+    simulate(deck_text(REFERENCE, header, netlist), folder, "reference")
+    current, common_mode = reference_levels(read_dat(folder / "reference.dat"))
     simulate(deck_text(ROOT / "bench" / f"{bench}.sp", header, netlist), folder, bench)
-    if bench in REFERENCED:
-        with open(folder / f"{bench}.par", "a") as par:
-            par.write(f"idd_ref_a = {current:.9g}\n")
+    with open(folder / f"{bench}.par", "a") as par:
+        par.write(f"idd_ref_a = {current:.9g}\ncmv_ref_v = {common_mode:.9g}\n")
     post.report(post.measure(bench, folder))
 
 

@@ -1,7 +1,8 @@
 gosmix mismatch sample, if and tia offsets, quad idle current, tia transimpedance
 .include spice/gosmix_core.spice
 .include bench/environment.spice
-.option method=gear reltol=1e-4
+* the op converges by gmin stepping here, so the direct newton attempt is skipped
+.option method=gear reltol=1e-4 noopiter
 
 vdd vdd 0 {vdd}
 iref 0 iref 50u

@@ -7,11 +7,24 @@ gosmix wake-up after a 300 ns power-down pulse that follows ready
 * reltol 1e-3 is enough for settling to 2% and 10 mV and halves the run time
 .option method=gear reltol=1e-3
 
-* first release at 100 ns, then a 300 ns pulse from 1500 ns
-vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 1500n 0 1500.1n {vdd} 1800n {vdd} 1800.1n 0)
+* first release at 100 ns, then a 300 ns pulse from 1000 ns
+vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 1000n 0 1000.1n {vdd} 1300n {vdd} 1300.1n 0)
 
+* the run ends 0.5 us after ready rises again, or 2.5 us after the second release without it
 .control
-tran 1n 5400n 0 2n
+stop when time > 1.35u
+tran 1n 4.7u 0 2n
+delete all
+stop when v(ready) > 0.5
+stop when time > 3.9u
+resume
+let ready_now = v(ready)[length(time) - 1]
+if ready_now > 0.5
+  let t_end = time[length(time) - 1] + 0.55u
+  delete all
+  stop when time > $&t_end
+  resume
+end
 let idd = -i(vdd)
 let cmv = (v(ifp) + v(ifn)) / 2
 let ready = v(ready)
@@ -19,7 +32,7 @@ let clamp = v(x1.clamp_en)
 set wr_singlescale
 set wr_vecnames
 wrdata rewake.dat idd cmv ready clamp
-echo "t_release_ns = 1800" > rewake.par
+echo "t_release_ns = 1300" > rewake.par
 echo "t_clk_ns = 10" >> rewake.par
 let vsupply = mean(v(vdd))
 echo "vdd = $&vsupply" >> rewake.par

@@ -10,16 +10,15 @@ gosmix start-up after a 1 us supply ramp with power-down held
 * power-down held through the ramp, released at its end
 vpd pd_src 0 pwl(0 0 1u {vdd} 1000.1n 0)
 
-* the run ends 3.6 us after ready rises, at 6 us at the latest, which holds a run near
-* 20 cpu-minutes; a ready later than 1.4 us after release fails for a short run, so the run
-* stops at 2.4 us when ready has not risen by then
+* the run ends 0.5 us after ready rises, or 3 us after release without ready, which
+* holds a run under 20 cpu-minutes
 .control
 stop when v(ready) > 0.5
-stop when time > 2.4u
-tran 1n 6u 0 2n
+stop when time > 4u
+tran 1n 4.6u 0 2n
 let ready_now = v(ready)[length(time) - 1]
 if ready_now > 0.5
-  let t_end = time[length(time) - 1] + 3.6u
+  let t_end = time[length(time) - 1] + 0.55u
   delete all
   stop when time > $&t_end
   resume

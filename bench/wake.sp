@@ -10,8 +10,18 @@ gosmix wake-up from a steady power-down, rf and lo quiescent
 * power-down released at 100 ns, 100 ps edge
 vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 
+* the run ends 0.5 us after ready rises, or 2.5 us after release without ready
 .control
-tran 1n 3700n 0 2n
+stop when v(ready) > 0.5
+stop when time > 2.6u
+tran 1n 3.7u 0 2n
+let ready_now = v(ready)[length(time) - 1]
+if ready_now > 0.5
+  let t_end = time[length(time) - 1] + 0.55u
+  delete all
+  stop when time > $&t_end
+  resume
+end
 let idd = -i(vdd)
 let cmv = (v(ifp) + v(ifn)) / 2
 let ready = v(ready)

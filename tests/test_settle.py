@@ -7,13 +7,13 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 from gosmeas import MeasureError
-from gosmeas.figures import reference_current, rewake, startup, wake
+from gosmeas.figures import reference_levels, rewake, startup, wake
 from gosmeas.files import Data, Par
 from gosmeas.settle import settle_time
 
 CLOCK = 10e-9
 RELEASE = 100e-9
-PAR = {"t_release_ns": 100, "t_clk_ns": 10, "vdd": 1.2}
+PAR = {"t_release_ns": 100, "t_clk_ns": 10, "vdd": 1.2, "idd_ref_a": 0.02, "cmv_ref_v": 0.6}
 
 
 def uneven_time(stop, step=0.05e-9, seed=11):
@@ -76,11 +76,17 @@ def test_wake_common_mode_settles_last():
     assert found["pd_cm_shift_mv"] == pytest.approx(15.0, abs=0.01)
 
 
-def test_wake_settled_values_are_the_last_100ns():
-    # a 5 mV step 300 ns before the end stays inside the band and moves the settled value
-    data = columns()
-    data["cmv"] = data["cmv"] + np.where(data["time"] > 3400e-9, 5e-3, 0.0)
-    assert run(wake, data=data)["pd_cm_shift_mv"] == pytest.approx(15.0, abs=0.01)
+def test_wake_settles_to_the_reference():
+    # the common-mode band moves with the reference, while the supply current still settles last
+    found = run(wake, par=PAR | {"cmv_ref_v": 0.605})
+    assert found["pd_cm_shift_mv"] == pytest.approx(15.0, abs=0.01)
+    assert found["settle_ns"] == pytest.approx(tail_settle(0.5, 40e-9, 0.02) * 1e9, abs=0.05)
+
+
+@pytest.mark.parametrize("reference", [0.0195, 0.0205])
+def test_wake_supply_off_the_reference_never_settles(reference):
+    with pytest.raises(MeasureError, match="idd is still outside"):
+        run(wake, par=PAR | {"idd_ref_a": reference})
 
 
 def test_wake_late_ready_gives_negative_margin():
@@ -111,9 +117,8 @@ def test_wake_falling_ready_fails():
 
 
 def test_wake_short_run_fails():
-    # the tail has not settled at 3 us, and a settled value read there would pass it
-    with pytest.raises(MeasureError, match="short of 3500 ns"):
-        run(wake, data=columns(stop=3100e-9, idd_tau=2000e-9))
+    with pytest.raises(MeasureError, match="after READY, short of 500 ns"):
+        run(wake, data=columns(stop=750e-9))
 
 
 def test_wake_unsettled_end_fails():
@@ -208,8 +213,8 @@ def test_rewake():
 
 
 def test_rewake_short_run_fails():
-    with pytest.raises(MeasureError, match="short of 3500 ns"):
-        run(rewake, data=columns(stop=3500e-9))
+    with pytest.raises(MeasureError, match="after READY, short of 500 ns"):
+        run(rewake, data=columns(stop=750e-9))
 
 
 # startup
@@ -218,39 +223,63 @@ def startup_columns(stop):
     return columns(stop=stop, ready_at=2100e-9)
 
 
-@pytest.mark.parametrize("reference, deviation", [(0.0196, 100 * 0.0004 / 0.0196), (0.0204, 100 * 0.0004 / 0.0204)])
-def test_startup(reference, deviation):
-    found = run(startup, par=PAR | {"idd_ref_a": reference}, data=startup_columns(5700e-9))
-    assert found["idd_dev_pct"] == pytest.approx(deviation, abs=1e-3)
+def startup_par(current, common_mode=0.6):
+    return PAR | {"idd_ref_a": current, "cmv_ref_v": common_mode}
+
+
+@pytest.mark.parametrize(
+    "reference, offset",
+    [(0.0199, 0.02 * 0.0199 + 0.0001), (0.0201, 0.02 * 0.0201 - 0.0001)],
+)
+def test_startup_settles_to_the_reference(reference, offset):
+    # the supply current rises to 0.02 from below, so the band's lower edge decides
+    found = run(startup, par=startup_par(reference), data=startup_columns(2700e-9))
+    settle = 40e-9 * math.log(0.01 * sinhc(CLOCK / 80e-9) / offset)
+    assert found["idd_dev_pct"] == pytest.approx(100 * abs(0.02 - reference) / reference, abs=1e-3)
     assert found["ready_ns"] == pytest.approx(2000.1, abs=0.01)
-    assert found["ready_margin_ns"] == pytest.approx(2000.1 - tail_settle(0.5, 40e-9, 0.02) * 1e9, abs=0.05)
+    assert found["ready_margin_ns"] == pytest.approx(2000.1 - settle * 1e9, abs=0.05)
     assert list(found) == ["ready_ns", "ready_margin_ns", "settle_ns", "idd_dev_pct"]
 
 
+def test_startup_common_mode_off_the_reference_never_settles():
+    with pytest.raises(MeasureError, match="cmv is still outside its band"):
+        run(startup, par=startup_par(0.02, 0.612), data=startup_columns(2700e-9))
+
+
 def test_startup_run_counts_from_ready():
-    # 3.6 us after release is enough for wake but not 3.5 us after READY
-    with pytest.raises(MeasureError, match="after READY, short of 3500 ns"):
-        run(startup, par=PAR | {"idd_ref_a": 0.02}, data=startup_columns(3700e-9))
+    with pytest.raises(MeasureError, match="after READY, short of 500 ns"):
+        run(startup, par=startup_par(0.02), data=startup_columns(2550e-9))
 
 
-def test_startup_missing_reference():
-    with pytest.raises(MeasureError, match="key idd_ref_a is missing"):
-        run(startup, data=startup_columns(5700e-9))
+@pytest.mark.parametrize("key", ["idd_ref_a", "cmv_ref_v"])
+def test_startup_missing_reference(key):
+    par = startup_par(0.02)
+    del par[key]
+    with pytest.raises(MeasureError, match=f"key {key} is missing"):
+        run(startup, par=par, data=startup_columns(2700e-9))
 
 
-def test_reference_current_is_the_last_100ns():
+def reference_columns(current, common_mode):
     time = uneven_time(400e-9)
-    current = np.where(time > 300e-9, 0.021, 0.019)
-    assert reference_current(Data({"time": time, "idd_ref": current})) == pytest.approx(0.021, rel=1e-6)
+    return {"time": time, "idd_ref": current(time), "cmv_ref": common_mode(time)}
+
+
+def test_reference_levels_are_the_last_100ns():
+    data = reference_columns(lambda t: np.where(t > 290e-9, 0.021, 0.019), lambda t: np.where(t > 290e-9, 0.61, 0.5))
+    current, common_mode = reference_levels(Data(data))
+    assert current == pytest.approx(0.021, rel=1e-6)
+    assert common_mode == pytest.approx(0.61, rel=1e-6)
 
 
 def test_reference_current_must_be_positive():
-    time = uneven_time(400e-9)
+    data = reference_columns(np.zeros_like, lambda t: 0.6 + 0 * t)
     with pytest.raises(MeasureError, match="not positive"):
-        reference_current(Data({"time": time, "idd_ref": np.zeros_like(time)}))
+        reference_levels(Data(data))
 
 
-def test_reference_current_missing_column():
-    time = uneven_time(400e-9)
-    with pytest.raises(MeasureError, match="column idd_ref is missing"):
-        reference_current(Data({"time": time, "idd": np.ones_like(time)}))
+@pytest.mark.parametrize("column", ["idd_ref", "cmv_ref"])
+def test_reference_missing_column(column):
+    data = reference_columns(lambda t: 0.02 + 0 * t, lambda t: 0.6 + 0 * t)
+    del data[column]
+    with pytest.raises(MeasureError, match=f"column {column} is missing"):
+        reference_levels(Data(data))

@@ -4,7 +4,7 @@ import numpy as np
 
 from . import MeasureError
 from .loop import gain_db, margins, tian_gain
-from .settle import SETTLED_SPAN, settle_time, settled
+from .settle import settle_time, settled
 from .waves import falling_crossing, mean, minimum, rising_crossing, tones
 
 BOLTZMANN = 1.380649e-23
@@ -12,7 +12,7 @@ REFERENCE_KELVIN = 290.0
 IDD_BAND = 0.02
 CM_BAND = 10e-3
 PD_SPAN = 50e-9
-MIN_SETTLED_RUN = 3500e-9
+RUN_AFTER_READY = 500e-9
 
 
 def _ns(par, key):
@@ -116,27 +116,26 @@ def ifbw(par, data):
     ]
 
 
-def _release(par, data, settle_after_ready):
+def _release(par, data):
+    """READY and settle after PD release. The settled values are those of an active reference
+    core at the same corner (idd_ref_a, cmv_ref_v), and the run must go on RUN_AFTER_READY after
+    READY so that the bands are seen to hold."""
     time = data.scale("time")
     release = _ns(par, "t_release_ns")
     period = par.positive("t_clk_ns") * 1e-9
     vdd = par.positive("vdd")
+    idd_centre, cmv_centre = par.positive("idd_ref_a"), par.positive("cmv_ref_v")
     idd, cmv, ready = data.real("idd"), data.real("cmv"), data.real("ready")
     if not time[0] <= release < time[-1]:
         raise MeasureError(f"release at {release * 1e9:g} ns lies outside the run")
 
     ready_at = rising_crossing(time, ready, vdd / 2, release)
-    since = ready_at if settle_after_ready else release
-    if time[-1] - since < MIN_SETTLED_RUN * (1 - 1e-9):
-        mark = "READY" if settle_after_ready else "release"
+    if time[-1] - ready_at < RUN_AFTER_READY * (1 - 1e-9):
         raise MeasureError(
-            f"run ends {(time[-1] - since) * 1e9:g} ns after {mark}, short of {MIN_SETTLED_RUN * 1e9:g} ns"
+            f"run ends {(time[-1] - ready_at) * 1e9:g} ns after READY, short of {RUN_AFTER_READY * 1e9:g} ns"
         )
-    if time[-1] - SETTLED_SPAN <= ready_at:
-        raise MeasureError("READY rises inside the settled span")
 
-    idd_end, cmv_end = settled(time, idd), settled(time, cmv)
-    bands = [("idd", idd, idd_end, IDD_BAND * abs(idd_end)), ("cmv", cmv, cmv_end, CM_BAND)]
+    bands = [("idd", idd, idd_centre, IDD_BAND * idd_centre), ("cmv", cmv, cmv_centre, CM_BAND)]
     settle = settle_time(time, bands, period, release) - release
     ready_ns = (ready_at - release) * 1e9
     figures = [
@@ -144,10 +143,10 @@ def _release(par, data, settle_after_ready):
         ("ready_margin_ns", ready_ns - settle * 1e9),
         ("settle_ns", settle * 1e9),
     ]
-    return figures, time, release, idd_end, cmv_end
+    return figures, time, release, cmv_centre
 
 
-def _handover(par, data, release, cmv_end):
+def _handover(par, data, release, cmv_settled):
     """The clamped-to-active step: the common mode over the clock period before the clamp
     releases against its settled value, and the largest raw excursion from that value
     between PD release and READY."""
@@ -164,38 +163,40 @@ def _handover(par, data, release, cmv_end):
     clamped = mean(time, cmv, clamp_off - period, clamp_off)
     inside = cmv[(time > release) & (time < ready_at)]
     ends = np.interp([release, ready_at], time, cmv)
-    excursion = np.abs(np.concatenate((inside, ends)) - cmv_end).max()
-    return [("handover_mv", abs(clamped - cmv_end) * 1e3), ("cm_excursion_mv", excursion * 1e3)]
+    excursion = np.abs(np.concatenate((inside, ends)) - cmv_settled).max()
+    return [("handover_mv", abs(clamped - cmv_settled) * 1e3), ("cm_excursion_mv", excursion * 1e3)]
 
 
 def wake(par, data):
-    figures, time, release, idd_end, cmv_end = _release(par, data, False)
+    figures, time, release, cmv_settled = _release(par, data)
     if release - PD_SPAN < time[0]:
         raise MeasureError(f"run holds less than {PD_SPAN * 1e9:g} ns before release")
     idd = mean(time, data.real("idd"), release - PD_SPAN, release)
     cmv = mean(time, data.real("cmv"), release - PD_SPAN, release)
-    return figures + [("pd_idd_ua", idd * 1e6), ("pd_cm_shift_mv", abs(cmv - cmv_end) * 1e3)] + _handover(
-        par, data, release, cmv_end
-    )
+    powerdown = [("pd_idd_ua", idd * 1e6), ("pd_cm_shift_mv", abs(cmv - cmv_settled) * 1e3)]
+    return figures + powerdown + _handover(par, data, release, cmv_settled)
 
 
 def rewake(par, data):
-    figures, _, release, _, cmv_end = _release(par, data, False)
-    return figures + _handover(par, data, release, cmv_end)
+    figures, _, release, cmv_settled = _release(par, data)
+    return figures + _handover(par, data, release, cmv_settled)
 
 
-def reference_current(data):
-    """Settled supply current of the reference core's own run."""
-    current = settled(data.scale("time"), data.real("idd_ref"))
+def reference_levels(data):
+    """Settled supply current and IF common mode of the reference core's own run. The
+    sequencer is not in it, and its current in the last state (near 12 uA at typical) is
+    under a tenth of a percent of the supply."""
+    time = data.scale("time")
+    current = settled(time, data.real("idd_ref"))
     if current <= 0:
         raise MeasureError("settled idd_ref is not positive")
-    return current
+    return current, settled(time, data.real("cmv_ref"))
 
 
 def startup(par, data):
-    figures, _, _, idd_end, _ = _release(par, data, True)
+    figures, time, _, _ = _release(par, data)
     reference = par.positive("idd_ref_a")
-    return figures + [("idd_dev_pct", 100 * abs(idd_end - reference) / reference)]
+    return figures + [("idd_dev_pct", 100 * abs(settled(time, data.real("idd")) - reference) / reference)]
 
 
 def stab(par, data):
