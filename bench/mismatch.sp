@@ -16,7 +16,7 @@ xrfin rf vg rfp rfn 0 gosmix_rfin
 xloin lo vcm lop lon 0 gosmix_loin
 xqt lop lon rfp rfn sp sn tp tn tp tn tcm tcm vcm ib_tia vdd_tia 0 gosmix_quadtia
 *quad-root xqt
-xif tp tn fcm fcm iref bias_en clamp_en cm_ok por ifp ifn vg vcm ib_tia vdd_tia vdd 0 gosmix_ifchain
+xif tp tn fcm fcm iref bias_en clamp_en cm_ok por ifp ifn vg vcm vcm gm gm ib_tia vdd_tia vdd 0 gosmix_ifchain
 xloadp ifp lp if_load
 xloadn ifn ln if_load
 

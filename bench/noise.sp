@@ -16,7 +16,7 @@ xrfin rff vgf rfpf rfnf 0 gosmix_rfin
 vlop lopf vcmf dc {0.15*lo_cos}
 vlon lonf vcmf dc {-0.15*lo_cos}
 xqt lopf lonf rfpf rfnf spf snf tpf tnf tpf tnf tcmf tcmf vcmf ib_tiaf vdd_tiaf 0 gosmix_quadtia
-xif tpf tnf fcmf fcmf iref_frozen bias_en clamp_en cm_okf porf ifpf ifnf vgf vcmf ib_tiaf vdd_tiaf vdd 0 gosmix_ifchain
+xif tpf tnf fcmf fcmf iref_frozen bias_en clamp_en cm_okf porf ifpf ifnf vgf vcmf vcmf gmf gmf ib_tiaf vdd_tiaf vdd 0 gosmix_ifchain
 xloadp_frozen ifpf lpf if_load
 xloadn_frozen ifnf lnf if_load
 

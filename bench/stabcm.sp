@@ -18,7 +18,7 @@ xqt lop lon rfp rfn sp sn tp tn tp tn tcm tcm vcm ib_tia vdd_tia vss gosmix_quad
 xifamp tp tn ap an ib_if vdd_if vss gosmix_ifamp
 xbuf ap an ifp ifn clamp_en fcm ib_buf vdd vss gosmix_buf
 xifcm ifp ifn vifcm iref ib_buf bias_en clamp_en fcm scmo scmi cm_ok vdd vss gosmix_ifcm
-xbias iref bias_en vg vcm vifcm ib_tia ib_if ib_buf vdd_tia vdd_if vdd vss gosmix_bias
+xbias iref bias_en vg vcm vcm gm gm vifcm ib_tia ib_if ib_buf vdd_tia vdd_if vdd vss gosmix_bias
 xwirecm fcm vss cparasitic c=30f
 .ends cm_chain
 

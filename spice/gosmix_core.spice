@@ -18,12 +18,12 @@ xwirep lop vss cparasitic c=10f
 xwiren lon vss cparasitic c=10f
 .ends gosmix_loin
 
-* if chain after the tia, with the if common-mode loop open at cell ports
-.subckt gosmix_ifchain tp tn fcmo fcmi iref bias_en clamp_en cm_ok por ifp ifn vg vcm ib_tia vdd_tia vdd vss
+* if chain after the tia, with the if common-mode loop and the bias loops open at cell ports
+.subckt gosmix_ifchain tp tn fcmo fcmi iref bias_en clamp_en cm_ok por ifp ifn vg vcm vcmi gmo gmi ib_tia vdd_tia vdd vss
 xifamp tp tn ap an ib_if vdd_if vss gosmix_ifamp
 xbuf ap an ifp ifn clamp_en fcmi ib_buf vdd vss gosmix_buf
 xifcm ifp ifn vifcm iref ib_buf bias_en clamp_en fcmo sns sns cm_ok vdd vss gosmix_ifcm
-xbias iref bias_en vg vcm vifcm ib_tia ib_if ib_buf vdd_tia vdd_if vdd vss gosmix_bias
+xbias iref bias_en vg vcm vcmi gmo gmi vifcm ib_tia ib_if ib_buf vdd_tia vdd_if vdd vss gosmix_bias
 xpor por vdd vss gosmix_por
 xwiretp tp vss cparasitic c=10f
 xwiretn tn vss cparasitic c=10f
@@ -40,7 +40,7 @@ xwirevifcm vifcm vss cparasitic c=20f
 xrfin rf vg rfp rfn vss gosmix_rfin
 xloin lo vcm lop lon vss gosmix_loin
 
-* tia feedback, tia cmfb and if servo joined here; the core's wire loads come from its extraction
+* tia feedback, tia cmfb, if common-mode loop, vcm buffer and constant-gm loop joined here; the core's wire loads come from its extraction
 xqt lop lon rfp rfn sp sn tp tn tp tn tcm tcm vcm ib_tia vdd_tia vss gosmix_quadtia
-xifchain tp tn fcm fcm iref bias_en clamp_en cm_ok por ifp ifn vg vcm ib_tia vdd_tia vdd vss gosmix_ifchain
+xifchain tp tn fcm fcm iref bias_en clamp_en cm_ok por ifp ifn vg vcm vcm gm gm ib_tia vdd_tia vdd vss gosmix_ifchain
 .ends gosmix_core

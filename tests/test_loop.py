@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 from gosmeas import MeasureError
 from gosmeas.figures import stab
 from gosmeas.files import Data, Par, read_dat, read_par
-from gosmeas.loop import gain_db, margins, tian_gain
+from gosmeas.loop import gain_db, margins, peak_db, tian_gain
 
 CASES = Path(__file__).resolve().parent / "cases"
 FREQUENCY = np.logspace(3, 11, 8 * 40 + 1)
@@ -152,6 +152,51 @@ def test_stab_figures_per_loop():
     assert found["tia_dm_ugf_mhz"] == pytest.approx(two_pole_unity(1000, 1e6, 300e6) / 1e6, rel=2e-3)
     assert found["ifcm_ugf_mhz"] == pytest.approx(two_pole_unity(1000, 1e6, 500e6) / 1e6, rel=2e-3)
     assert found["ifcm_pm_deg"] > found["tia_dm_pm_deg"] + 5
+
+
+def positive_loop(dc, peak_at=None, q=4.0):
+    """Probe runs of a positive-feedback loop of gain dc at low frequency, with a resonant
+    lift near peak_at when given."""
+    s = 2j * np.pi * FREQUENCY
+    shape = 1 / (1 + s / (2 * np.pi * 50e6))
+    if peak_at:
+        w = 2 * np.pi * peak_at
+        shape = w ** 2 / (s ** 2 + s * w / q + w ** 2)
+    source, load = 200.0, 1000.0
+    amplifier = -dc * shape * (load + source) / load
+    return probe_runs(amplifier, source, np.full_like(FREQUENCY, load))
+
+
+def gain_loop_data(runs):
+    columns = {"frequency": FREQUENCY}
+    for part, values in zip(("v1", "i1", "v2", "i2"), runs):
+        columns[f"gm_{part}"] = values
+    return Data(columns)
+
+
+@pytest.mark.parametrize("dc, peak_at, expected", [(0.5, None, 20 * math.log10(0.5)), (0.2, 100e6, 20 * math.log10(0.8))])
+def test_peak_takes_the_largest_magnitude(dc, peak_at, expected):
+    # one loop peaks at DC, the other at its resonance, four times its DC gain
+    gain = tian_gain(*positive_loop(dc, peak_at))
+    assert gain[0].real < 0
+    assert peak_db(FREQUENCY, gain) == pytest.approx(expected, abs=0.05)
+
+
+def test_stab_gain_loop_figure():
+    data = stab_data(["tia_dm"])
+    data.columns.update(gain_loop_data(positive_loop(0.5)).columns)
+    found = dict(stab(Par({"loops": "tia_dm", "gain_loops": "gm", "quad_idc_ua": 3.0}), data))
+    assert list(found) == ["tia_dm_pm_deg", "tia_dm_ugf_mhz", "tia_dm_lg500_db", "gm_peak_db", "quad_idc_ua"]
+    assert found["gm_peak_db"] == pytest.approx(20 * math.log10(0.5), abs=0.05)
+
+
+def test_stab_gain_loop_missing_column():
+    data = stab_data(["tia_dm"])
+    columns = gain_loop_data(positive_loop(0.5)).columns
+    del columns["gm_i2"]
+    data.columns.update(columns)
+    with pytest.raises(MeasureError, match="column gm_i2 is missing"):
+        stab(Par({"loops": "tia_dm", "gain_loops": "gm"}), data)
 
 
 def test_stab_passes_the_quad_current_on():

@@ -8,6 +8,9 @@ C {ipin.sym} 40 -40 0 0 {name=p1 lab=iref}
 C {ipin.sym} 40 -70 0 0 {name=p2 lab=bias_en}
 C {opin.sym} 40 -100 0 0 {name=p3 lab=vg}
 C {opin.sym} 40 -130 0 0 {name=p4 lab=vcm}
+C {ipin.sym} 200 -130 0 0 {name=p13 lab=vcmi}
+C {opin.sym} 200 -160 0 0 {name=p14 lab=gmo}
+C {ipin.sym} 200 -190 0 0 {name=p15 lab=gmi}
 C {opin.sym} 40 -160 0 0 {name=p5 lab=vifcm}
 C {opin.sym} 40 -190 0 0 {name=p6 lab=ib_tia}
 C {opin.sym} 40 -220 0 0 {name=p7 lab=ib_if}
@@ -125,7 +128,7 @@ C {lab_pin.sym} 1100 -860 0 1 {name=l70 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -860 0 0 {name=MV1 w=8u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {input pair} 1110 -820 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1360 -830 0 1 {name=l71 lab=vm}
-C {lab_pin.sym} 1320 -860 0 0 {name=l72 lab=vcm}
+C {lab_pin.sym} 1320 -860 0 0 {name=l72 lab=vcmi}
 C {lab_pin.sym} 1360 -890 0 1 {name=l73 lab=vt}
 C {lab_pin.sym} 1360 -860 0 1 {name=l74 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -860 0 0 {name=MV2 w=8u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -208,14 +211,14 @@ C {lab_pin.sym} 1340 -1550 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 1340 -1490 0 1 {name=l122 lab=vifcm}
 C {sg13g2_pr/cap_cmim.sym} 1340 -1520 0 0 {name=CV3 w=21u l=21u m=1 model=cap_cmim spiceprefix=X}
 T {ratio of the divider, so vifcm follows a supply step at once} 1370 -1480 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -1770 0 1 {name=l123 lab=gn}
-C {lab_pin.sym} 280 -1740 0 0 {name=l124 lab=gn}
+C {lab_pin.sym} 320 -1770 0 1 {name=l123 lab=gmo}
+C {lab_pin.sym} 280 -1740 0 0 {name=l124 lab=gmo}
 C {lab_pin.sym} 320 -1710 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 320 -1740 0 1 {name=l126 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1740 0 0 {name=MG1 w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {constant-gm unit} 330 -1700 0 0 0.15 0.15 {}
 C {lab_pin.sym} 580 -1770 0 1 {name=l127 lab=gx}
-C {lab_pin.sym} 540 -1740 0 0 {name=l128 lab=gn}
+C {lab_pin.sym} 540 -1740 0 0 {name=l128 lab=gmi}
 C {lab_pin.sym} 580 -1710 0 1 {name=l129 lab=gs}
 C {lab_pin.sym} 580 -1740 0 1 {name=l130 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -1740 0 0 {name=MG2 w=8u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -230,7 +233,7 @@ C {lab_pin.sym} 1080 -1770 0 1 {name=l135 lab=gs}
 C {lab_pin.sym} 1080 -1710 0 1 {name=l136 lab=vss}
 C {sg13g2_pr/rppd.sym} 1080 -1740 0 0 {name=RS1 body=vss w=1u l=22.6u b=0 m=1 model=rppd spiceprefix=X}
 T {sets gm, 25 ua loop} 1110 -1700 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -1710 0 1 {name=l137 lab=gn}
+C {lab_pin.sym} 1360 -1710 0 1 {name=l137 lab=gmo}
 C {lab_pin.sym} 1320 -1740 0 0 {name=l138 lab=gp}
 C {lab_pin.sym} 1360 -1770 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 1360 -1740 0 1 {name=l140 lab=vdd}
@@ -272,7 +275,7 @@ C {lab_pin.sym} 320 -2210 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 320 -2180 0 1 {name=l164 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -2180 0 0 {name=MG7 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {off in power-down} 330 -2140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -2210 0 1 {name=l165 lab=gn}
+C {lab_pin.sym} 580 -2210 0 1 {name=l165 lab=gmo}
 C {lab_pin.sym} 540 -2180 0 0 {name=l166 lab=enb}
 C {lab_pin.sym} 580 -2150 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 580 -2180 0 1 {name=l168 lab=vss}
@@ -291,7 +294,7 @@ C {lab_pin.sym} 1100 -2180 0 1 {name=l176 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -2180 0 0 {name=MS2 w=0.15u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {weak pull-up, below 1 ua} 1110 -2140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1360 -2210 0 1 {name=l177 lab=su}
-C {lab_pin.sym} 1320 -2180 0 0 {name=l178 lab=gn}
+C {lab_pin.sym} 1320 -2180 0 0 {name=l178 lab=gmo}
 C {lab_pin.sym} 1360 -2150 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} 1360 -2180 0 1 {name=l180 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -2180 0 0 {name=MS3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

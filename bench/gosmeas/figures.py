@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from . import MeasureError
-from .loop import gain_db, margins, tian_gain
+from .loop import gain_db, margins, peak_db, tian_gain
 from .settle import settle_time, settled
 from .waves import falling_crossing, mean, minimum, rising_crossing, tones
 
@@ -210,6 +210,10 @@ def stab(par, data):
         except MeasureError as error:
             raise MeasureError(f"loop {name}: {error}") from None
         figures += [(f"{name}_pm_deg", margin), (f"{name}_ugf_mhz", unity / 1e6), (f"{name}_lg500_db", at500)]
+    # positive-feedback loops (the constant-gm loop) have no crossover, only a largest gain
+    for name in par.names("gain_loops") if "gain_loops" in par.values else []:
+        gain = tian_gain(*(data.complex(f"{name}_{part}") for part in ("v1", "i1", "v2", "i2")))
+        figures.append((f"{name}_peak_db", peak_db(frequency, gain)))
     # the quad's idle current is read at the operating point before the loops are opened
     if "quad_idc_ua" in par.values:
         figures.append(("quad_idc_ua", par.number("quad_idc_ua")))

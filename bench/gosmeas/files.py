@@ -6,7 +6,7 @@ import numpy as np
 
 from . import MeasureError
 
-TEXT_KEYS = {"loops"}
+TEXT_KEYS = {"loops", "gain_loops"}
 LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S(?:.*\S)?)\s*$")
 NAME = re.compile(r"^[A-Za-z_]\w*$")
 

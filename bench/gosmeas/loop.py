@@ -53,6 +53,13 @@ def margins(frequency, gain):
     return margin, unity
 
 
+def peak_db(frequency, gain):
+    """Largest loop-gain magnitude over the sweep. A loop whose magnitude stays below 1 at
+    every frequency cannot oscillate, whatever its phase."""
+    _check(frequency)
+    return float(20 * np.log10(np.abs(gain)).max())
+
+
 def gain_db(frequency, gain, at):
     _check(frequency)
     if not frequency[0] <= at <= frequency[-1]:
