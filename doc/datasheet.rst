@@ -1,7 +1,7 @@
 gosmix datasheet
 ================
 
-gosmix downconverts a 28.5 GHz RF signal with a 28 GHz LO to a differential 500 MHz IF on IHP SG13G2. It is a hard macro with single-ended 50 Ohm RF and LO ports, a differential IF that each side AC-couples into 50 Ohm, a power-down pin and a READY flag. The quad and the TIA are drawn together as gosmix_quadtia, and every figure of a bench that runs through them comes from their extracted netlist (capacitance only) with the rest of the macro as schematic, with the kit's devices, estimated wire loads and junction areas. The figures that come from the schematic alone say so. No figure is from the model, which is not built yet.
+gosmix downconverts a 28.5 GHz RF signal with a 28 GHz LO to a differential 500 MHz IF on IHP SG13G2. It is a hard macro with single-ended 50 Ohm RF and LO ports, a differential IF that each side AC-couples into 50 Ohm, a power-down pin and a READY flag. The quad and the TIA are drawn together as gosmix_quadtia. Every figure of a bench that carries a signal through them comes from their extracted netlist (capacitance only) with the rest of the macro as schematic, with the kit's devices, estimated wire loads and junction areas. The wake-up, power-down and start-up figures come from whole-macro transients with the sequencer as transistors, which use the core's schematic to hold their CPU time. No figure is from the model, which is not built yet.
 
 Operation
 ---------
@@ -18,6 +18,8 @@ Power-down and wake-up
 PD high resets the sequencer and forces bias_en low, clamp_en high and READY low. A power-on reset (gosmix_por) acts on the same gates while the supply ramps. On release a clock gate opens, a two-flop synchroniser takes the release and bias_en rises. For about 70 ns after bias_en a precharge window sets the follower bias net from a replica diode, and the loop takes over. After 15 cycles the sequencer waits for cm_ok, which is high while the clamp current, sensed as the drop across the clamp's header replica, lies within plus and minus 80 uA. It then lowers clamp_en, which turns the follower headers and sinks on, and raises READY 8 cycles later.
 
 The largest common-mode excursion between PD release and READY (wake.cm_excursion_mv, no limit) is a spike of 130 to 200 mV at clamp release, a few ns long. It comes from the follower header's turn-on, whose drain step kicks the AC-coupled follower gates. Averaged over one clock period it is about 25 mV. Capacitors of 24 fF from each follower gate to the header's gate cancel part of it, and larger ones cost conversion gain at fast_cold. The wake figures average over one clock period, as the specification's settling bands are read.
+
+Each wake-up and start-up run first simulates the core alone for 400 ns, held active at the same corner and mismatch sample. Its supply current and IF common mode over the last 100 ns are the settled values, and the settle time is the last time the one-period average of the macro's supply current lies outside 2% of that current or its common mode outside 10 mV. The macro run ends 0.5 us after READY. The reference leaves out the sequencer, whose own current in its last state is near 12 uA at typical, under 0.1% of the supply. In scratch runs at typical with the circuits of commit d649ef7 (the nominal and two mismatch samples), the reference agreed with the last 100 ns of 3.7 us wake-up runs within 20 uV in common mode, and within 0.01% in supply current once a sequencer was added to it.
 
 After a supply ramp the two 10 nF coupling capacitors start empty. The clamp charges them at about 1.5 mA, so cm_ok and READY come several microseconds after release. The start-up runs end 6 us after the ramp starts, to hold each near 20 CPU-minutes, so a READY later than 1.4 us after release fails the start-up rows by a short run.
 

@@ -10,7 +10,7 @@ IIP3 of -9.2 dBm at typical
    With 13 dB of conversion gain, the second IF pair saw 0.26 V peak of differential input from two -25 dBm tones and made most of the third-order product. Both IF pairs now have split tails with rppd degeneration, and IIP3 rose to about -6 dBm at the same gain.
 
 TIA loop gain of 3.4 at DC
-   The feedback factor is set by Ron/2 against Rf, so the loop gain is near gm2 (Ron/2 || Rf) times the first-stage gain, and the first-stage pole at 300 MHz sits under the second stage's gate capacitance. Miller capacitors across stage 2 made it worse (4 dB at 500 MHz) and were removed. A narrower quad (4 um) raised Ron/2 || Rf. The loop gain at 500 MHz is still 8 to 14 dB against the 20 dB aimed at, and this stays open.
+   The feedback factor is set by Ron/2 against Rf, so the loop gain is near gm2 (Ron/2 || Rf) times the first-stage gain, and the first-stage pole at 300 MHz sits under the second stage's gate capacitance. Miller capacitors across stage 2 made it worse (4 dB at 500 MHz) and were removed. A narrower quad (4 um) raised Ron/2 || Rf. The loop gain at 500 MHz is still 8 to 14 dB against the 20 dB aimed at, and this stays open. A third attempt raised the TIA bias by half (the bias cell's TIA mirror from 20 to 30 um) on the extracted core: at fast_hot the differential loop gain then never reached 1, because the stage-2 outputs lost their headroom. Closing the 17 dB left at fast_hot needs another TIA topology, with a third gain stage or a cascoded first stage, and a new layout.
 
 TIA CMFB phase margin of 25 to 41 degrees
    The CMFB amplifier's output pole was not dominant enough once the feedback resistors grew to 714 Ohm. Its tail was cut to 25 uA and its output capacitor raised to 2.4 pF.
@@ -101,3 +101,28 @@ rppd without EXTBlock
 
 MIM capacitor clipped at 30 um
    The kit's cap_cmim generator silently clips a 40 um plate to 30 um. The TIA's CMFB capacitor is two 28.27 um plates (m = 2), within 0.01% of its value, in the schematic and the layout.
+
+Sign-off run over the CI time bound
+   CI took 54 minutes, 437 CPU-minutes in all. A whole-macro transient costs 0.2 to 0.27 CPU-seconds per simulated nanosecond, nine tenths of it in the sequencer's 556 devices under the 100 MHz clock, and each wake-up run lasted 3.7 us on the extracted core (16 to 30 CPU-minutes). The macro benches now take their settled levels from a 400 ns run of the core alone and end 0.5 us after READY, they run the core's schematic, and the noise bench runs its gain and noise decks apart instead of one deck holding both cores. A wake-up run at typical fell from 15.8 to 4.5 CPU-minutes with the same figures.
+
+Quad out of the linear region under two tones at slow_cold
+   At the peaks of two -25 dBm tones the gate swing lowers vdss below the LO swing at the drains, and the least margin is -27 mV at slow_cold (iip3.lin_margin_mv, extracted core). The overdrive is set by the replica of a quad device in the bias cell. Three widths of that replica were run at slow_cold with the extracted core, against the idle current of mismatch sample 63 at -40 C, the worst of the 200 samples (1.0 um from the sign-off run of fdad256, the others from runs of commit cd0d05e with the width changed):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Replica width (um)
+        - Linear margin, two tones (mV)
+        - Quad idle current, sample 63 (uA)
+      * - 1.0 (kept)
+        - -27.0
+        - 17.9
+      * - 0.8
+        - -3.0
+        - 19.6
+      * - 0.7
+        - +11.3
+        - 20.6
+
+   A lower Ron takes a larger share of the residual DC current that the TIA's sinks leave, so the two rows of the design (margin at least 0, idle current at most 20 uA) cannot both hold with this TIA. With the 0.7 um replica the conversion gain rose to 6.0 dB at fast_cold, the IF bandwidth fell to 1.12 GHz at slow_hot and IIP3 stayed at -7.9 dBm at slow_cold. Because the conversion gain follows the LO swing, a swing small enough to restore the margin (about 0.12 V a side) would cost about 2 dB of it. The replica stays at 1.0 um and the row stays open.
+

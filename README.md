@@ -29,7 +29,7 @@ The tests, which `.ci/run` calls after building:
 
 The project needs the `signoff` command of the machine image. It judges the benches, the corners and the limits of the specification, and its last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which lists the rows not yet met and the parts of the specification not yet built.
 
-There are two configurations. signoff/gosmix_quadtia.toml (kind analog) holds the drawn core alone: DRC in the kit's KLayout deck, LVS, capacitance extraction and its transimpedance row. signoff/gosmix.toml (kind models) holds every row of the specification. Because gosmix_quadtia has its layout key there, every bench that runs through the quad and the TIA (conv, iip3, ifbw, stab, noise, mismatch and the wake-up family) simulates the extracted core with the rest as schematic, although signoff's table labels those figures schematic.
+There are two configurations. signoff/gosmix_quadtia.toml (kind analog) holds the drawn core alone: DRC in the kit's KLayout deck, LVS, capacitance extraction and its transimpedance row. signoff/gosmix.toml (kind models) holds every row of the specification. Because gosmix_quadtia has its layout key there, every bench that carries a signal through the quad and the TIA (conv, iip3, ifbw, stab, stabcm, noise and mismatch) simulates the extracted core with the rest as schematic, although signoff's table labels those figures schematic. The whole-macro transients (wake, rewake, startup and coldpd) hold the sequencer as transistors under the 100 MHz clock, which costs about 0.2 CPU-seconds per simulated nanosecond. They run the core's schematic, through bench/macro.py with gosmix_quadtia left out of their cell list, so that no run exceeds 20 CPU-minutes.
 
 ## Results
 
