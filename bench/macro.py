@@ -6,12 +6,9 @@ The reference core runs first, alone and active, for the supply current and IF c
 that the macro must settle to, so a macro run can end 0.5 us after READY.
 """
 
-import os
-import sys
-from pathlib import Path
-
 import post
 from gosmeas import MeasureError
+from gosmeas.command import inputs, run
 from gosmeas.figures import reference_levels
 from gosmeas.files import read_dat
 from gosmeas.spice import ROOT, deck_text, simulate
@@ -24,9 +21,7 @@ def main(argv):
     if len(argv) != 1 or argv[0] not in BENCHES:
         raise MeasureError(f"usage: macro.py {'|'.join(BENCHES)}")
     bench = argv[0]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    folder, header, netlist = inputs()
     if "subckt gosmix_quadtia" in netlist.lower():
         raise MeasureError("the netlist holds gosmix_quadtia, which the decks include as schematic")
 
@@ -39,8 +34,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except (MeasureError, KeyError, OSError) as error:
-        print(f"macro: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("macro", main)

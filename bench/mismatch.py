@@ -1,12 +1,10 @@
 """Mismatch bench: one sample and its mismatch-free nominal at the same corner."""
 
 import math
-import os
 import re
-import sys
-from pathlib import Path
 
 from gosmeas import MeasureError
+from gosmeas.command import inputs, run
 from gosmeas.probes import expand
 from gosmeas.spice import ROOT, deck_text, nominal_header, simulate
 
@@ -42,10 +40,10 @@ def figures(sample, nominal):
     }
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+def main(argv):
+    if argv:
+        raise MeasureError(f"takes no arguments, got {' '.join(argv)}")
+    folder, header, netlist = inputs()
     sample = simulate(expand(deck_text(DECK, header, netlist)), folder, "sample")
     nominal = simulate(expand(deck_text(DECK, nominal_header(header), netlist)), folder, "nominal")
     for name, value in figures(parse(sample), parse(nominal)).items():
@@ -53,8 +51,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError, OSError) as error:
-        print(f"mismatch: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("mismatch", main)

@@ -3,19 +3,16 @@
 The two runs are separate decks so that neither matrix carries the other core.
 """
 
-import os
-import sys
-from pathlib import Path
-
 import post
 from gosmeas import MeasureError
+from gosmeas.command import inputs, run
 from gosmeas.spice import ROOT, deck_text, simulate
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+def main(argv):
+    if argv:
+        raise MeasureError(f"takes no arguments, got {' '.join(argv)}")
+    folder, header, netlist = inputs()
 
     simulate(deck_text(ROOT / "bench" / "noise_gain.sp", header, netlist), folder, "noise_gain")
     gain = dict(post.measure("conv", folder))["cg_db"]
@@ -26,8 +23,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError, OSError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("noise", main)

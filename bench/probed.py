@@ -4,12 +4,9 @@ Device names of an extracted layout are numbers, so a deck names the quad device
 lines ('*quad ') that are filled in for each device found below the '*quad-root' instance.
 """
 
-import os
-import sys
-from pathlib import Path
-
 import post
 from gosmeas import MeasureError
+from gosmeas.command import inputs, run
 from gosmeas.probes import expand
 from gosmeas.spice import ROOT, deck_text, simulate
 
@@ -18,16 +15,10 @@ def main(argv):
     if len(argv) != 1 or not (ROOT / "bench" / f"{argv[0]}.sp").exists():
         raise MeasureError("usage: probed.py BENCH, with bench/BENCH.sp")
     bench = argv[0]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    folder, header, netlist = inputs()
     simulate(expand(deck_text(ROOT / "bench" / f"{bench}.sp", header, netlist)), folder, bench)
     post.report(post.measure(bench, folder))
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except (MeasureError, KeyError, OSError) as error:
-        print(f"probed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("probed", main)
