@@ -81,14 +81,14 @@ C {lab_pin.sym} 840 -670 0 1 {name=l41 lab=vdh}
 C {lab_pin.sym} 800 -640 0 0 {name=l42 lab=gp}
 C {lab_pin.sym} 840 -610 0 1 {name=l43 lab=ifp}
 C {lab_pin.sym} 840 -640 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -640 0 0 {name=MFP w=120u l=0.13u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {follower, gm near 50 ms at 5 ma} 850 -600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -640 0 0 {name=MFP w=180u l=0.13u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower, 180 um so its gate stays 0.13 v under vdd at 1.08 v and 125 c} 850 -600 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1100 -670 0 1 {name=l45 lab=vdh}
 C {lab_pin.sym} 1060 -640 0 0 {name=l46 lab=gn}
 C {lab_pin.sym} 1100 -610 0 1 {name=l47 lab=ifn}
 C {lab_pin.sym} 1100 -640 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -640 0 0 {name=MFN w=120u l=0.13u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {follower, gm near 50 ms at 5 ma} 1110 -600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -640 0 0 {name=MFN w=180u l=0.13u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower, 180 um so its gate stays 0.13 v under vdd at 1.08 v and 125 c} 1110 -600 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1360 -670 0 1 {name=l49 lab=ifp}
 C {lab_pin.sym} 1320 -640 0 0 {name=l50 lab=ib}
 C {lab_pin.sym} 1360 -610 0 1 {name=l51 lab=fp}
@@ -123,9 +123,9 @@ C {sg13g2_pr/cap_cpara.sym} 1340 -860 0 0 {name=CW2 C=30f model=cparasitic spice
 T {pin wiring} 1370 -820 0 0 0.15 0.15 {}
 C {lab_pin.sym} 300 -1110 0 1 {name=l69 lab=gp}
 C {lab_pin.sym} 300 -1050 0 1 {name=l70 lab=hdr}
-C {sg13g2_pr/cap_cmim.sym} 300 -1080 0 0 {name=CKP w=4u l=4u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -1080 0 0 {name=CKP w=4.9u l=4.9u m=1 model=cap_cmim spiceprefix=X}
 T {cancels part of the drain kick through the follower at header turn-on} 330 -1040 0 0 0.15 0.15 {}
 C {lab_pin.sym} 560 -1110 0 1 {name=l71 lab=gn}
 C {lab_pin.sym} 560 -1050 0 1 {name=l72 lab=hdr}
-C {sg13g2_pr/cap_cmim.sym} 560 -1080 0 0 {name=CKN w=4u l=4u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 -1080 0 0 {name=CKN w=4.9u l=4.9u m=1 model=cap_cmim spiceprefix=X}
 T {cancels part of the drain kick through the follower at header turn-on} 590 -1040 0 0 0.15 0.15 {}

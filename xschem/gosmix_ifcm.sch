@@ -173,8 +173,8 @@ C {lab_pin.sym} 580 -1270 0 1 {name=l101 lab=o1r}
 C {lab_pin.sym} 540 -1300 0 0 {name=l102 lab=pb2}
 C {lab_pin.sym} 580 -1330 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 580 -1300 0 1 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -1300 0 0 {name=M2RL w=32u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {second stage balance replica, copy of m2l} 590 -1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -1300 0 0 {name=M2RL w=18u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second stage balance replica, 18 um against 32 um in m2l because m2r runs at a lower drain voltage and carries more per width in weak inversion} 590 -1260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 -1330 0 1 {name=l105 lab=o1r}
 C {lab_pin.sym} 820 -1270 0 1 {name=l106 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 820 -1300 0 0 {name=CR w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
@@ -193,8 +193,8 @@ C {lab_pin.sym} 320 -1550 0 1 {name=l113 lab=vclamp}
 C {lab_pin.sym} 280 -1520 0 0 {name=l114 lab=o1}
 C {lab_pin.sym} 320 -1490 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 320 -1520 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1520 0 0 {name=MH2 w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {power-down hold sink, density of m1lb} 330 -1480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1520 0 0 {name=MH2 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {power-down hold sink, keeps the first stage output near its clamped level at fast and hot, where the if sinks take most of the hold current} 330 -1480 0 0 0.15 0.15 {}
 C {lab_pin.sym} 580 -1550 0 1 {name=l117 lab=ifp}
 C {lab_pin.sym} 540 -1520 0 0 {name=l118 lab=clamp_en}
 C {lab_pin.sym} 580 -1490 0 1 {name=l119 lab=vclamp}
@@ -293,10 +293,10 @@ C {lab_pin.sym} 840 -2210 0 1 {name=l179 lab=rdx}
 C {lab_pin.sym} 800 -2180 0 0 {name=l180 lab=cmo}
 C {lab_pin.sym} 840 -2150 0 1 {name=l181 lab=vclamp}
 C {lab_pin.sym} 840 -2180 0 1 {name=l182 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -2180 0 0 {name=MRD w=3.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {replica diode, twice the density of the if followers for its lower drain voltage} 850 -2140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -2180 0 0 {name=MRD w=8.7u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica diode, width set at the corners for a balanced clamp at the end of the window} 850 -2140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1100 -2150 0 1 {name=l183 lab=rdx}
-C {lab_pin.sym} 1060 -2180 0 0 {name=l184 lab=pwb}
+C {lab_pin.sym} 1060 -2180 0 0 {name=l184 lab=pwd}
 C {lab_pin.sym} 1100 -2210 0 1 {name=l185 lab=cmo}
 C {lab_pin.sym} 1100 -2180 0 1 {name=l186 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -2180 0 0 {name=MRDW w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -380,7 +380,7 @@ C {lab_pin.sym} 580 -2840 0 1 {name=l238 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -2840 0 0 {name=MPS w=64u l=0.26u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {precharge source into the follower bias net} 590 -2800 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 -2810 0 1 {name=l239 lab=cmo}
-C {lab_pin.sym} 800 -2840 0 0 {name=l240 lab=pwb}
+C {lab_pin.sym} 800 -2840 0 0 {name=l240 lab=pwd}
 C {lab_pin.sym} 840 -2870 0 1 {name=l241 lab=pps}
 C {lab_pin.sym} 840 -2840 0 1 {name=l242 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 -2840 0 0 {name=MPSW w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -389,7 +389,7 @@ C {lab_pin.sym} 1100 -2870 0 1 {name=l243 lab=mcd}
 C {lab_pin.sym} 1060 -2840 0 0 {name=l244 lab=cmo}
 C {lab_pin.sym} 1100 -2810 0 1 {name=l245 lab=vclamp}
 C {lab_pin.sym} 1100 -2840 0 1 {name=l246 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -2840 0 0 {name=MCF w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -2840 0 0 {name=MCF w=30u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {clamp follower, 1/6 replica of an if follower} 1110 -2800 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1360 -2810 0 1 {name=l247 lab=mcd}
 C {lab_pin.sym} 1320 -2840 0 0 {name=l248 lab=pwb2}
@@ -589,3 +589,33 @@ C {lab_pin.sym} 820 -4410 0 1 {name=l375 lab=sno}
 C {lab_pin.sym} 820 -4350 0 1 {name=l376 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 820 -4380 0 0 {name=CWS C=10f model=cparasitic spiceprefix=X}
 T {sense wiring} 850 -4340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -4410 0 1 {name=l377 lab=o1}
+C {lab_pin.sym} 1060 -4380 0 0 {name=l378 lab=pwb}
+C {lab_pin.sym} 1100 -4350 0 1 {name=l379 lab=o1}
+C {lab_pin.sym} 1100 -4380 0 1 {name=l380 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -4380 0 0 {name=MODD w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half-size dummy of mod, takes back its channel charge at the end of the window} 1110 -4340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -4630 0 1 {name=l385 lab=pwn}
+C {lab_pin.sym} 1060 -4600 0 0 {name=l386 lab=pwb}
+C {lab_pin.sym} 1100 -4570 0 1 {name=l387 lab=vss}
+C {lab_pin.sym} 1100 -4600 0 1 {name=l388 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -4600 0 0 {name=MWD1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch delay, so mod opens before the precharge switches} 1110 -4560 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1360 -4570 0 1 {name=l389 lab=pwn}
+C {lab_pin.sym} 1320 -4600 0 0 {name=l390 lab=pwb}
+C {lab_pin.sym} 1360 -4630 0 1 {name=l391 lab=vdd}
+C {lab_pin.sym} 1360 -4600 0 1 {name=l392 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -4600 0 0 {name=MWD2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {switch delay} 1370 -4560 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -4850 0 1 {name=l393 lab=pwd}
+C {lab_pin.sym} 280 -4820 0 0 {name=l394 lab=pwn}
+C {lab_pin.sym} 320 -4790 0 1 {name=l395 lab=vss}
+C {lab_pin.sym} 320 -4820 0 1 {name=l396 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -4820 0 0 {name=MWD3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {precharge switch driver} 330 -4780 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -4790 0 1 {name=l397 lab=pwd}
+C {lab_pin.sym} 540 -4820 0 0 {name=l398 lab=pwn}
+C {lab_pin.sym} 580 -4850 0 1 {name=l399 lab=vdd}
+C {lab_pin.sym} 580 -4820 0 1 {name=l400 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -4820 0 0 {name=MWD4 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {precharge switch driver, strong so both switches open on a sharp edge} 590 -4780 0 0 0.15 0.15 {}
