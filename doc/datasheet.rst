@@ -10,18 +10,20 @@ The RF balun drives the quad's gates through the tap of its primary, which steps
 
 The TIA outputs sit about 0.21 V above vcm. nMOS sinks, ratioed to the offset sink of the common-mode sense and held at the same drain voltage, take the feedback resistors' DC current, so the quad carries no DC current at rest. The TIA's feedback pole (rsil against a MIM) moves from about 0.9 GHz at slow_hot to 2.4 GHz at fast_cold, and capacitors across the degeneration of both IF pairs hold the band edge at slow_hot. The IF response therefore peaks by up to 7 dB near 1.5 GHz at fast_cold (schematic). The IF amplifier and the followers take their currents from a constant-gm loop against rppd, and the TIA and the IF amplifier are fed through long pMOS supply headers that open with the bias.
 
-The IF common-mode loop (gosmix_ifcm) senses both pins through a resistive divider and compares their mean with vifcm in one amplifier whose input pair runs at 1 uA from iref in every state. In operation it sets the follower gate bias. While clamped it drives a 1/6 replica follower and sink, which hold the pins and leave the follower bias net at its active level, so the handover at clamp release is a fraction of a millivolt. In power-down a 1.5 uA hold drives the pins through the pin switches.
+The IF common-mode loop (gosmix_ifcm) senses both pins through a resistive divider and compares their mean with vifcm in one amplifier whose input pair runs at 1 uA from iref in every state. In operation it sets the follower gate bias. While clamped it drives a 1/6 replica follower and sink, which hold the pins and leave the follower bias net at its active level, so the handover step at clamp release stays under 2 mV. The followers are 180 um wide, so that their gates sit 0.13 V under the supply at 1.08 V and 125 C and leave headroom to the loop's output stage and the precharge source. In power-down a 1.5 uA hold drives the pins through the pin switches.
 
 Power-down and wake-up
 ----------------------
 
-PD high resets the sequencer and forces bias_en low, clamp_en high and READY low. A power-on reset (gosmix_por) acts on the same gates while the supply ramps. On release a clock gate opens, a two-flop synchroniser takes the release and bias_en rises. For about 70 ns after bias_en a precharge window sets the follower bias net from a replica diode, and the loop takes over. After 15 cycles the sequencer waits for cm_ok, which is high while the clamp current, sensed as the drop across the clamp's header replica, lies within plus and minus 80 uA. It then lowers clamp_en, which turns the follower headers and sinks on, and raises READY 8 cycles later.
+PD high resets the sequencer and forces bias_en low, clamp_en high and READY low. A power-on reset (gosmix_por) acts on the same gates while the supply ramps. On release a clock gate opens, a two-flop synchroniser takes the release and bias_en rises. For 48 ns (fast_hot) to 135 ns (slow_cold) after bias_en a precharge window sets the follower bias net from a replica diode, and the loop takes over. After 15 cycles the sequencer waits for cm_ok, which is high while the clamp current, sensed as the drop across the clamp's header replica, lies within plus and minus 80 uA. It then lowers clamp_en, which turns the follower headers and sinks on, and raises READY 8 cycles later.
 
 The largest common-mode excursion between PD release and READY (wake.cm_excursion_mv, no limit) is a spike of 130 to 200 mV at clamp release, a few ns long. It comes from the follower header's turn-on, whose drain step kicks the AC-coupled follower gates. Averaged over one clock period it is about 25 mV. Capacitors of 24 fF from each follower gate to the header's gate cancel part of it, and larger ones cost conversion gain at fast_cold. The wake figures average over one clock period, as the specification's settling bands are read.
 
 Each wake-up and start-up run first simulates the core alone for 400 ns, held active at the same corner and mismatch sample. Its supply current and IF common mode over the last 100 ns are the settled values, and the settle time is the last time the one-period average of the macro's supply current lies outside 2% of that current or its common mode outside 10 mV. The macro run ends 0.5 us after READY. The reference leaves out the sequencer, whose own current in its last state is near 12 uA at typical, under 0.1% of the supply. In scratch runs at typical with the circuits of commit d649ef7 (the nominal and two mismatch samples), the reference agreed with the last 100 ns of 3.7 us wake-up runs within 20 uV in common mode, and within 0.01% in supply current once a sequencer was added to it.
 
-After a supply ramp the two 10 nF coupling capacitors start empty. The clamp charges them at about 1.5 mA, so cm_ok and READY come several microseconds after release. The start-up runs end 6 us after the ramp starts, to hold each near 20 CPU-minutes, so a READY later than 1.4 us after release fails the start-up rows by a short run.
+After a supply ramp the two 10 nF coupling capacitors start empty. The clamp charges them at about 1.5 mA, so cm_ok and READY come several microseconds after release. A start-up run stops 3 us after release when READY has not risen, to stay under 20 CPU-minutes, so the start-up rows have no figure yet.
+
+At the slow corners READY comes before the supply current settles. When cm_ok rises the clamp still carries up to 0.1 mA, an error of the precharge replica (a diode at a lower drain voltage than the clamp follower), and at release the followers, six times the clamp, take six times that error. The supply current then recovers in about 130 ns, while READY comes 80 ns after release.
 
 Power-down current by block at ff, 1.32 V, 125 C, from one transient with PD high and the clock running, on the schematic at commit 6b8cfbc (the total at the final commit is wake.pd_idd_ua in the table below):
 

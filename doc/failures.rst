@@ -126,3 +126,18 @@ Quad out of the linear region under two tones at slow_cold
 
    A lower Ron takes a larger share of the residual DC current that the TIA's sinks leave, so the two rows of the design (margin at least 0, idle current at most 20 uA) cannot both hold with this TIA. With the 0.7 um replica the conversion gain rose to 6.0 dB at fast_cold, the IF bandwidth fell to 1.12 GHz at slow_hot and IIP3 stayed at -7.9 dBm at slow_cold. Because the conversion gain follows the LO swing, a swing small enough to restore the margin (about 0.12 V a side) would cost about 2 dB of it. The replica stays at 1.0 um and the row stays open.
 
+Follower bias near the supply at slow and hot
+   At ss, 1.08 V, 125 C the 120 um followers needed 0.99 V on their gates, which starved the loop's second-stage load and the precharge source. The clamped loop lost gain, the precharge stopped 60 to 70 mV short, and the wake-up took 606 ns. The followers are now 180 um and the clamp follower 30 um (still a sixth), and the wake-up takes 266 to 276 ns at the slow corners. The IF bandwidth at slow_hot fell by about 80 MHz.
+
+Balance replica off by 1.7 times
+   The second-stage balance replica's diode sits at 0.3 V while the stage it copies sits near 0.9 V, so in weak inversion the stage drew 1.7 to 1.9 times its load and the follower bias net fell 30 mV at the end of the window. The replica's load is now 18 um instead of 32 um.
+
+Precharge switches opened out of order
+   The replica diode's switch opened before the precharge source's and put +50 mV on the follower bias net at fast_cold while the balance switch was still closed. Both precharge switches now open two gates after the balance switch.
+
+Power-down hold low at fast and hot
+   The IF sinks' leakage took about 1 uA of the 1.9 uA hold current at fast_hot, so the loop's first stage sat 80 mV below its clamped level and the held pin level 2.8 mV low, which delayed cm_ok. The hold sink is now 3/4 um instead of 4/4 um. A pull-down of the buffer bias in power-down was tried and removed, because at slow_cold it let the hold loop's operating point land with the pins near 0 V.
+
+Supply current unsettled at READY at the slow corners
+   The precharge window runs 48 ns at fast_hot and 135 ns at slow_cold, and the replica diode that precharges the follower bias net sits at a lower drain voltage than the clamp follower. The clamp current at the end of the window therefore spreads from -0.11 to +0.14 mA over the corners, and at release the followers take six times the error. At slow_hot that is a 13 mV dip in common mode and 0.67 mA of supply current, recovered in about 130 ns, while READY comes 80 ns after release. Three recorded runs of the wake bench as it stood at commit d649ef7 give ready_after_settle at slow_hot and slow_cold: the circuit before this work (+2.2 ns, with READY at 606 ns, and -36.9 ns), the new followers and replicas with a bias pull-down in power-down (-44.9 and -24.7 ns, and a 415 ns wake-up at fast_hot), and the committed set (-44.2 and -32.6 ns). About fifteen scratch variants of the replica, the hold sink, the followers, the Miller capacitor and the window timing moved the error from one corner to another. A servo of the follower bias net during the window against a replica of the clamp's header drop, with a window timed from iref, is the next remedy. This stays open.
+

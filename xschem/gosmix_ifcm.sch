@@ -579,8 +579,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -4160 0 0 {name=MK7 w=1u l=0.13u ng=1 m=1 mo
 T {ok nand} 1370 -4120 0 0 0.15 0.15 {}
 C {lab_pin.sym} 300 -4410 0 1 {name=l371 lab=o1}
 C {lab_pin.sym} 300 -4350 0 1 {name=l372 lab=cmo}
-C {sg13g2_pr/cap_cmim.sym} 300 -4380 0 0 {name=CC w=16u l=16u m=1 model=cap_cmim spiceprefix=X}
-T {miller compensation} 330 -4340 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -4380 0 0 {name=CC w=17u l=17u m=1 model=cap_cmim spiceprefix=X}
+T {miller compensation, 17 um for 45 degrees at slow_cold behind the 180 um followers} 330 -4340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 560 -4410 0 1 {name=l373 lab=vclamp}
 C {lab_pin.sym} 560 -4350 0 1 {name=l374 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 560 -4380 0 0 {name=CWV C=30f model=cparasitic spiceprefix=X}
