@@ -142,9 +142,9 @@ The plan was reviewed twice by reading and hand calculation before transistors w
    * - 17
      - At ss, 1.08 V, 125 C the follower gates start from their power-down level at clamp release and take about 14 ns to conduct while the sinks already draw 4 to 5 mA, which leaves a step near 10 mV on the pins.
      - serious
-     - One IF common-mode loop (gosmix_ifcm) senses the pins and drives a 1/6 replica follower and sink while clamped, so the follower bias net already sits at its active level at release. A precharge window of about 70 ns after bias_en sets the net from a replica diode, and the sink feet ramp in with the loop closed.
-     - wake.handover_mv (own row, at most 4 mV) and wake.ready_margin_ns at every corner, the handover on mismatch samples
-     - no: 0.12 to 2.5 mV, but 5.0 mV at slow_hot, where the clamp releases before the clamped level settles
+     - One IF common-mode loop (gosmix_ifcm) senses the pins and drives a 1/6 replica follower and sink while clamped, so the follower bias net already sits at its active level at release. A precharge window after bias_en (48 to 135 ns over the corners) sets the net from a replica diode, and the sink feet ramp in with the loop closed. The followers grew to 180 um so that the loop keeps its headroom at 1.08 V and 125 C.
+     - wake.handover_mv (own row, at most 4 mV) and wake.ready_margin_ns at every corner, the handover on mismatch samples at slow_hot
+     - step yes (under 2 mV at every corner); READY margin no at slow_hot and slow_cold, where the clamp still carries up to 0.1 mA from the precharge replica's error when cm_ok rises and the followers take six times it at release
    * - 18
      - The 2% window was spent twice, once on the handover step and once on the cm_ok threshold, so READY rises about 0.22 mA short of settled at slow_cold.
      - serious
@@ -167,14 +167,14 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - The IF common-mode loop in power-down has a clamp that carries only leakage, which can leave 15 to 32 degrees of phase margin.
      - moderate
      - The loop's stability is a row in each state: active (Tian probe at the follower bias input), power-down and clamped (probe at the pin sense, in copies of the chain held in each state).
-     - stab.ifcm_pd_pm_deg and stab.ifcm_clamp_pm_deg (own rows), stab.ifcm_pm_deg
-     - yes, 85 to 90 degrees in power-down and 55 to 70 clamped
+     - stabcm.ifcm_pd_pm_deg and stabcm.ifcm_clamp_pm_deg (own rows), stab.ifcm_pm_deg
+     - yes, 84 to 90 degrees in power-down, 55 to 70 clamped and 46 to 65 active
    * - 22
      - Dropping the reference core's loads does not shorten the start-up run, and five corners plus the PD-low case cost about 230 CPU-minutes.
      - moderate
-     - The start-up bench is a command that runs the reference core alone for 400 ns and then the macro alone, in the same run folder and corner.
-     - CI wall time, CPU time of each start-up run
-     - no: the macro alone still costs about 3.4 CPU-minutes per microsecond with the clock running, so the run stops at 2.4 us when READY has not risen and CI still exceeds its aim
+     - The start-up bench is a command that runs the reference core alone for 400 ns and then the macro alone, in the same run folder and corner. Every whole-macro bench now takes its settled supply current and common mode from that reference run and ends 0.5 us after READY, and runs the core's schematic, because nine tenths of its cost is the sequencer under the clock (about 0.2 CPU-seconds per simulated nanosecond).
+     - CI wall time, CPU time of each whole-macro run
+     - yes for the wake-up runs (4.5 CPU-minutes at typical) and CI (33 minutes); the start-up runs still stop without READY, 3 us after release
    * - 23
      - Two gain remedies moved the worst corner instead of lifting it (an IF gain that tracks rsil, a halved RF tank Q).
      - moderate

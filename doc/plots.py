@@ -60,7 +60,7 @@ def wake(spec, label):
     axes[2].set_ylabel("ready (V)")
     axes[2].set_xlabel("time (ns)")
     axes[2].set_xlim(0, 1000)
-    axes[0].set_title(f"wake-up from power-down at typical, quad and TIA extracted, {label}", fontsize=9)
+    axes[0].set_title(f"wake-up at typical, schematic core, {label}", fontsize=9)
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.tight_layout()
