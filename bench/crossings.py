@@ -92,10 +92,11 @@ def run(jobs, benches):
     config.write_text(config_text(project, limits))
     for bench in benches:
         stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+        origin = source()
         command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", ",".join(PLAN[bench]),
                    "-j", str(jobs), "--out", str((OUT / bench).relative_to(ROOT))]
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        log = f"# commit {source()}, run at {stamp}\n" + done.stdout + done.stderr
+        log = f"# commit {origin}, run at {stamp}\n" + done.stdout + done.stderr
         if done.returncode != 0:
             log += f"\nsignoff sim exited {done.returncode}"
         (OUT / f"{bench}.log").write_text(log)

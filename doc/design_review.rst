@@ -42,17 +42,17 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - serious
      - Follower drain header and sinks switched by clamp_en.
      - wake.pd_cm_shift_mv, wake.pd_idd_ua at fast_hot
-     - yes, 9.57 uA and 3.4 mV at fast_hot
+     - yes, 9.58 uA and 1.6 mV at fast_hot
    * - 6
      - A 20 mV handover step at clamp release breaks the 2% supply-current window.
      - serious
      - The active pin common mode is servoed to vifcm through a replica follower, and the clamp holds the same vifcm (see R2).
      - wake.ready_margin_ns at every corner, stab.ifcm_pm_deg
-     - phase margin yes; READY margin no at slow_hot (wake time) and slow_cold (see signoff/pending)
+     - phase margin yes; READY margin no at slow_hot and slow_cold (see signoff/pending)
    * - 7
      - Settled values taken inside a 600 ns run read a 2.6% error as 0.9%.
      - serious
-     - Runs last 3.5 us after release, settled values are the last 100 ns means. The settle measurement is tested on a known exponential tail and on a run cut short.
+     - The settled values are those of a reference run of the core held active at the same corner and mismatch sample (means over its last 100 ns), so a run ends 0.5 us after READY instead of lasting 3.5 us. The settle measurement is tested on a known exponential tail, on references off the tail's end value and on a run cut short.
      - the wake and startup benches, the measurement tests
      - yes
    * - 8
@@ -150,13 +150,13 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - serious
      - One budget for the 2% window: cm_ok is sensed as the drop across the clamp's header replica against plus and minus 80 uA, the handover step is measured as its own row, and the loop's input pair runs at 1 uA from iref in every state so that its error does not move with bias_en.
      - startup.ready_margin_ns, wake.ready_margin_ns and wake.ready_ns at every corner
-     - no at slow_hot (wake 606 ns) and in the start-up runs; READY margin +65 to +73 ns at typ and the fast corners
+     - no: READY margin -49.9 ns at slow_hot and -36.8 ns at slow_cold, wake-up 305.5 ns at fast_hot, no start-up figure; READY margin +71 to +73 ns at typ and the fast corners
    * - 19
      - Stacked switches counted by device, not by width, so the power-down current nears 14 uA at fast_hot.
      - serious
      - Each switch was sized from a leakage run at fast_hot: long pMOS supply headers for the TIA and IF amplifier, sink feet as wide as the sinks, a 1.5 uA hold, a 4 MOhm vifcm divider. 9.64 uA at fast_hot by block in the datasheet, 2.64 uA of it the sequencer.
      - wake.pd_idd_ua and wake.pd_cm_shift_mv at fast_hot, conv at slow_cold, the leakage table in the datasheet
-     - yes, 9.57 uA and 3.4 mV at fast_hot
+     - yes, 9.58 uA and 1.6 mV at fast_hot
    * - 20
      - The drawn core could not be judged: removing the quad and TIA from the cell list stops the benches, the joined layout has no loop-break port, and LVS refuses wire loads in the leaf schematics.
      - serious
