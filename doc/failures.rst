@@ -141,3 +141,6 @@ Power-down hold low at fast and hot
 Supply current unsettled at READY at the slow corners
    The precharge window runs 48 ns at fast_hot and 135 ns at slow_cold, and the replica diode that precharges the follower bias net sits at a lower drain voltage than the clamp follower. The clamp current at the end of the window therefore spreads from -0.11 to +0.14 mA over the corners, and at release the followers take six times the error. At slow_hot that is a 13 mV dip in common mode and 0.67 mA of supply current, recovered in about 130 ns, while READY comes 80 ns after release. Three recorded runs of the wake bench as it stood at commit d649ef7 give ready_after_settle at slow_hot and slow_cold: the circuit before this work (+2.2 ns, with READY at 606 ns, and -36.9 ns), the new followers and replicas with a bias pull-down in power-down (-44.9 and -24.7 ns, and a 415 ns wake-up at fast_hot), and the committed set (-44.2 and -32.6 ns). About fifteen scratch variants of the replica, the hold sink, the followers, the Miller capacitor and the window timing moved the error from one corner to another. A servo of the follower bias net during the window against a replica of the clamp's header drop, with a window timed from iref, is the next remedy. This stays open.
 
+
+IF common-mode loop phase margin of 43.5 degrees at slow_cold
+   The 180 um followers put more gate capacitance on the loop's output node, and the active loop's phase margin fell from 47.3 to 43.5 degrees at slow_cold (clean-clone CI run of 318a73a). The Miller capacitor went from 16 to 17 um, which gives 46.3 degrees. Larger ones (18 and 20 um gave 49 and 53 degrees) slowed the clamped loop, so cm_ok came later: 17 um already puts the wake-up at fast_hot at 305 ns, three clock cycles late, and an 18 um run at slow_cold also stopped with 'timestep too small' at node pd.
