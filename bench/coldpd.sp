@@ -4,18 +4,19 @@ gosmix start-up with power-down low through a 1 us supply ramp
 .include spice/gosmix.spice
 .include bench/environment.spice
 .include bench/startup_setup.spice
-* reltol 1e-3 is enough for settling to 2% and 10 mV and halves the run time
-.option method=gear reltol=1e-3
+* reltol 1e-3 is enough for settling to 2% and 10 mV and halves the run time. gear stopped
+* fast_hot runs at clock edges with 'timestep too small' at node pd, where trap ran through
+.option reltol=1e-3
 
 * power-down never asserted; the power-on reset holds the sequencer
 vpd pd_src 0 0
 
-* the run ends 0.5 us after ready rises, or 3 us after release without ready, which
-* holds a run under 20 cpu-minutes
+* the run ends 0.5 us after ready rises, or 2.8 us after release without ready, which
+* holds a run under 20 cpu-minutes at the slow corners while the clamp charges the loads
 .control
 stop when v(ready) > 0.5
-stop when time > 4u
-tran 1n 4.6u 0 2n
+stop when time > 3.8u
+tran 1n 4.4u 0 2n
 let ready_now = v(ready)[length(time) - 1]
 if ready_now > 0.5
   let t_end = time[length(time) - 1] + 0.55u

@@ -141,6 +141,64 @@ Power-down hold low at fast and hot
 Supply current unsettled at READY at the slow corners
    The precharge window runs 48 ns at fast_hot and 135 ns at slow_cold, and the replica diode that precharges the follower bias net sits at a lower drain voltage than the clamp follower. The clamp current at the end of the window therefore spreads from -0.11 to +0.14 mA over the corners, and at release the followers take six times the error. At slow_hot that is a 13 mV dip in common mode and 0.67 mA of supply current, recovered in about 130 ns, while READY comes 80 ns after release. Three recorded runs of the wake bench as it stood at commit d649ef7 give ready_after_settle at slow_hot and slow_cold: the circuit before this work (+2.2 ns, with READY at 606 ns, and -36.9 ns), the new followers and replicas with a bias pull-down in power-down (-44.9 and -24.7 ns, and a 415 ns wake-up at fast_hot), and the committed set (-44.2 and -32.6 ns). About fifteen scratch variants of the replica, the hold sink, the followers, the Miller capacitor and the window timing moved the error from one corner to another. A servo of the follower bias net during the window against a replica of the clamp's header drop, with a window timed from iref, is the next remedy. This stays open.
 
-
 IF common-mode loop phase margin of 43.5 degrees at slow_cold
    The 180 um followers put more gate capacitance on the loop's output node, and the active loop's phase margin fell from 47.3 to 43.5 degrees at slow_cold (clean-clone CI run of 318a73a). The Miller capacitor went from 16 to 17 um, which gives 46.3 degrees. Larger ones (18 and 20 um gave 49 and 53 degrees) slowed the clamped loop, so cm_ok came later: 17 um already puts the wake-up at fast_hot at 305 ns, three clock cycles late, and an 18 um run at slow_cold also stopped with 'timestep too small' at node pd.
+
+Precharge trim against the clamp header drop
+   The servo named above was built as a trim loop that drives the clamp current to zero during and after the precharge window, and eleven variants of it were run as whole-macro wake runs at slow_hot, fast_hot and slow_cold on the circuits of commit d1a53e6 (some cut short at 0.2 to 0.36 us). None was kept. The runs showed three things. The followers' error at release is about five times the clamp current at release at every corner, so zero clamp current at release is the right aim. cm_ok's window is not centred on zero clamp current: at slow_hot it was high at -180 uA and low at +15 uA, because of the comparators' loading and offsets. After the window cmo drifts up 25 to 30 mV at the slow corners, and once the window is over only the second stage's 32 uA load can raise cmo (about 2.5 mV/ns), so a trim acting through o1 raises cmo slowly and then overshoots. The trim itself met four circuit faults: an nMOS pair sensing a header drop within 0.1 V of vdd sat in the linear region, a sink at o1 (0.21 V at fast_hot) was in the linear region, sinks of 0.5 um length at drains of 0.84 V and 0.22 V differed by 1.7 times (21 mV offset, cured at 2 um), and a trim sink switched on before its bias settled pulled cmo down 50 to 90 mV. Wake figures (ready_ns / ready_margin_ns) of the recorded variants:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Variant
+        - fast_hot
+        - slow_hot
+        - slow_cold
+      * - Window from iref, nMOS-pair trim into o1
+        - 385.5 / +71.1
+        - 526.0 / +3.8
+        - 396.0 / -11.9
+      * - Common-gate trim on a header-finger replica
+        - 355.5 / +49.9 (handover 5.3 mV)
+        -
+        -
+      * - Trim input on while clamped, output steered aside after the trim
+        -
+        - 876.0 / +68.6
+        -
+      * - Trim ending 95 to 135 ns after bias_en
+        - 865.5 / +73.0
+        - 1066.0 / +69.5
+        - 656.0 / +69.5
+      * - Trim currents of 4.5 and 13.5 uA
+        - 605.5 / +72.7
+        - 686.0 / +71.1
+        - 586.0 / +70.8
+
+   From the third variant of the table on, READY came after the settle point at every corner run, but 300 to 760 ns late, because after the trim the clamp current drifted outside cm_ok's window for several hundred nanoseconds. A trim that runs until clamp release, takes its zero and the cm_ok thresholds from one reference and has its own pull-up on cmo is the next step. It also needs a guard for the start-up, where a trim holding zero clamp current would raise cm_ok with empty loads.
+
+Start-up held by a 2 us power-on delay
+   The power-on reset's 1 MOhm and 2 pF held the sequencer 1.9 us after the 1 us supply ramp at typical and more than 3 us at slow_cold, so most of a start-up run passed before the release. The resistor is now 0.3 MOhm. The reset then ends 0.27 us after the ramp at typical, at the end of the ramp at fast_hot and 0.75 us after it at slow_cold (scratch start-up runs of commit d1a53e6 with the change).
+
+Empty loads charged through a saturated clamp header
+   After a supply ramp the clamp charged the two empty loads at about 1.45 mA a pin, because its 16.5 um header saturates near 3 mA and pulled the follower's drain down to 0.2 to 0.35 V. Three boosts were run in scratch start-up runs:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Boost
+        - Result
+      * - nMOS from vdd to the header drain, gate on while clamped
+        - the drain stops a threshold below vdd, 1.4 mA a pin at typ
+      * - pMOS from vdd to the clamp output, gate on the header drain, behind a pMOS enable (kept)
+        - READY 3.26 us after release at typ (start-up bench run with a 5 us stop: ready_margin_ns +61.0, idd_dev_pct 0.11); at slow_cold the follower runs out of headroom near its level at 1.08 V, the header drop and the boost collapse, and READY had not risen 4 us after release
+      * - pMOS driven from the loop's first stage through two gates
+        - the pins reached their level 0.5 us after release at typ, but cm_ok senses only the clamp follower's current, so cm_ok rose while the boost still carried milliamperes, and the pins overshot by 27 mV
+
+   A bound holds whatever the boost. Even with the pins held at their level from release, the 50 Ohm loads charge the 10 nF capacitors with a 0.5 us time constant, and the charge current falls below cm_ok's 80 uA only about 2.6 us later. With the 1 us ramp and 0.5 us after READY a start-up run then lasts at least 4.5 us. The start-up bench at slow_cold with a 5 us stop took 25.4 CPU-minutes, and a 4.6 us scratch start-up run at typ took 17.3, so the bench stops 2.8 us after release, and the start-up rows have no figure in CI. The boost's enable is a quarter of its width, because a full-width enable raised the power-down current at fast_hot from 9.58 to 10.45 uA (9.82 uA now).
+
+Wake-up at fast_hot and the boost's leakage
+   With the boost in place the wake-up at fast_hot fell from 305.5 to 255.5 ns. Scratch wake runs with and without the boost's gate tied off show why: at fast_hot its pMOS carries about 15 uA in weak inversion while clamped (header drop near 0.12 V), which the header does not sense, so the clamp current that cm_ok sees enters the window three cycles earlier. At the slow and cold corners the boost carries no measurable current and the wake-up is unchanged. The effect is a shift of cm_ok's upper edge at fast_hot, not a designed one.
+
+IF amplifier gain at ss devices, bcs passives and -40 C
+   Probes in the conversion bench at the crossing ss, 1.08 V, -40 C with bcs passives (extracted core) put 1.5 dB of the 7.3 dB lost against typical in the RF tank and passives, 2.55 dB in the quad and TIA and 3 dB in the IF amplifier. The IF amplifier's tails sit in the linear region at every corner (VDS 0.12 V against a vdsat of 0.165 V there, 0.186 V against 0.206 V at typical) and give 73 to 83% of their mirrored current, and its constant-gm reference (an L of 1 um) does not track the 0.13 um pairs. At fast devices, slow passives and 125 C the TIA alone reaches 0.67 GHz. Six variants of the IF amplifier were run on a separate branch from commit d1a53e6. The best (tails at half the pair's density, stage B at 9 times ib into a 430 Ohm load, a wider equaliser) gave 4.34 dB at that crossing and 1.133 GHz at fast, 1.32 V, 125 C with wcs passives, but took IIP3 at slow_cold from -7.91 to -9.31 dBm, because stage B sets the IM3, raised the gain to 11.5 dB at typical, above the plan's window, and peaked the IF response 5 dB at 1 GHz against 100 MHz. It was not adopted, and both crossings stay open.
