@@ -15,15 +15,15 @@ The IF common-mode loop (gosmix_ifcm) senses both pins through a resistive divid
 Power-down and wake-up
 ----------------------
 
-PD high resets the sequencer and forces bias_en low, clamp_en high and READY low. A power-on reset (gosmix_por) acts on the same gates while the supply ramps. On release a clock gate opens, a two-flop synchroniser takes the release and bias_en rises. For 48 ns (fast_hot) to 135 ns (slow_cold) after bias_en a precharge window sets the follower bias net from a replica diode, and the loop takes over. After 15 cycles the sequencer waits for cm_ok, which is high while the clamp current, sensed as the drop across the clamp's header replica, lies within plus and minus 80 uA. It then lowers clamp_en, which turns the follower headers and sinks on, and raises READY 8 cycles later.
+PD high resets the sequencer and forces bias_en low, clamp_en high and READY low. A power-on reset (gosmix_por) acts on the same gates while the supply ramps. On release a clock gate opens, a two-flop synchroniser takes the release and bias_en rises. For 48 ns (fast_hot) to 135 ns (slow_cold) after bias_en a precharge window sets the follower bias net from a replica diode, and the loop takes over. After 15 cycles the sequencer waits for cm_ok, which is high while the clamp current, sensed as the drop across the clamp's header replica, lies within a window meant as plus and minus 80 uA (about -180 to +15 uA at slow_hot as built). It then lowers clamp_en, which turns the follower headers and sinks on, and raises READY 8 cycles later.
 
 The largest common-mode excursion between PD release and READY (wake.cm_excursion_mv, no limit) is a spike of 130 to 200 mV at clamp release, a few ns long. It comes from the follower header's turn-on, whose drain step kicks the AC-coupled follower gates. Averaged over one clock period it is about 25 mV. Capacitors of 24 fF from each follower gate to the header's gate cancel part of it, and larger ones cost conversion gain at fast_cold. The wake figures average over one clock period, as the specification's settling bands are read.
 
 Each wake-up and start-up run first simulates the core alone for 400 ns, held active at the same corner and mismatch sample. Its supply current and IF common mode over the last 100 ns are the settled values, and the settle time is the last time the one-period average of the macro's supply current lies outside 2% of that current or its common mode outside 10 mV. The macro run ends 0.5 us after READY. The reference leaves out the sequencer, whose own current in its last state is near 12 uA at typical, under 0.1% of the supply. In scratch runs at typical with the circuits of commit d649ef7 (the nominal and two mismatch samples), the reference agreed with the last 100 ns of 3.7 us wake-up runs within 20 uV in common mode, and within 0.01% in supply current once a sequencer was added to it.
 
-After a supply ramp the two 10 nF coupling capacitors start empty. The clamp charges them at about 1.5 mA, so cm_ok and READY come several microseconds after release. A start-up run stops 3 us after release when READY has not risen, to stay under 20 CPU-minutes, so the start-up rows have no figure yet.
+After a supply ramp the two 10 nF coupling capacitors start empty. The power-on reset ends 0.27 us after a 1 us ramp at typical, at the end of the ramp at fast_hot and 0.75 us after it at slow_cold. While clamped, a boost pMOS from the supply to the clamp output, driven by the drop across the clamp's header and enabled with it, adds to the clamp follower's current once that drop passes a threshold voltage. The 50 Ohm loads still charge the capacitors with a 0.5 us time constant, and cm_ok waits until the charge current falls below 80 uA, so READY comes about 3.3 us after release at typical (ready_margin_ns +61.0 and idd_dev_pct 0.11 in a start-up bench run with a 5 us stop, on the circuits of commit 9237ea1). At slow_cold the clamp follower runs out of headroom near its level at 1.08 V, and READY had not risen 4 us after release. A start-up run stops 2.8 us after release when READY has not risen, to stay under 20 CPU-minutes, so the start-up rows have no figure in CI.
 
-At the slow corners READY comes before the supply current settles. When cm_ok rises the clamp still carries up to 0.1 mA, an error of the precharge replica (a diode at a lower drain voltage than the clamp follower), and at release the followers, six times the clamp, take six times that error. The supply current then recovers in about 130 ns, while READY comes 80 ns after release.
+At the slow corners READY comes before the supply current settles. When cm_ok rises the clamp still carries up to 0.11 mA, an error of the precharge replica (a diode at a lower drain voltage than the clamp follower), and at release the followers, biased like the clamp, carry about five times that error. cm_ok's window spans about -180 to +15 uA of clamp current at slow_hot, so it does not hold this error back. The supply current then recovers in about 130 ns, while READY comes 80 ns after release. At fast_hot the boost carries about 15 uA in weak inversion while clamped, which the header does not sense, so cm_ok rises three cycles earlier there than without it.
 
 Power-down current by block at ff, 1.32 V, 125 C, from one transient with PD high and the clock running, on the schematic at commit 6b8cfbc (the total at the final commit is wake.pd_idd_ua in the table below):
 
@@ -48,6 +48,8 @@ Power-down current by block at ff, 1.32 V, 125 C, from one transient with PD hig
      - 2.64
    * - Total
      - 9.64
+
+The charge boost added later draws about 0.24 uA more in power-down at fast_hot (wake.pd_idd_ua 9.82 uA in a wake bench run of the circuits of commit 9237ea1).
 
 Characteristics
 ---------------
@@ -354,7 +356,7 @@ gosmix_quadtia measures 367 by 174 um (63,750 um2) and carries 1,926 fF of extra
 Corner crossings
 ----------------
 
-The shortest benches also ran at the crossings of process, passives, supply and temperature beyond the five corners. doc/crossings.rst holds the figures and the run that made them.
+The shortest benches also ran at the crossings of process, passives, supply and temperature beyond the five corners. The document Corner crossings holds the figures and the run that made them.
 
 Plots
 -----

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation before transistors were drawn. The table keeps each finding with the case that fails, its severity, the fix built into the first circuit (or the reason for none), and the run that covers it. The last column says whether that run meets its limit in the sign-off run named in the README. Numbers 1 to 16 come from the first review, R1 to R5 from the review of the first circuit, and 17 to 23 from the review of the revised plan.
+The plan was reviewed twice by reading and hand calculation before transistors were drawn. The table keeps each finding with the case that fails, its severity, the fix built into the first circuit (or the reason for none), and the run that covers it. The last column says whether that run meets its limit in the sign-off run named in the README. Numbers 1 to 16 come from the first review, R1 to R5 from the review of the first circuit, 17 to 23 from the review of the revised plan, and 24 and 25 from runs of the revised circuit that break the plan's budgets.
 
 .. list-table::
    :header-rows: 1
@@ -179,5 +179,17 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - Two gain remedies moved the worst corner instead of lifting it (an IF gain that tracks rsil, a halved RF tank Q).
      - moderate
      - Measured before any change: at fast_cold the MIM corner was worth 2.4 dB and rsil 1.2 dB, and the bandwidth at slow_hot was set by the TIA's Rf Cf pole, not by the tank. The tank was recentred (for the extraction's gate capacitance too) and capacitors across the IF pairs' degeneration restore the band edge.
-     - conv.cg_db and ifbw.bw_ghz at every corner and at the crossings (doc/crossings.rst)
+     - conv.cg_db and ifbw.bw_ghz at every corner and at the crossings (Corner crossings)
      - yes on the five corners (5.7 to 9.4 dB, 1.15 GHz at slow_hot); no at one crossing (1.98 dB at ss, -40 C with bcs passives)
+   * - 24
+     - The handover budget takes the followers' current at release as 0.71 I_th, from the pin error that cm_ok leaves. At release the followers take the clamp's gate bias, so they carry about five times the clamp current at that moment (measured at slow_hot, fast_hot and slow_cold), and at slow_hot -112 uA of clamp current became -563 uA in the followers. cm_ok's window also spans about -180 to +15 uA of clamp current at slow_hot instead of plus and minus 80 uA.
+     - serious
+     - None yet. Five times the clamp current must stay inside the 2% window (0.19 mA at slow_cold), so the clamp must be released within about 35 uA of zero, which the clamped loop at the slow corners does not reach inside the wake-up time. A trim loop that drives the clamp current to zero was tried in eleven variants (Design failures).
+     - wake.ready_margin_ns at every corner, handover_mismatch (own row)
+     - no at slow_hot and slow_cold
+   * - 25
+     - After a supply ramp the plan lets the first READY wait several microseconds for cm_ok. With the pins held at their level from release, the 50 Ohm loads still charge 2 x 10 nF with 0.5 us, so the charge current falls below 80 uA only 2.6 us after release, and a start-up run lasts at least 4.5 us, which costs 17 to 25 CPU-minutes with the sequencer as transistors.
+     - moderate
+     - The power-on delay went from 2 us to 0.6 us and a boost helps the clamp charge the loads. The start-up bench stops 2.8 us after release to stay under 20 CPU-minutes, so its rows have no figure in CI.
+     - startup and coldpd rows
+     - no (met at typ in a bench run with a 5 us stop)

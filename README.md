@@ -23,7 +23,7 @@ The tests, which `.ci/run` calls after building:
 
     make test
 
-`.ci/run` builds everything, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make crossings` runs the shortest benches at the corner crossings outside CI and writes doc/crossings.rst.
+`.ci/run` builds everything, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make crossings` runs the shortest benches at the corner crossings outside CI and writes the document Corner crossings.
 
 ## Sign-off
 
