@@ -190,15 +190,15 @@ Empty loads charged through a saturated clamp header
         - Result
       * - nMOS from vdd to the header drain, gate on while clamped
         - the drain stops a threshold below vdd, 1.4 mA a pin at typ
-      * - pMOS from vdd to the clamp output, gate on the header drain, behind a pMOS enable (kept)
+      * - pMOS from vdd to the clamp output, gate on the header drain, behind a pMOS enable
         - READY 3.26 us after release at typ (start-up bench run with a 5 us stop: ready_margin_ns +61.0, idd_dev_pct 0.11); at slow_cold the follower runs out of headroom near its level at 1.08 V, the header drop and the boost collapse, and READY had not risen 4 us after release
       * - pMOS driven from the loop's first stage through two gates
         - the pins reached their level 0.5 us after release at typ, but cm_ok senses only the clamp follower's current, so cm_ok rose while the boost still carried milliamperes, and the pins overshot by 27 mV
 
-   A bound holds whatever the boost. Even with the pins held at their level from release, the 50 Ohm loads charge the 10 nF capacitors with a 0.5 us time constant, and the charge current falls below cm_ok's 80 uA only about 2.6 us later. With the 1 us ramp and 0.5 us after READY a start-up run then lasts at least 4.5 us. The start-up bench at slow_cold with a 5 us stop took 25.4 CPU-minutes, and a 4.6 us scratch start-up run at typ took 17.3, so the bench stops 2.8 us after release, and the start-up rows have no figure in CI. The boost's enable is a quarter of its width, because a full-width enable raised the power-down current at fast_hot from 9.58 to 10.45 uA (9.82 uA now).
+   A bound holds whatever the boost. Even with the pins held at their level from release, the 50 Ohm loads charge the 10 nF capacitors with a 0.5 us time constant, and the charge current falls below cm_ok's 80 uA only about 2.6 us later. With the 1 us ramp and 0.5 us after READY a start-up run then lasts at least 4.5 us. The start-up bench at slow_cold with a 5 us stop took 25.4 CPU-minutes, and a 4.6 us scratch start-up run at typ took 17.3. A full-width enable of the second boost raised the power-down current at fast_hot from 9.58 to 10.45 uA, and a quarter-width one gave 9.82 uA. That boost was then removed again, because in the clean-clone CI run of commit 9696fe5 its stack took the power-down hold loop's gain below 1 at slow_cold (the stabcm bench found no crossover), and the run took 45.6 minutes, most of the rise in start-up runs that now charge the loads for longer. The start-up bench stops 2.3 us after release to hold CI's time, so the start-up rows have no figure in CI.
 
 Wake-up at fast_hot and the boost's leakage
-   With the boost in place the wake-up at fast_hot fell from 305.5 to 255.5 ns. Scratch wake runs with and without the boost's gate tied off show why: at fast_hot its pMOS carries about 15 uA in weak inversion while clamped (header drop near 0.12 V), which the header does not sense, so the clamp current that cm_ok sees enters the window three cycles earlier. At the slow and cold corners the boost carries no measurable current and the wake-up is unchanged. The effect is a shift of cm_ok's upper edge at fast_hot, not a designed one.
+   While the boost was in place the wake-up at fast_hot fell from 305.5 to 255.5 ns. Scratch wake runs with and without the boost's gate tied off show why: at fast_hot its pMOS carries about 15 uA in weak inversion while clamped (header drop near 0.12 V), which the header does not sense, so the clamp current that cm_ok sees enters the window three cycles earlier. At the slow and cold corners the boost carries no measurable current and the wake-up is unchanged. The effect was a shift of cm_ok's upper edge at fast_hot, not a designed one, and it went with the boost.
 
 IF amplifier gain at ss devices, bcs passives and -40 C
    Probes in the conversion bench at the crossing ss, 1.08 V, -40 C with bcs passives (extracted core) put 1.5 dB of the 7.3 dB lost against typical in the RF tank and passives, 2.55 dB in the quad and TIA and 3 dB in the IF amplifier. The IF amplifier's tails sit in the linear region at every corner (VDS 0.12 V against a vdsat of 0.165 V there, 0.186 V against 0.206 V at typical) and give 73 to 83% of their mirrored current, and its constant-gm reference (an L of 1 um) does not track the 0.13 um pairs. At fast devices, slow passives and 125 C the TIA alone reaches 0.67 GHz. Six variants of the IF amplifier were run on a separate branch from commit d1a53e6. The best (tails at half the pair's density, stage B at 9 times ib into a 430 Ohm load, a wider equaliser) gave 4.34 dB at that crossing and 1.133 GHz at fast, 1.32 V, 125 C with wcs passives, but took IIP3 at slow_cold from -7.91 to -9.31 dBm, because stage B sets the IM3, raised the gain to 11.5 dB at typical, above the plan's window, and peaked the IF response 5 dB at 1 GHz against 100 MHz. It was not adopted, and both crossings stay open.

@@ -619,15 +619,3 @@ C {lab_pin.sym} 580 -4850 0 1 {name=l399 lab=vdd}
 C {lab_pin.sym} 580 -4820 0 1 {name=l400 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -4820 0 0 {name=MWD4 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {precharge switch driver, strong so both switches open on a sharp edge} 590 -4780 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -5010 0 1 {name=l501 lab=bx}
-C {lab_pin.sym} 280 -5040 0 0 {name=l502 lab=pwb2}
-C {lab_pin.sym} 320 -5070 0 1 {name=l503 lab=vdd}
-C {lab_pin.sym} 320 -5040 0 1 {name=l504 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -5040 0 0 {name=MBS w=30u l=0.13u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {boost enable, a quarter of the boost so the stack leaks little in power-down} 330 -5000 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -5010 0 1 {name=l505 lab=vclamp}
-C {lab_pin.sym} 540 -5040 0 0 {name=l506 lab=mcd}
-C {lab_pin.sym} 580 -5070 0 1 {name=l507 lab=bx}
-C {lab_pin.sym} 580 -5040 0 1 {name=l508 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -5040 0 0 {name=MBB w=120u l=0.13u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {charge boost for empty loads after a supply ramp. It conducts only when the header drop passes a threshold voltage, far above the cm_ok window} 590 -5000 0 0 0.15 0.15 {}
