@@ -198,6 +198,9 @@ Empty loads charged through a saturated clamp header
 
    A bound holds whatever the boost. Even with the pins held at their level from release, the 50 Ohm loads charge the 10 nF capacitors with a 0.5 us time constant, and the charge current falls below cm_ok's 80 uA only about 2.6 us later. With the 1 us ramp and 0.5 us after READY a start-up run then lasts at least 4.5 us. The start-up bench at slow_cold with a 5 us stop took 25.4 CPU-minutes, and a 4.6 us scratch start-up run at typ took 17.3. A full-width enable of the second boost raised the power-down current at fast_hot from 9.58 to 10.45 uA, and a quarter-width one gave 9.82 uA. That boost was then removed again, because in the clean-clone CI run of commit 9696fe5 its stack took the power-down hold loop's gain below 1 at slow_cold (the stabcm bench found no crossover), and the run took 45.6 minutes, most of the rise in start-up runs that now charge the loads for longer. The start-up bench stops 2.3 us after release to hold CI's time, so the start-up rows have no figure in CI.
 
+Start-up runs stopped at node pd
+   With gear integration two fast_hot start-up runs stopped at clock edges (1.165 and 1.875 us) with 'timestep too small' at node pd, and the start-up decks went to trapezoidal integration, with which typ, fast_hot and slow_cold ran through in scratch runs. In the clean-clone CI run of commit 9eacf46 the run at slow_hot still stopped at 1.41 us at node pd, and the fourth handover sample at slow_hot stopped at 233 ns at node iref. The node that causes it is not found yet.
+
 Wake-up at fast_hot and the boost's leakage
    While the boost was in place the wake-up at fast_hot fell from 305.5 to 255.5 ns. Scratch wake runs with and without the boost's gate tied off show why: at fast_hot its pMOS carries about 15 uA in weak inversion while clamped (header drop near 0.12 V), which the header does not sense, so the clamp current that cm_ok sees enters the window three cycles earlier. At the slow and cold corners the boost carries no measurable current and the wake-up is unchanged. The effect was a shift of cm_ok's upper edge at fast_hot, not a designed one, and it went with the boost.
 
