@@ -190,6 +190,6 @@ The plan was reviewed twice by reading and hand calculation before transistors w
    * - 25
      - After a supply ramp the plan lets the first READY wait several microseconds for cm_ok. With the pins held at their level from release, the 50 Ohm loads still charge 2 x 10 nF with 0.5 us, so the charge current falls below 80 uA only 2.6 us after release, and a start-up run lasts at least 4.5 us, which costs 17 to 25 CPU-minutes with the sequencer as transistors.
      - moderate
-     - The power-on delay went from 2 us to 0.6 us. Three boosts for the clamp's charge were run, and none was kept (Design failures). The start-up bench stops 2.3 us after release to hold CI's time, so its rows have no figure in CI.
+     - The power-on delay went from 2 us to 0.6 us. Three boosts for the clamp's charge were run, and none was kept (Design failures). The start-up bench stops 1.5 us after release to hold CI's time, so its rows have no figure in CI.
      - startup and coldpd rows
      - no (met at typ in a bench run with a 5 us stop and a boost)

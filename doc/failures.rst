@@ -104,7 +104,7 @@ MIM capacitor clipped at 30 um
 
 Sign-off run over the CI time bound
    CI took 54 minutes, 437 CPU-minutes in all. A whole-macro transient costs 0.2 to 0.27 CPU-seconds per simulated nanosecond, nine tenths of it in the sequencer's 556 devices under the 100 MHz clock, and each wake-up run lasted 3.7 us on the extracted core (16 to 30 CPU-minutes). The macro benches now take their settled levels from a 400 ns run of the core alone and end 0.5 us after READY, they run the core's schematic, and the noise bench runs its gain and noise decks apart instead of one deck holding both cores. A wake-up run at typical fell from 15.8 to 4.5 CPU-minutes with the same figures.
-   The clean-clone CI run of commit 9eacf46 took 46 minutes, over the 45-minute bound. Its start-up runs, which now charge the loads from 0.3 to 0.75 us after the ramp instead of waiting out a 2 us power-on delay, cost about 14 CPU-minutes each and were scheduled last, so the cold start with PD low ended the run alone. This stays open.
+   The clean-clone CI run of commit 9eacf46 took 46 minutes, over the 45-minute bound. Its start-up runs, which now charge the loads from 0.3 to 0.75 us after the ramp instead of waiting out a 2 us power-on delay, cost about 14 CPU-minutes each and were scheduled last, so the cold start with PD low ended the run alone. The start-up and cold-start runs now stop 1.5 us after release instead of 2.3 us, which takes about 4 CPU-minutes from each. No clean-clone run of that change was made.
 
 Quad out of the linear region under two tones at slow_cold
    At the peaks of two -25 dBm tones the gate swing lowers vdss below the LO swing at the drains, and the least margin is -27 mV at slow_cold (iip3.lin_margin_mv, extracted core). The overdrive is set by the replica of a quad device in the bias cell. Three widths of that replica were run at slow_cold with the extracted core, against the idle current of mismatch sample 63 at -40 C, the worst of the 200 samples (1.0 um from the sign-off run of fdad256, the others from runs of commit cd0d05e with the width changed):
@@ -196,7 +196,7 @@ Empty loads charged through a saturated clamp header
       * - pMOS driven from the loop's first stage through two gates
         - the pins reached their level 0.5 us after release at typ, but cm_ok senses only the clamp follower's current, so cm_ok rose while the boost still carried milliamperes, and the pins overshot by 27 mV
 
-   A bound holds whatever the boost. Even with the pins held at their level from release, the 50 Ohm loads charge the 10 nF capacitors with a 0.5 us time constant, and the charge current falls below cm_ok's 80 uA only about 2.6 us later. With the 1 us ramp and 0.5 us after READY a start-up run then lasts at least 4.5 us. The start-up bench at slow_cold with a 5 us stop took 25.4 CPU-minutes, and a 4.6 us scratch start-up run at typ took 17.3. A full-width enable of the second boost raised the power-down current at fast_hot from 9.58 to 10.45 uA, and a quarter-width one gave 9.82 uA. That boost was then removed again, because in the clean-clone CI run of commit 9696fe5 its stack took the power-down hold loop's gain below 1 at slow_cold (the stabcm bench found no crossover), and the run took 45.6 minutes, most of the rise in start-up runs that now charge the loads for longer. The start-up bench stops 2.3 us after release to hold CI's time, so the start-up rows have no figure in CI.
+   A bound holds whatever the boost. Even with the pins held at their level from release, the 50 Ohm loads charge the 10 nF capacitors with a 0.5 us time constant, and the charge current falls below cm_ok's 80 uA only about 2.6 us later. With the 1 us ramp and 0.5 us after READY a start-up run then lasts at least 4.5 us. The start-up bench at slow_cold with a 5 us stop took 25.4 CPU-minutes, and a 4.6 us scratch start-up run at typ took 17.3. A full-width enable of the second boost raised the power-down current at fast_hot from 9.58 to 10.45 uA, and a quarter-width one gave 9.82 uA. That boost was then removed again, because in the clean-clone CI run of commit 9696fe5 its stack took the power-down hold loop's gain below 1 at slow_cold (the stabcm bench found no crossover), and the run took 45.6 minutes, most of the rise in start-up runs that now charge the loads for longer. The start-up bench stopped 2.3 us after release in the clean-clone CI run of commit 9eacf46, which took 46 minutes, and it now stops 1.5 us after release to hold CI's time, so the start-up rows have no figure in CI.
 
 Start-up runs stopped at node pd
    With gear integration two fast_hot start-up runs stopped at clock edges (1.165 and 1.875 us) with 'timestep too small' at node pd, and the start-up decks went to trapezoidal integration, with which typ, fast_hot and slow_cold ran through in scratch runs. In the clean-clone CI run of commit 9eacf46 the run at slow_hot still stopped at 1.41 us at node pd, and the fourth handover sample at slow_hot stopped at 233 ns at node iref. The node that causes it is not found yet.
