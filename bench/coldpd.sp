@@ -5,7 +5,8 @@ gosmix start-up with power-down low through a 1 us supply ramp
 .include bench/environment.spice
 .include bench/startup_setup.spice
 * reltol 1e-3 is enough for settling to 2% and 10 mV and halves the run time. gear stopped
-* fast_hot runs at clock edges with 'timestep too small' at node pd, where trap ran through
+* fast_hot runs at clock edges with 'timestep too small' at node pd; trap ran those through,
+* but a slow_hot run still stopped there in ci
 .option reltol=1e-3
 
 * power-down never asserted; the power-on reset holds the sequencer

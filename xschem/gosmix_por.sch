@@ -10,7 +10,7 @@ C {iopin.sym} 40 -100 0 0 {name=p3 lab=vss}
 C {lab_pin.sym} 300 -230 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 300 -170 0 1 {name=l2 lab=pr}
 C {sg13g2_pr/rhigh.sym} 300 -200 0 0 {name=RP1 body=vss w=0.5u l=100u b=0 m=1 model=rhigh spiceprefix=X}
-T {power-on delay, 0.3 mohm, outlasts a 1 us ramp at fast corners} 330 -160 0 0 0.15 0.15 {}
+T {power-on delay, 0.3 mohm, ends near the end of a 1 us ramp at fast_hot} 330 -160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 560 -230 0 1 {name=l3 lab=pr}
 C {lab_pin.sym} 560 -170 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 560 -200 0 0 {name=CP1 w=36u l=36u m=1 model=cap_cmim spiceprefix=X}
