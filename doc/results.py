@@ -11,6 +11,24 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["typ", "slow_cold", "slow_hot", "fast_hot", "fast_cold"]
+# where each bench's figures come from: the signal benches run the drawn core's extraction
+# with the rest as schematic, the whole-macro transients its schematic
+SOURCES = {
+    "conv": "extracted",
+    "iip3": "extracted",
+    "ifbw": "extracted",
+    "stab": "extracted",
+    "stabcm": "extracted",
+    "noise": "extracted",
+    "mismatch": "extracted",
+    "wake": "schematic",
+    "rewake": "schematic",
+    "startup": "schematic",
+    "coldpd": "schematic",
+    "model": "model",
+    "seqsim": "RTL",
+    "seqflow": "routed",
+}
 MARKS = {"md": ("<!-- results begin -->", "<!-- results end -->"), "rst": (".. results begin", ".. results end")}
 
 
@@ -51,31 +69,39 @@ def worst(row, found):
     return pick(found, key=lambda item: item[1])
 
 
+def source(row):
+    bench = row["figure"].split(".")[0]
+    if bench not in SOURCES:
+        raise SystemExit(f"row {row['name']}: no source is known for bench {bench}")
+    return SOURCES[bench]
+
+
 def tables(values, config):
     corner_rows, sample_rows = [], []
     for row, own in rows(config):
         name = row["about"] + (" (own row)" if own else "") + (f" ({row['unit']})" if row.get("unit") else "")
         found = values.get(row["name"], [])
+        head = [name, limit_text(row), source(row)]
         if row.get("samples"):
             text = ", ".join(f"{value:.3g} at {where}" for where, value in [worst(row, found)]) if found else "no value"
-            sample_rows.append([name, limit_text(row), f"{len(found)} values, worst {text}"])
+            sample_rows.append(head + [f"{len(found)} values, worst {text}"])
         else:
             by_corner = dict(found)
-            corner_rows.append([name, limit_text(row)] + [f"{by_corner[c]:.3g}" if c in by_corner else "" for c in CORNERS])
+            corner_rows.append(head + [f"{by_corner[c]:.3g}" if c in by_corner else "" for c in CORNERS])
     return corner_rows, sample_rows
 
 
 def markdown(corner_rows, sample_rows):
-    lines = ["| Figure | Limit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    lines = ["| Figure | Limit | Source | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
     lines += ["| " + " | ".join(cells) + " |" for cells in corner_rows]
-    lines += ["", "| Figure | Limit | Result |", "|---|---|---|"]
+    lines += ["", "| Figure | Limit | Source | Result |", "|---|---|---|---|"]
     lines += ["| " + " | ".join(cells) + " |" for cells in sample_rows]
     return lines
 
 
 def rst(corner_rows, sample_rows):
     lines = []
-    for header, body in ((["Figure", "Limit"] + CORNERS, corner_rows), (["Figure", "Limit", "Result"], sample_rows)):
+    for header, body in ((["Figure", "Limit", "Source"] + CORNERS, corner_rows), (["Figure", "Limit", "Source", "Result"], sample_rows)):
         lines += [".. list-table::", "   :header-rows: 1", ""]
         for cells in [header] + body:
             lines += [f"   * - {cells[0]}"] + [f"     - {cell}" if cell else "     -" for cell in cells[1:]]

@@ -25,14 +25,15 @@ def test_corner_values_land_in_their_columns(tmp_path):
     corner_rows, _ = results.tables(values, "signoff/gosmix.toml")
     row = cells(corner_rows, "Conversion gain, RF")
     assert row[1] == "at least 3"
-    assert row[2:] == ["8.25", "", "", "", "4.5"]
+    assert row[2] == "extracted"
+    assert row[3:] == ["8.25", "", "", "", "4.5"]
 
 
 @pytest.mark.parametrize("order", [(1.5, 7.25), (7.25, 1.5)])
 def test_samples_take_the_worst_of_a_max_row(tmp_path, order):
     lines = [f"if_offset,typ temp=-40 vdd=1.08 sample {k},{value},mV,schematic" for k, value in enumerate(order, 1)]
     _, sample_rows = results.tables(write(tmp_path, lines), "signoff/gosmix.toml")
-    assert "2 values, worst 7.25" in cells(sample_rows, "Untrimmed IF offset")[2]
+    assert "2 values, worst 7.25" in cells(sample_rows, "Untrimmed IF offset")[3]
 
 
 @pytest.mark.parametrize("order", [(-3.0, 40.0), (40.0, -3.0)])
@@ -56,3 +57,13 @@ def test_missing_marks_fail(tmp_path):
     page.write_text("no marks here\n")
     with pytest.raises(SystemExit):
         results.replace(page, "md", ["x"], "a run")
+
+
+def test_whole_macro_rows_are_schematic(tmp_path):
+    corner_rows, _ = results.tables(write(tmp_path, ["wake_time,typ,250,ns,schematic"]), "signoff/gosmix.toml")
+    assert cells(corner_rows, "Wake-up, PD release")[2] == "schematic"
+
+
+def test_unknown_bench_fails():
+    with pytest.raises(SystemExit):
+        results.source({"name": "x", "figure": "nobench.gain_db"})
