@@ -9,7 +9,7 @@ LAYOUT := $(BUILD)/layout/gosmix_quadtia.gds
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists seq layout picture test crossings clean
+.PHONY: all netlists seq layout picture test crossings seqsim seqflow clean
 
 all: netlists seq layout
 
@@ -47,6 +47,13 @@ test: all
 # outside CI: the shortest benches at the corner crossings, into doc/crossings.rst
 crossings: all
 	python3 bench/crossings.py -j $(or $(JOBS),4)
+
+# the sequencer's RTL bench in Icarus, and its stock OpenROAD flow into build/seqflow
+seqsim:
+	python3 bench/seqsim.py
+
+seqflow:
+	python3 bench/seqflow.py
 
 clean:
 	rm -rf $(BUILD)
