@@ -1,7 +1,78 @@
 gosmix datasheet
 ================
 
-gosmix downconverts a 28.5 GHz RF signal with a 28 GHz LO to a differential 500 MHz IF on IHP SG13G2. It is a hard macro with single-ended 50 Ohm RF and LO ports, a differential IF that each side AC-couples into 50 Ohm, a power-down pin and a READY flag. The quad and the TIA are drawn together as gosmix_quadtia. Every figure of a bench that carries a signal through them comes from their extracted netlist (capacitance only) with the rest of the macro as schematic, with the kit's devices, estimated wire loads and junction areas. The wake-up, power-down and start-up figures come from whole-macro transients with the sequencer as transistors, which use the core's schematic to hold their CPU time. No figure is from the model, which is not built yet.
+gosmix downconverts a 28.5 GHz RF signal with a 28 GHz LO to a differential 500 MHz IF on IHP SG13G2. It is a hard macro with single-ended 50 Ohm RF and LO ports, a differential IF that each side AC-couples into 50 Ohm, a power-down pin and a READY flag. A MOSFET-C quad of sg13_lv nMOS, biased in the linear region at VDS = 0 with the LO on the drains and the RF on the gates, feeds a two-stage pMOS-input TIA, a two-pair IF amplifier and 50 Ohm source followers. The quad and the TIA are drawn together as gosmix_quadtia.
+
+Each figure below names its source and the run that made it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Meaning
+   * - extracted
+     - the drawn quad and TIA as extracted (capacitance only), the rest of the macro as schematic
+   * - schematic
+     - the kit's devices with junction areas and estimated wire loads, the sequencer as transistors from its synthesised netlist
+   * - model
+     - the Verilog-A model, with parameters fitted from block simulations at the same corner
+   * - RTL, routed
+     - the sequencer's SystemVerilog in Icarus, and its block routed by the stock OpenROAD flow
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - rf
+     - in
+     - RF, single-ended 50 Ohm, 28.5 GHz
+   * - lo
+     - in
+     - LO, single-ended 50 Ohm, 28 GHz, 0 dBm
+   * - iref
+     - in
+     - reference current, 50 uA into the pin
+   * - clk
+     - in
+     - 100 MHz clock
+   * - pd
+     - in
+     - power-down, asserted high
+   * - ifp, ifn
+     - out
+     - differential IF, each side AC-coupled off the macro into 50 Ohm
+   * - ready
+     - out
+     - high when the IF path has settled
+   * - vdd, vss
+     - supply
+     - 1.2 V nominal
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 125 C
+   * - LO drive
+     - 0 dBm available from 50 Ohm at 28 GHz
+   * - IF load, each pin
+     - 10 nF coupling capacitor into 50 Ohm, 150 fF of pad
+   * - RF, LO, clock and PD pins
+     - 150 fF of pad each, driven from 50 Ohm
+
+The five sign-off corners are typ (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, -40 and 125 C, wcs resistors and capacitors) and fast_hot and fast_cold (ff, 1.32 V, 125 and -40 C, bcs resistors and capacitors).
 
 Operation
 ---------
@@ -49,10 +120,45 @@ Power-down current by block at ff, 1.32 V, 125 C, from one transient with PD hig
    * - Total
      - 9.64
 
+Sequencer
+---------
+
+The sequencer is synthesised from rtl/gosmix_seq.sv into sg13g2 cells. The transistor benches simulate that synthesised netlist as transistors. The routed netlist of the flow below was timed with its parasitics but not simulated in ngspice.
+
+rtl/gosmix_seq_tb.sv is its self-checking testbench in Icarus Verilog 13, with the kit's Verilog cell models. A behavioural core raises cm_ok a settling time after bias_en rises and drops it when bias_en falls. The testbench counts clock edges from the release and predicts every output: bias_en rises at the third edge, clamp_en falls at the first edge at least 15 edges later at which cm_ok was high two edges before, and READY rises 8 edges after clamp_en falls. The outputs are compared with the prediction 1 ps after every clock edge, PD or por change and output change. The testbench also checks that READY is never high with bias_en low or clamp_en high, that PD or por forces bias_en low, clamp_en high and READY low at once, and that no output is unknown after the power-on reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Stimulus
+   * - power-on reset with PD low
+     - por high from time zero with cm_ok unknown until the supply is up, then released
+   * - wake from steady power-down
+     - 500 ns of PD, once with the settle count last and once with cm_ok last
+   * - release close to a clock edge
+     - releases 1, 0.1 and 0.01 ns before and after a rising edge
+   * - PD pulses shorter than a cycle
+     - pulses of 0.03, 1.7 and 9.2 ns at six points of the cycle, in the synchroniser, the settle count, the wait for cm_ok, the hold count and READY
+   * - PD during the wait for cm_ok
+     - 203 ns of PD while the sequencer waits for cm_ok
+   * - cm_ok slow to fall
+     - cm_ok falls 30 ns after bias_en, across a 4 ns pulse
+   * - cm_ok never comes
+     - 400 cycles in which READY must stay low
+   * - supply dip with PD low
+     - por for 318 ns after READY
+   * - PD during READY
+     - 250 ns of PD after READY
+
+The RTL testbench has no gate delays, so a PD pulse shorter than the flip-flops' reset pulse width is carried by the gates at the outputs and is not shown by this bench.
+
+flow/seqflow.sh takes the RTL through the stock OpenROAD flow on the kit's platform, repaired at the slow and fast Liberty corners, and routes, fills and extracts the block. OpenROAD then times the routed block with its parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, one corner per session, with a 5% derate. The second clock gate clocks the state registers after the synchronisers, so hold is checked there with the propagated clock, and the worst hold path runs from the synchroniser's second flop to the bias register. The seqsim and seqflow figures are in the characteristics table.
+
 Characteristics
 ---------------
 
-The figures below come from the sign-off run of ``.ci/run`` on a clean clone of commit 9eacf46 (46 minutes on 8 cores, over the 45-minute bound, see Design failures). The benches that carry a signal run the extracted quad and TIA, and the whole-macro transients (wake-up, power-down, start-up) run their schematic. Rows marked own row are the design's own. An empty cell is a corner where the row is not run or where the run gave no value. The rows that miss their limit stand in signoff/pending with their reasons. The five sign-off corners are typ (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, -40 and 125 C, wcs passives) and fast_hot and fast_cold (ff, 1.32 V, 125 and -40 C, bcs passives). At fast_cold the bandwidth bench found its -3 dB point inside the sweep this time; where it finds none, its figure is the sweep's end (3.0 GHz), flagged by bw_limited.
+The figures below come from the sign-off run named in the table's comment. Rows marked own row are the design's own. An empty cell is a corner where the row is not run or where the run gave no value. The rows that miss their limit stand in signoff/pending with their reasons. Where the bandwidth bench finds no -3 dB point inside its sweep, its figure is the sweep's end (3.0 GHz), flagged by bw_limited.
 
 .. results begin
 .. Generated by doc/results.py from the sign-off run of .ci/run on a clean clone of commit 9eacf46.
@@ -344,6 +450,11 @@ The figures below come from the sign-off run of ``.ci/run`` on a clean clone of 
 
 .. results end
 
+Behavioural model
+-----------------
+
+MODEL_SECTION
+
 Drawn core
 ----------
 
@@ -363,4 +474,4 @@ Plots
 
 .. image:: wake.png
 
-The plots are written by doc/plots.py from the run folders of the sign-off run named in their titles.
+The two plots above are written by doc/plots.py from the run folders of the sign-off run named in their titles.

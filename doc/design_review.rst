@@ -71,8 +71,8 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - A PD pulse shorter than the flops' reset width clears bias_en but leaves READY high.
      - moderate
      - PD also forces the outputs through gates, the clock gate is open in every state but the last, and READY is registered from bias_en, clamp_en and the count.
-     - sequencer self-checking bench (not built yet)
-     - pending
+     - seqsim.failures, with PD pulses of 0.03 to 9.2 ns at six points of the clock cycle in every state (the RTL bench has no gate delays, so the gates at the outputs carry pulses shorter than the reset width), and the planted fault that frees the settle counter
+     - yes
    * - 11
      - The transimpedance row against a mismatch-free value at the same temperature does not see the rsil temperature coefficient.
      - moderate

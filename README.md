@@ -113,35 +113,3 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone of co
 | doc | datasheet, design review, failure notes, crossings, plots and their generators |
 
 The leaf cells are net-label xschem schematics with the reason for each size beside the device. `make` netlists them into `build/xschem`, draws gosmix_quadtia into `build/layout` and synthesises the sequencer into `build/seq/gosmix_seq.spice`.
-
-## Sequencer logic
-
-The transistor benches use the sequencer as synthesised by flow/synth_seq.sh. Its logic is checked by two further benches, seqsim and seqflow, which are command benches without corners (`make seqsim`, `make seqflow`).
-
-seqsim compiles rtl/gosmix_seq_tb.sv and rtl/gosmix_seq.sv in Icarus Verilog 13 together with the kit's Verilog cell models, which are read from `$PDK_ROOT` at run time. Icarus 12 leaves the delayed signals of the cells' timing checks undriven, so bench/seqsim.py refuses it. A behavioural core raises cm_ok a settling time after bias_en rises and drops it when bias_en falls. The testbench keeps its own count of clock edges from the release and predicts every output from it: bias_en rises at the third edge (two synchroniser flops and the bias register), clamp_en falls at the first edge at least SETTLE_CYCLES (15) edges after that at which cm_ok was high two edges before, and READY rises HOLD_CYCLES (8) edges after clamp_en falls. One picosecond after every clock edge, PD or por change and output change, the outputs are compared with this prediction. At the same time the testbench checks that READY is never high with bias_en low or clamp_en high, and that PD or por forces bias_en low, clamp_en high and READY low at once. An output that moves at any other time than a clock edge or a PD or por change is a failure, and so is an unknown output at any time after the power-on reset.
-
-| Case | Stimulus |
-|---|---|
-| power-on reset with PD low | por high from time zero with cm_ok unknown until the supply is up, then released |
-| wake from steady power-down | 500 ns of PD, once with the settle count last and once with cm_ok last |
-| release close to a clock edge | releases 1, 0.1 and 0.01 ns before and after a rising edge |
-| PD pulses shorter than a cycle | pulses of 0.03, 1.7 and 9.2 ns at six points of the cycle, after 13 edge counts that cover the synchroniser, the settle count, the wait for cm_ok, the hold count and READY |
-| PD during the wait for cm_ok | 203 ns of PD while the sequencer waits for cm_ok |
-| cm_ok slow to fall | cm_ok falls 30 ns after bias_en, across a 4 ns pulse |
-| cm_ok never comes | 400 cycles in which READY must stay low |
-| supply dip with PD low | por for 318 ns after READY |
-| PD during READY | 250 ns of PD after READY |
-
-Every case must end in READY, except the one without cm_ok. The last line of the simulation gives the cases, checks, failures and unknown outputs. bench/seqsim.py prints failures and unknown_outputs from it, and fails when iverilog or vvp fails or when the line is missing, garbled or disagrees with the case lines. The testbench runs the RTL without delays, so it cannot show a PD pulse shorter than the flip-flops' reset pulse width. The gates at the outputs cover that case.
-
-seqflow runs flow/seqflow.sh, which takes rtl/gosmix_seq.sv through the stock OpenROAD flow (`$FLOW_HOME`, by default /opt/orfs/flow) with flow/config.mk and flow/gosmix_seq.sdc into build/seqflow. The flow repairs against the kit's slow and fast Liberty and routes, fills and extracts the block. The timing repair after clock tree synthesis runs in flow/post_cts.tcl with the propagated clock, because the second clock gate clocks the state registers after the synchronisers. OpenROAD then times the routed block with its extracted parasitics at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, one corner per session, with a 5% derate. The figures are the worst setup and hold slack over both corners, and the detailed-route DRC count plus the antenna nets. Each count is read from the report and from the route metrics, and the two must agree. The flow takes under 1.5 minutes on two cores.
-
-| Figure | Value | Note |
-|---|---|---|
-| seqsim.failures | 0 | 26554 checks in 10 cases |
-| seqsim.unknown_outputs | 0 | |
-| seqflow.setup_slack_ns | 8.34 | slow corner |
-| seqflow.hold_slack_ns | 0.096 | fast corner, release_sync[1] to bias_state |
-| seqflow.violations | 0 | |
-
-These figures come from `signoff sim` runs of the two benches, not from a CI run. The planted fault tests/faults/seq_counter_free.patch lets the settle counter run while bias_en is low. In a copy of the project seqsim then reported 104 failures.
