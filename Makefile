@@ -6,12 +6,13 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQ := $(BUILD)/seq/gosmix_seq.spice
 LAYOUT := $(BUILD)/layout/gosmix_quadtia.gds
+MODEL := $(BUILD)/model/gosmix.osdi
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists seq layout picture test crossings clean
+.PHONY: all netlists seq layout model picture test crossings clean
 
-all: netlists seq layout
+all: netlists seq layout model
 
 netlists: $(NETLISTS)
 
@@ -36,6 +37,13 @@ $(LAYOUT): layout/gosmix_quadtia.tcl layout/extblock.py
 	@! grep -E "^Error|couldn't find|Couldn't find|invalid command" $(@D)/magic.log
 	@test -s $@
 	$(PYTHON_EXE) layout/extblock.py $@
+
+model: $(MODEL)
+
+# openvaf builds for the host cpu unless told otherwise
+$(MODEL): model/gosmix.va
+	@mkdir -p $(@D)
+	openvaf --target_cpu generic -o $@ $<
 
 # the picture is committed, so it is redrawn by hand after a layout change
 picture: $(LAYOUT)

@@ -44,13 +44,20 @@ def _margin(data, time, start, stop):
     return [("lin_margin_mv", least * 1e3)]
 
 
-def conv(par, data):
+def conversion_gain(par, data):
+    """Power at the IF in both loads over the available RF power."""
     time = data.scale("time")
     start, stop = _window(par)
     power = _if_power(par, data, time, start, stop, [par.positive("if_hz")])[0]
+    return _dbm(power) - par.number("prf_dbm")
+
+
+def conv(par, data):
+    time = data.scale("time")
+    start, stop = _window(par)
     vdd = par.positive("vdd")
     return [
-        ("cg_db", _dbm(power) - par.number("prf_dbm")),
+        ("cg_db", conversion_gain(par, data)),
         ("p_mw", mean(time, data.real("idd"), start, stop) * vdd * 1e3),
         ("vcm_lo_v", mean(time, data.real("vcm"), start, stop)),
     ] + _margin(data, time, start, stop)

@@ -1,0 +1,34 @@
+gosmix model, conversion gain, rf -30 dbm at 28.5 ghz, lo 0 dbm at 28 ghz
+.include bench/environment.spice
+* the transistor decks' solver, whose damping at 28 ghz in 1 ps steps costs both about
+* half a decibel at the slow corners, so the model and the transistors are judged alike
+.option method=gear reltol=1e-4
+
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vready ready 0 {vdd}
+
+vrf rf_src 0 dc 0 sin(0 20m 28.5g)
+xrf rf_src rf port_50
+vlo lo_src 0 dc 0 sin(0 0.6325 28g)
+xlo lo_src lo port_50
+
+n1 rf lo pd ready ifp ifn vdd 0 gosmix
+xloadp ifp lp if_load
+xloadn ifn ln if_load
+
+.control
+set num_threads=1
+tran 0.5p 6n 0 1p
+let outp = v(lp)
+let outn = v(ln)
+set wr_singlescale
+set wr_vecnames
+wrdata model_conv.dat outp outn
+echo "if_hz = 500e6" > model_conv.par
+echo "prf_dbm = -30" >> model_conv.par
+echo "rload_ohm = 50" >> model_conv.par
+echo "t_start_ns = 2" >> model_conv.par
+echo "t_stop_ns = 6" >> model_conv.par
+.endc
+.end
