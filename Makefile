@@ -10,7 +10,7 @@ MODEL := $(BUILD)/model/gosmix.osdi
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists seq layout model picture test crossings clean
+.PHONY: all netlists seq layout model picture test crossings flatness eye yield clean
 
 all: netlists seq layout model
 
@@ -55,6 +55,16 @@ test: all
 # outside CI: the shortest benches at the corner crossings, into doc/crossings.rst
 crossings: all
 	python3 bench/crossings.py -j $(or $(JOBS),4)
+
+# outside CI: records on the fitted model, into doc/
+flatness: all
+	python3 bench/model_records.py flatness -j $(or $(JOBS),4)
+
+eye: all
+	python3 bench/model_records.py eye
+
+yield: all
+	python3 bench/model_records.py yield -j $(or $(JOBS),4) --samples $(or $(SAMPLES),100)
 
 clean:
 	rm -rf $(BUILD)

@@ -31,6 +31,9 @@ class Arguments(argparse.ArgumentParser):
 
 def block(folder, header, netlist, name, extra=""):
     simulate(deck_text(BENCH / f"{name}.sp", header + extra, netlist), folder, name)
+    # ngspice falls back to a transient operating point without failing the run
+    if "Transient op started" in (folder / f"{name}.log").read_text():
+        raise MeasureError(f"no operating point in {name}, see {name}.log")
     return read_par(folder / f"{name}.par"), read_dat(folder / f"{name}.dat")
 
 

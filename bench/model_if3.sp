@@ -15,9 +15,10 @@ xloin lo vcm lop lon 0 gosmix_loin
 
 * each tone at the tia output level of two -25 dbm rf tones (tone_v, differential, set by the fit)
 xqt lop lon rfp rfn sp sn to ton to ton tcm tcm vcm ib_tia vdd_tia 0 gosmix_quadtia
-vtp1 tm to dc 0 sin(0 {tone_v / 2} 500meg)
-vtp2 tp tm dc 0 sin(0 {tone_v / 2} 600meg)
-etn tn ton to tp 1
+vtp1 tpm to dc 0 sin(0 {tone_v / 2} 500meg)
+vtp2 tp tpm dc 0 sin(0 {tone_v / 2} 600meg)
+vtn1 tnm ton dc 0 sin(0 {-tone_v / 2} 500meg)
+vtn2 tn tnm dc 0 sin(0 {-tone_v / 2} 600meg)
 xif tp tn fcm fcm iref bias_en clamp_en cm_ok por ifp ifn vg vcm vcm gm gm ib_tia vdd_tia vdd 0 gosmix_ifchain
 xloadp ifp lp if_load
 xloadn ifn ln if_load

@@ -1,7 +1,7 @@
 gosmix model, if bandwidth, 30 rf tones at lo + 0.1 to 3 ghz
 .include bench/environment.spice
-* the transistor decks' solver, whose damping at 28 ghz in 1 ps steps costs both about
-* half a decibel at the slow corners, so the model and the transistors are judged alike
+* the transistor decks' solver: at 28 ghz in 1 ps steps it moves the rf tank and so both gains
+* by up to half a decibel, up or down with the tank's centre, so both are judged alike
 .option method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}

@@ -43,38 +43,49 @@ module gosmix_va(rf, lo, pd, ready, ifp, ifn, vdd, vss);
     // enable
     parameter real enable_width = 0.05 from (0:inf);
 
-    real w_rf, w_tia, w_pole, mixed, signal, threshold, enable;
+    real t_rf, t_tia, t_pole, t_highpass1, t_highpass2, t_zero1, t_pole1, t_zero2, t_pole2, t_pole3, t_pole4;
+    real mixed, signal, threshold, enable;
 
     analog begin
-        w_rf = 2 * `M_PI * rf_centre;
-        w_tia = 2 * `M_PI * tia_centre;
-        w_pole = 2 * `M_PI * tia_pole_frequency;
+        t_rf = 1 / (2 * `M_PI * rf_centre);
+        t_tia = 1 / (2 * `M_PI * tia_centre);
+        t_pole = 1 / (2 * `M_PI * tia_pole_frequency);
+        t_highpass1 = 1 / (2 * `M_PI * if_highpass1);
+        t_highpass2 = 1 / (2 * `M_PI * if_highpass2);
+        t_zero1 = 1 / (2 * `M_PI * if_zero1);
+        t_pole1 = 1 / (2 * `M_PI * if_pole1);
+        t_zero2 = 1 / (2 * `M_PI * if_zero2);
+        t_pole2 = 1 / (2 * `M_PI * if_pole2);
+        t_pole3 = 1 / (2 * `M_PI * if_pole3);
+        t_pole4 = 1 / (2 * `M_PI * if_pole4);
 
         // ports
         I(rf, vss) <+ V(rf, vss) / rin;
         I(lo, vss) <+ V(lo, vss) / rlo;
 
-        // tank: a band-pass of peak rf_gain from the rf pin to the differential gate voltage
-        I(gate) <+ ddt(V(gate)) / w_rf + V(gate) / rf_q + V(gate_state) - rf_gain * V(rf, vss) / rf_q;
-        I(gate_state) <+ ddt(V(gate_state)) / w_rf - V(gate);
+        // each internal node holds one state: its contributions, in volts across one ohm, sum to zero
+
+        // tank: band-pass of peak rf_gain from the rf pin to the differential gate voltage
+        I(gate) <+ t_rf * ddt(V(gate)) + V(gate) / rf_q + V(gate_state) - rf_gain * V(rf, vss) / rf_q;
+        I(gate_state) <+ t_rf * ddt(V(gate_state)) - V(gate);
 
         // quad
         mixed = conversion * V(gate) * lo_gain * V(lo, vss);
 
         // tia
-        I(tia) <+ ddt(V(tia)) / w_tia - V(tia_state);
-        I(tia_state) <+ ddt(V(tia_state)) / w_tia + V(tia_state) / tia_q + V(tia) - mixed;
-        I(tia_pole) <+ V(tia_pole) + ddt(V(tia_pole)) / w_pole - V(tia);
+        I(tia) <+ t_tia * ddt(V(tia)) - V(tia_state);
+        I(tia_state) <+ t_tia * ddt(V(tia_state)) + V(tia_state) / tia_q + V(tia) - mixed;
+        I(tia_pole) <+ V(tia_pole) + t_pole * ddt(V(tia_pole)) - V(tia);
 
         // if amplifier: coupling, degeneration and loads
-        I(coupled1) <+ V(coupled1) + ddt(V(coupled1) - V(tia_pole)) / (2 * `M_PI * if_highpass1);
-        I(coupled2) <+ V(coupled2) + ddt(V(coupled2) - V(coupled1)) / (2 * `M_PI * if_highpass2);
-        I(stage1) <+ V(stage1) + ddt(V(stage1)) / (2 * `M_PI * if_pole1) - V(coupled2) - ddt(V(coupled2)) / (2 * `M_PI * if_zero1);
-        I(stage2) <+ V(stage2) + ddt(V(stage2)) / (2 * `M_PI * if_pole2) - V(stage1) - ddt(V(stage1)) / (2 * `M_PI * if_zero2);
-        I(loaded1) <+ V(loaded1) + ddt(V(loaded1)) / (2 * `M_PI * if_pole3) - V(stage2);
-        I(loaded2) <+ V(loaded2) + ddt(V(loaded2)) / (2 * `M_PI * if_pole4) - V(loaded1);
+        I(coupled1) <+ V(coupled1) + t_highpass1 * ddt(V(coupled1) - V(tia_pole));
+        I(coupled2) <+ V(coupled2) + t_highpass2 * ddt(V(coupled2) - V(coupled1));
+        I(stage1) <+ V(stage1) + t_pole1 * ddt(V(stage1)) - V(coupled2) - t_zero1 * ddt(V(coupled2));
+        I(stage2) <+ V(stage2) + t_pole2 * ddt(V(stage2)) - V(stage1) - t_zero2 * ddt(V(stage1));
+        I(loaded1) <+ V(loaded1) + t_pole3 * ddt(V(loaded1)) - V(stage2);
+        I(loaded2) <+ V(loaded2) + t_pole4 * ddt(V(loaded2)) - V(loaded1);
 
-        // followers with the cubic term and the enable
+        // followers: cubic term, enable, output resistance
         signal = if_gain * V(loaded2);
         signal = signal + cubic * signal * signal * signal;
         threshold = V(vdd, vss) / 2;

@@ -183,3 +183,71 @@ def test_card_and_par(tmp_path):
     assert ".model gosmix gosmix_va rin=98.7 cubic=-1.8" in text
     fit.write_par(tmp_path / "model.par", {"rin": 98.7, "cubic": -1.8})
     assert (tmp_path / "model.par").read_text() == "rin = 98.7\ncubic = -1.8\n"
+
+
+# records
+
+def test_schroeder_and_prbs7():
+    assert fit.schroeder(4) == [0, 270, 90, 180]
+    bits = fit.prbs7(254)
+    assert sum(bits[:127]) == 64
+    assert bits[:127] == bits[127:]
+    with pytest.raises(MeasureError, match="seed"):
+        fit.prbs7(10, seed=0)
+
+
+def test_tone_gains():
+    from gosmeas.files import Data, Par
+
+    time = np.linspace(0, 20e-9, 40001)
+    # 10 mV at 50 MHz and 5 mV at 100 MHz on each load, against -40 dBm a tone
+    outp = 0.01 * np.cos(2 * np.pi * 50e6 * time) + 0.005 * np.cos(2 * np.pi * 100e6 * time + 1)
+    par = Par({"f_start_hz": 50e6, "f_step_hz": 50e6, "f_count": 2, "prf_dbm": -40, "rload_ohm": 50,
+               "t_start_ns": 0, "t_stop_ns": 20})
+    grid, gain = fit.tone_gains(par, Data({"time": time, "outp": outp, "outn": -outp}))
+    assert list(grid) == [50e6, 100e6]
+    # 2 x 1 uW and 2 x 0.25 uW against 0.1 uW
+    assert gain == pytest.approx([10 * np.log10(20), 10 * np.log10(5)], abs=0.01)
+
+
+def bpsk(echo=0.0, delay=0.3e-9, phase=0.7):
+    rate, carrier = 500e6, 1e9
+    symbols = [1 if bit else -1 for bit in fit.prbs7(127)]
+    time = np.arange(0, 127 / rate, 5e-12)
+    index = np.clip(np.floor((time - delay) * rate).astype(int), 0, 126)
+    previous = np.clip(index - 1, 0, 126)
+    baseband = np.array(symbols)[index] + echo * np.array(symbols)[previous]
+    return time, 0.04 * baseband * np.cos(2 * np.pi * carrier * time + phase), carrier, rate, symbols
+
+
+def test_bpsk_eye_clean():
+    time, output, carrier, rate, symbols = bpsk()
+    opening, amplitude, instant, _ = fit.bpsk_eye(time, output, carrier, rate, symbols, 10 / rate)
+    assert opening == pytest.approx(1.0, abs=0.02)
+    assert amplitude == pytest.approx(0.02, rel=0.02)
+    assert instant == pytest.approx(0.3e-9, abs=40e-12)
+
+
+def test_bpsk_eye_with_echo():
+    time, output, carrier, rate, symbols = bpsk(echo=0.2)
+    opening, _, _, _ = fit.bpsk_eye(time, output, carrier, rate, symbols, 10 / rate)
+    assert opening == pytest.approx(0.8, abs=0.03)
+
+
+def test_bpsk_eye_bad_input_fails():
+    time, output, carrier, rate, symbols = bpsk()
+    with pytest.raises(MeasureError, match="whole carrier periods"):
+        fit.bpsk_eye(time, output, 0.7e9, rate, symbols, 10 / rate)
+    with pytest.raises(MeasureError, match="both"):
+        fit.bpsk_eye(time, output, carrier, rate, [1] * 127, 10 / rate)
+    with pytest.raises(MeasureError, match="before the window closes"):
+        fit.bpsk_eye(time[: len(time) // 2], output[: len(time) // 2], carrier, rate, symbols, 10 / rate)
+
+
+def test_share_at_least():
+    assert fit.share_at_least([2.9, 3.0, 3.1, 5.0], 3.0) == 0.75
+    assert fit.share_at_least([5.0, 3.1, 3.0, 2.9], 3.0) == 0.75
+    with pytest.raises(MeasureError, match="no values"):
+        fit.share_at_least([], 3.0)
+    with pytest.raises(MeasureError, match="not finite"):
+        fit.share_at_least([4.0, float("nan")], 3.0)

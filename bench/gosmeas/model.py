@@ -3,7 +3,8 @@ import math
 import numpy as np
 
 from . import MeasureError
-from .waves import tones
+from .figures import _if_power
+from .waves import check_window, tones
 
 ITERATIONS = 300
 
@@ -295,3 +296,99 @@ def tone_phasors(par, data, column, frequencies):
     time = data.scale("time")
     start, stop = par.number("t_start_ns") * 1e-9, par.number("t_stop_ns") * 1e-9
     return tones(time, data.real(column), start, stop, frequencies)
+
+
+# records
+
+def schroeder(count):
+    """Phases (degrees) that keep the crest factor of equal tones low."""
+    return [(-180 * k * (k - 1) / count) % 360 for k in range(1, count + 1)]
+
+
+def tone_gains(par, data):
+    """Conversion gain at each IF tone of a multi-tone run: power in both loads over the
+    available power of one RF tone."""
+    time = data.scale("time")
+    start, stop = par.number("t_start_ns") * 1e-9, par.number("t_stop_ns") * 1e-9
+    grid = par.positive("f_start_hz") + par.positive("f_step_hz") * np.arange(par.count("f_count"))
+    power = _if_power(par, data, time, start, stop, grid)
+    if not np.all(power > 0):
+        raise MeasureError("an IF tone carries no power")
+    return grid, 10 * np.log10(power / 1e-3) - par.number("prf_dbm")
+
+
+def prbs7(count, seed=0x7F):
+    """Bits of the x^7 + x^6 + 1 sequence from a non-zero seed."""
+    if not 0 < seed < 128:
+        raise MeasureError("the PRBS7 seed must lie between 1 and 127")
+    state, bits = seed, []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
+
+
+def bpsk_eye(time, output, carrier, symbol_rate, symbols, start, samples_per_symbol=64):
+    """Coherent BPSK eye of an IF output whose symbols (+1 or -1) begin at time zero.
+
+    The output is mixed down with the carrier and integrated over one symbol, which also
+    removes twice the carrier when a symbol holds whole carrier periods. The carrier phase,
+    the whole-symbol delay and the sampling instant are those that open the eye widest.
+    Returns the opening (the eye's inner height over the distance between the two levels'
+    means), the amplitude (half that distance), the sampling instant within the symbol and the
+    aligned eye traces over two symbols."""
+    period = 1 / symbol_rate
+    symbols = np.asarray(symbols, dtype=float)
+    if not set(np.unique(symbols)) <= {-1.0, 1.0} or len(set(symbols)) < 2:
+        raise MeasureError("the symbols must hold both +1 and -1, and nothing else")
+    cycles = carrier * period
+    if cycles < 1 or abs(cycles - round(cycles)) > 1e-6:
+        raise MeasureError("a symbol must hold whole carrier periods")
+    stop = len(symbols) * period
+    check_window(time, start, stop)
+
+    step = period / samples_per_symbol
+    grid = np.arange(round(start / step), round(stop / step)) * step
+    mixed = np.interp(grid, time, output) * np.exp(-2j * np.pi * carrier * grid)
+    summed = np.concatenate(([0], np.cumsum(mixed)))
+    filtered = (summed[samples_per_symbol:] - summed[:-samples_per_symbol]) / samples_per_symbol
+    ends = grid[samples_per_symbol - 1:]
+
+    best = None
+    first = int(np.ceil(start / period)) + 1
+    for delay in range(3):
+        for offset in range(samples_per_symbol):
+            index = np.arange(first, len(symbols) - delay)
+            at = (index + delay) * period + offset * step + period - step
+            positions = np.round((at - ends[0]) / step).astype(int)
+            inside = (positions >= 0) & (positions < len(filtered))
+            if inside.sum() < 8:
+                continue
+            values, sent = filtered[positions[inside]], symbols[index[inside]]
+            if len(set(sent)) < 2:
+                continue
+            rotation = np.exp(-1j * np.angle(np.sum(values * sent)))
+            levels = np.real(values * rotation)
+            high, low = levels[sent > 0], levels[sent < 0]
+            spread = high.mean() - low.mean()
+            opening = (high.min() - low.max()) / spread if spread > 0 else -math.inf
+            if best is None or opening > best[0]:
+                best = (opening, spread / 2, delay, offset, rotation)
+    if best is None:
+        raise MeasureError("the run holds too few symbols for an eye")
+
+    opening, amplitude, delay, offset, rotation = best
+    trace = np.real(filtered * rotation)
+    phase = (ends - delay * period - offset * step) % (2 * period)
+    return opening, amplitude, offset * step, (phase, trace)
+
+
+def share_at_least(values, limit):
+    """Share of the values at or above the limit."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a value is not finite")
+    return float(np.mean(values >= limit))

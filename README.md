@@ -15,7 +15,7 @@ gosmix is a 28 GHz receive downconverter hard macro on IHP SG13G2. A single-ende
 
 ## Quick start
 
-The chip machine image carries the IHP kit under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout, netgen and Yosys. The main job, the conversion bench at the typical corner on the drawn core:
+The chip machine image carries the IHP kit under `$PDK_ROOT`, ngspice, OpenVAF, xschem, Magic, KLayout, netgen and Yosys. The main job, the conversion bench at the typical corner on the drawn core:
 
     python3 -m pip install numpy pytest && make all && signoff sim signoff/gosmix.toml conv --corner typ
 
@@ -23,7 +23,7 @@ The tests, which `.ci/run` calls after building:
 
     make test
 
-`.ci/run` builds everything, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make crossings` runs the shortest benches at the corner crossings outside CI and writes the document Corner crossings.
+`.ci/run` builds everything, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make crossings` runs the shortest benches at the corner crossings outside CI and writes the document Corner crossings. Three more targets run outside CI on the Verilog-A model, fitted by the model bench: `make flatness` (gain against IF at every corner), `make eye` (a BPSK eye at typical) and `make yield` (conversion gain over the 100 mismatch samples at 1.08 V, -40 and 125 C). Each writes its record into doc/ with the commit it ran on.
 
 ## Sign-off
 
@@ -107,7 +107,8 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone of co
 | spice | gosmix_quadtia.spice (the drawn core's schematic), gosmix_core.spice and gosmix.spice, the levels above the leaf cells |
 | layout | the Magic Tcl script that draws gosmix_quadtia, and the step that adds EXTBlock to its rppd |
 | rtl, flow | the sequencer in SystemVerilog and its synthesis to sg13g2 cells |
-| bench | ngspice decks, the measurement package, the command benches and the crossings runner |
+| model | the Verilog-A model of the macro, which `make` compiles with OpenVAF into build/model |
+| bench | ngspice decks, the measurement package, the command benches, the crossings runner and the model's records |
 | signoff | the two configurations, the copy of the locked limits, and the pending list |
 | tests | measurement tests, test cases, the planted faults |
 | doc | datasheet, design review, failure notes, crossings, plots and their generators |
