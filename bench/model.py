@@ -1,5 +1,4 @@
-"""Fits the Verilog-A model from block runs at the corner, runs it in the conversion, iip3 and
-bandwidth benches' conditions, and compares its conversion gain with the transistors'."""
+"""Model bench: the Verilog-A model fitted from block runs at the corner, against the transistors."""
 
 import argparse
 import math

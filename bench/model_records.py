@@ -1,5 +1,4 @@
-"""Records that run on the fitted model outside CI: the IF flatness at every corner, a BPSK eye
-at the typical corner, and the conversion-gain yield over the mismatch samples."""
+"""Records on the fitted model, outside CI."""
 
 import argparse
 import csv
@@ -9,7 +8,6 @@ import subprocess
 import sys
 import time
 import tomllib
-from pathlib import Path
 
 import matplotlib
 import numpy as np

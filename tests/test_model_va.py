@@ -1,8 +1,9 @@
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -75,3 +76,15 @@ def test_model_off_before_ready(tmp_path):
 def test_model_deck_with_bad_card_fails(tmp_path):
     with pytest.raises(MeasureError, match="ngspice failed"):
         run(tmp_path, PARAMETERS | {"rin": -1.0})
+
+
+def test_bench_without_inputs_fails(tmp_path):
+    environment = os.environ | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                                "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_VDD": "1.2"}
+    result = subprocess.run([sys.executable, "bench/model.py"], cwd=ROOT, env=environment, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 1
+    assert result.stderr.startswith("model: ") and "header.spice" in result.stderr
+    result = subprocess.run([sys.executable, "bench/model.py", "--unknown"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1 and "unrecognized" in result.stderr
