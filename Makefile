@@ -6,12 +6,13 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQ := $(BUILD)/seq/gosmix_seq.spice
 LAYOUT := $(BUILD)/layout/gosmix_quadtia.gds
+MODEL := $(BUILD)/model/gosmix.osdi
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists seq layout picture test crossings seqsim seqflow clean
+.PHONY: all netlists seq layout model picture test crossings seqsim seqflow flatness eye yield clean
 
-all: netlists seq layout
+all: netlists seq layout model
 
 netlists: $(NETLISTS)
 
@@ -37,6 +38,13 @@ $(LAYOUT): layout/gosmix_quadtia.tcl layout/extblock.py
 	@test -s $@
 	$(PYTHON_EXE) layout/extblock.py $@
 
+model: $(MODEL)
+
+# openvaf builds for the host cpu unless told otherwise
+$(MODEL): model/gosmix.va
+	@mkdir -p $(@D)
+	openvaf --target_cpu generic -o $@ $<
+
 # the picture is committed, so it is redrawn by hand after a layout change
 picture: $(LAYOUT)
 	$(PYTHON_EXE) doc/layout_png.py $< doc/layout.png
@@ -54,6 +62,16 @@ seqsim:
 
 seqflow:
 	python3 bench/seqflow.py
+
+# outside CI: records on the fitted model, into doc/
+flatness: all
+	python3 bench/model_records.py flatness -j $(or $(JOBS),4)
+
+eye: all
+	python3 bench/model_records.py eye
+
+yield: all
+	python3 bench/model_records.py yield -j $(or $(JOBS),4) --samples $(or $(SAMPLES),100)
 
 clean:
 	rm -rf $(BUILD)
