@@ -25,8 +25,10 @@ xloadn ifn ln if_load
 *quad-root x1
 *quad .save {vdss}
 
+* a 1 ps step moved the rf tank and the gain by up to 0.5 db, and the tia common mode
+* settles for about 8 ns after the lo starts at slow_cold
 .control
-tran 0.5p 6n 0 1p
+tran 0.5p 12n 0 0.5p
 
 * window of two whole if periods after settling
 let outp = v(lp)
@@ -40,8 +42,8 @@ wrdata conv.dat outp outn idd vcm margin_1 margin_2 margin_3 margin_4
 echo "if_hz = 500e6" > conv.par
 echo "prf_dbm = -30" >> conv.par
 echo "rload_ohm = 50" >> conv.par
-echo "t_start_ns = 2" >> conv.par
-echo "t_stop_ns = 6" >> conv.par
+echo "t_start_ns = 8" >> conv.par
+echo "t_stop_ns = 12" >> conv.par
 let vsupply = mean(v(vdd))
 echo "vdd = $&vsupply" >> conv.par
 .endc

@@ -51,7 +51,7 @@ xloadn ifn ln if_load
 .save v(lp) v(ln)
 
 .control
-tran 0.5p 13n 0 1p
+tran 0.5p 13n 0 0.5p
 * differential part only, because the tones' second-order beats land on the grid as common mode
 let outp = (v(lp) - v(ln)) / 2
 let outn = -outp

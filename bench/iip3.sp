@@ -27,7 +27,7 @@ xloadn ifn ln if_load
 *quad .save {vdss}
 
 .control
-tran 0.5p 13n 0 1p
+tran 0.5p 13n 0 0.5p
 
 * window of one 100 mhz period after settling
 let outp = v(lp)

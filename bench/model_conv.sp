@@ -1,7 +1,7 @@
 gosmix model, conversion gain, rf -30 dbm at 28.5 ghz, lo 0 dbm at 28 ghz
 .include bench/environment.spice
-* the transistor decks' solver: at 28 ghz in 1 ps steps it moves the rf tank and so both gains
-* by up to half a decibel, up or down with the tank's centre, so both are judged alike
+* the conversion bench's solver, step and window, so the tank's discretisation and the
+* window are judged alike on both sides
 .option method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
@@ -19,7 +19,7 @@ xloadn ifn ln if_load
 
 .control
 set num_threads=1
-tran 0.5p 6n 0 1p
+tran 0.5p 12n 0 0.5p
 let outp = v(lp)
 let outn = v(ln)
 set wr_singlescale
@@ -28,7 +28,7 @@ wrdata model_conv.dat outp outn
 echo "if_hz = 500e6" > model_conv.par
 echo "prf_dbm = -30" >> model_conv.par
 echo "rload_ohm = 50" >> model_conv.par
-echo "t_start_ns = 2" >> model_conv.par
-echo "t_stop_ns = 6" >> model_conv.par
+echo "t_start_ns = 8" >> model_conv.par
+echo "t_stop_ns = 12" >> model_conv.par
 .endc
 .end

@@ -49,7 +49,7 @@ xloadn ifn ln if_load
 
 .control
 set num_threads=1
-tran 0.5p 13n 0 1p
+tran 0.5p 13n 0 0.5p
 * differential part, as the transistor bench takes it
 let outp = (v(lp) - v(ln)) / 2
 let outn = -outp

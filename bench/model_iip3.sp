@@ -20,7 +20,7 @@ xloadn ifn ln if_load
 
 .control
 set num_threads=1
-tran 0.5p 13n 0 1p
+tran 0.5p 13n 0 0.5p
 let outp = v(lp)
 let outn = v(ln)
 set wr_singlescale

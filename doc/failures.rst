@@ -206,3 +206,15 @@ Wake-up at fast_hot and the boost's leakage
 
 IF amplifier gain at ss devices, bcs passives and -40 C
    Probes in the conversion bench at the crossing ss, 1.08 V, -40 C with bcs passives (extracted core) put 1.5 dB of the 7.3 dB lost against typical in the RF tank and passives, 2.55 dB in the quad and TIA and 3 dB in the IF amplifier. The IF amplifier's tails sit in the linear region at every corner (VDS 0.12 V against a vdsat of 0.165 V there, 0.186 V against 0.206 V at typical) and give 73 to 83% of their mirrored current, and its constant-gm reference (an L of 1 um) does not track the 0.13 um pairs. At fast devices, slow passives and 125 C the TIA alone reaches 0.67 GHz. Six variants of the IF amplifier were run on a separate branch from commit d1a53e6. The best (tails at half the pair's density, stage B at 9 times ib into a 430 Ohm load, a wider equaliser) gave 4.34 dB at that crossing and 1.133 GHz at fast, 1.32 V, 125 C with wcs passives, but took IIP3 at slow_cold from -7.91 to -9.31 dBm, because stage B sets the IM3, raised the gain to 11.5 dB at typical, above the plan's window, and peaked the IF response 5 dB at 1 GHz against 100 MHz. It was not adopted, and both crossings stay open.
+
+Conversion bench read the gain up to 0.5 dB off
+   The model bench's first runs showed that the conversion bench's 1 ps largest step under gear moves the RF tank at 28.5 GHz, and with it the gain. At slow_hot the gain read 8.33 dB with a 1 ps step, 8.75 dB with 0.5 ps, 8.85 dB with 0.25 ps and 8.87 dB with 0.125 ps (signoff sim on the extracted core, commit eb121c5). Its 2 to 6 ns window also began while the TIA common mode still settled after the LO's start: on one 14 ns run at slow_cold with a 0.5 ps step, successive windows read 6.24 dB (2 to 6 ns), 6.59 dB (6 to 10 ns) and 6.62 dB (10 to 14 ns), and at fast_hot 5.84, 5.66 and 5.63 dB. The bench now steps at 0.5 ps at most and measures from 8 to 12 ns, which costs about three times its CPU time. The IIP3 and bandwidth benches moved the same way with their tones across the tank: with the 0.9 um replica below, IIP3 at slow_cold read -7.85 dBm with a 1 ps step and -8.30 dBm with 0.5 ps, and the bandwidth at slow_hot 1.07 and 1.10 GHz. Both now step at 0.5 ps at most. The model's conversion, IIP3 and bandwidth decks use the same steps and windows, so both sides of model.cg_err_db carry the same discretisation. The gain deck of the noise estimate keeps its 1 ps step and 2 to 6 ns window, so the noise figure, a stretch row, carries the old error.
+
+Quad linear margin below zero at slow_cold once settled
+   With the settled window the conversion bench's least linear margin at slow_cold read -0.05 mV (6 to 10 ns) to -0.49 mV (10 to 14 ns) with the 1.0 um quad replica, against +6.4 mV in the 2 to 6 ns window. The replica went to 0.9 um, between the widths recorded under "Quad out of the linear region under two tones at slow_cold". At slow_cold the margin is then +11.2 mV in the conversion bench and -18.3 mV under two tones with a 0.5 ps step (-27 mV with the 1.0 um replica and a 1 ps step), the gain 6.79 dB and IIP3 -8.30 dBm. Over the 100 mismatch samples at 1.08 V, -40 and 125 C the largest quad idle current rose to 18.5 uA (sample 87 at -40 C), against the design's 20 uA. The bandwidth at slow_hot fell from 1.08 to 1.07 GHz. These figures come from signoff sim runs on the extracted core with the new conversion bench.
+
+Icarus Verilog 12 and the kit's cell models
+   Debian's Icarus 12 (/usr/bin) leaves the delayed signals of the kit cells' timing checks undriven, so the clock gates passed no clock and the sequencer's testbench saw no edge. The bench needs Icarus 13 and refuses an older one. Icarus 13 returns 1 from $isunknown of a concatenation even when every bit is known, so the testbench tests for unknown outputs with a reduction XOR.
+
+OpenVAF built for the host processor
+   OpenVAF targets the host processor by default, which the project does not allow for its builds. The Makefile passes --target_cpu generic.

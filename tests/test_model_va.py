@@ -46,7 +46,7 @@ def run(tmp_path, values, edit=None):
         pytest.fail("build/model/gosmix.osdi is missing, run make")
     text = deck_text(ROOT / "bench" / "model_conv.sp", fit.card(values, OSDI) + ".param vdd=1.2\n", "")
     # steps ten times finer than the bench's, whose solver loses a few tenths of a decibel at 28 GHz
-    text = text.replace("tran 0.5p 6n 0 1p", "tran 0.05p 6n 0 0.1p")
+    text = text.replace("tran 0.5p 12n 0 0.5p", "tran 0.05p 12n 0 0.1p")
     assert "tran 0.05p" in text
     simulate(edit(text) if edit else text, tmp_path, "model_conv")
     return conversion_gain(read_par(tmp_path / "model_conv.par"), read_dat(tmp_path / "model_conv.dat"))

@@ -75,8 +75,8 @@ C {lab_pin.sym} 1360 -450 0 1 {name=l35 lab=vg}
 C {lab_pin.sym} 1320 -420 0 0 {name=l36 lab=vg}
 C {lab_pin.sym} 1360 -390 0 1 {name=l37 lab=vcmr}
 C {lab_pin.sym} 1360 -420 0 1 {name=l38 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -420 0 0 {name=MQ1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {quad replica, vov 0.25 v} 1370 -380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -420 0 0 {name=MQ1 w=0.9u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {quad replica, vov 0.25 v, narrowed for linear margin until the quad idle current nears its bound} 1370 -380 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -670 0 1 {name=l39 lab=vcmr}
 C {lab_pin.sym} 280 -640 0 0 {name=l40 lab=nb}
 C {lab_pin.sym} 320 -610 0 1 {name=l41 lab=qx}

@@ -15,7 +15,7 @@ gosmix is a 28 GHz receive downconverter hard macro on IHP SG13G2. A single-ende
 
 ## Quick start
 
-The chip machine image carries the IHP kit under `$PDK_ROOT`, ngspice, OpenVAF, xschem, Magic, KLayout, netgen and Yosys. The main job, the conversion bench at the typical corner on the drawn core:
+The chip machine image carries the IHP kit under `$PDK_ROOT`, ngspice, OpenVAF, xschem, Magic, KLayout, netgen, Yosys, Icarus Verilog and the OpenROAD flow scripts (`$FLOW_HOME`, by default /opt/orfs/flow). The main job, the conversion bench at the typical corner on the drawn core:
 
     python3 -m pip install numpy pytest && make all && signoff sim signoff/gosmix.toml conv --corner typ
 
@@ -29,11 +29,11 @@ The tests, which `.ci/run` calls after building:
 
 The project needs the `signoff` command of the machine image. It judges the benches, the corners and the limits of the specification, and its last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which lists the rows not yet met and the parts of the specification not yet built.
 
-There are two configurations. signoff/gosmix_quadtia.toml (kind analog) holds the drawn core alone: DRC in the kit's KLayout deck, LVS, capacitance extraction and its transimpedance row. signoff/gosmix.toml (kind models) holds every row of the specification. Because gosmix_quadtia has its layout key there, every bench that carries a signal through the quad and the TIA (conv, iip3, ifbw, stab, stabcm, noise and mismatch) simulates the extracted core with the rest as schematic, although signoff's table labels those figures schematic. The whole-macro transients (wake, rewake, startup and coldpd) hold the sequencer as transistors under the 100 MHz clock, which costs about 0.2 CPU-seconds per simulated nanosecond. They run the core's schematic, through bench/macro.py with gosmix_quadtia left out of their cell list, so that no run exceeds 20 CPU-minutes.
+There are two configurations. signoff/gosmix_quadtia.toml (kind analog) holds the drawn core alone: DRC in the kit's KLayout deck, LVS, capacitance extraction and its transimpedance row. signoff/gosmix.toml (kind models) holds every row of the specification. Because gosmix_quadtia has its layout key there, every bench that carries a signal through the quad and the TIA (conv, iip3, ifbw, stab, stabcm, noise and mismatch) simulates the extracted core with the rest as schematic, although signoff's table labels those figures schematic. The whole-macro transients (wake, rewake, startup and coldpd) hold the sequencer as transistors under the 100 MHz clock, which costs about 0.2 CPU-seconds per simulated nanosecond. They run the core's schematic, through bench/macro.py with gosmix_quadtia left out of their cell list, so that no run exceeds 20 CPU-minutes. The model bench fits the Verilog-A model from block simulations at each corner and compares its conversion gain with the transistors'. The sequencer's logic is judged by seqsim (its self-checking testbench in Icarus) and seqflow (the stock OpenROAD flow and timing of the routed block), which run once, without corners. The datasheet describes each.
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 9eacf46 (46 minutes on 8 cores, over the 45-minute bound, see Design failures). The benches that carry a signal run the extracted quad and TIA, and the whole-macro transients (wake-up, power-down, start-up) run their schematic. Rows marked own row are the design's own. An empty cell is a corner where the row is not run or where the run gave no value. The rows that miss their limit stand in `signoff/pending` with their reasons. The five sign-off corners are typ (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, -40 and 125 C, wcs passives) and fast_hot and fast_cold (ff, 1.32 V, 125 and -40 C, bcs passives). At fast_cold the bandwidth bench found its -3 dB point inside the sweep this time; where it finds none, its figure is the sweep's end (3.0 GHz), flagged by bw_limited.
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 9eacf46 (46 minutes on 8 cores, over the 45-minute bound, see Design failures). The Source column says where each figure comes from: extracted (the drawn quad and TIA extracted, the rest schematic), schematic (the whole-macro transients), model (the fitted Verilog-A model), RTL or routed (the sequencer). Rows marked own row are the design's own. An empty cell is a corner where the row is not run or where the run gave no value. The rows that miss their limit stand in `signoff/pending` with their reasons. The five sign-off corners are typ (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, -40 and 125 C, wcs passives) and fast_hot and fast_cold (ff, 1.32 V, 125 and -40 C, bcs passives). At fast_cold the bandwidth bench found its -3 dB point inside the sweep this time; where it finds none, its figure is the sweep's end (3.0 GHz), flagged by bw_limited.
 
 <!-- results begin -->
 <!-- Generated by doc/results.py from the sign-off run of .ci/run on a clean clone of commit 9eacf46. -->
