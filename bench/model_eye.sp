@@ -16,7 +16,7 @@ xloadp ifp lp if_load
 xloadn ifn ln if_load
 
 .save v(lp) v(ln)
-.tran 0.5p {stop} 0 1p
+.tran 0.5p {stop} 0 0.5p
 
 .control
 set num_threads=1

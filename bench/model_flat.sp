@@ -17,7 +17,7 @@ xloadn ifn ln if_load
 .control
 set num_threads=1
 * 100 ns for the coupling networks to settle, then a whole period of the 50 mhz grid
-tran 0.5p 120n 99n 1p
+tran 0.5p 120n 99n 0.5p
 let outp = (v(lp) - v(ln)) / 2
 let outn = -outp
 set wr_singlescale
