@@ -1,7 +1,9 @@
 gosmix model fit, quad and tia, gates driven around vg at eight rf tones, lo through its port and balun
 .include spice/gosmix_core.spice
 .include bench/environment.spice
-.option method=gear reltol=1e-4
+* on one mismatch sample at -40 c the direct newton attempt led gmin and source stepping astray,
+* so it is skipped, as in the mismatch bench
+.option method=gear reltol=1e-4 noopiter
 
 vdd vdd 0 {vdd}
 iref 0 iref 50u
