@@ -36,7 +36,7 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - serious
      - MIM and rhigh coupling into both IF pairs and into the follower gates.
      - iip3.iip3_dbm, iip3.lin_margin_mv
-     - yes
+     - IIP3 yes, two-tone linear margin no at slow_cold
    * - 5
      - Followers that stay on while clamped fight the clamp and leave the pins hundreds of mV off.
      - serious
