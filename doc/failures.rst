@@ -105,7 +105,7 @@ MIM capacitor clipped at 30 um
 Sign-off run over the CI time bound
    CI took 54 minutes, 437 CPU-minutes in all. A whole-macro transient costs 0.2 to 0.27 CPU-seconds per simulated nanosecond, nine tenths of it in the sequencer's 556 devices under the 100 MHz clock, and each wake-up run lasted 3.7 us on the extracted core (16 to 30 CPU-minutes). The macro benches now take their settled levels from a 400 ns run of the core alone and end 0.5 us after READY, they run the core's schematic, and the noise bench runs its gain and noise decks apart instead of one deck holding both cores. A wake-up run at typical fell from 15.8 to 4.5 CPU-minutes with the same figures.
    The clean-clone CI run of commit 9eacf46 took 46 minutes, over the 45-minute bound. Its start-up runs, which now charge the loads from 0.3 to 0.75 us after the ramp instead of waiting out a 2 us power-on delay, cost about 14 CPU-minutes each and were scheduled last, so the cold start with PD low ended the run alone. The start-up and cold-start runs now stop 1.5 us after release instead of 2.3 us, which takes about 4 CPU-minutes from each.
-   The clean-clone CI run of commit 150f41c, with those shorter start-up runs, the model bench, the sequencer's two benches, three more planted faults and the signal benches at a 0.5 ps step, took 29 minutes (1757 s) with an empty HOME: 19 minutes for the rows and 10 for the planted faults.
+   The clean-clone CI run of commit 150f41c, with those shorter start-up runs, the model bench, the sequencer's two benches, three more planted faults and the signal benches at a 0.5 ps step, took 29 minutes (1757 s) with an empty HOME: 19 minutes for the rows and 10 for the planted faults. The run of commit 1df80e8, which adds the quad block's operating-point option and the documents, took 28 minutes 41 seconds (1721 s).
 
 Quad out of the linear region under two tones at slow_cold
    At the peaks of two -25 dBm tones the gate swing lowers vdss below the LO swing at the drains, and the least margin is -27 mV at slow_cold (iip3.lin_margin_mv, extracted core). The overdrive is set by the replica of a quad device in the bias cell. Three widths of that replica were run at slow_cold with the extracted core, against the idle current of mismatch sample 63 at -40 C, the worst of the 200 samples (1.0 um from the sign-off run of fdad256, the others from runs of commit cd0d05e with the width changed):
