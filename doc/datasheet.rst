@@ -537,7 +537,7 @@ The behavioural model (model/gosmix.va, module gosmix_va, pins rf, lo, pd, ready
      - output level and output resistance into the external loads
      - if_level, rout
 
-The model bench fits every parameter at the corner from block simulations of the transistor netlist that the other benches use. An AC run of the RF input, loaded by the quad's gates, gives the port resistance and the tank. A 4 ns transient with the gates driven at eight RF tones around vg, and the LO through its port and balun, gives the drain swing, the LO port resistance and the quad and TIA's transimpedance from 0.5 to 4 GHz, to which the TIA's poles are fitted. An AC run from the TIA outputs into the pin loads gives the IF chain's response and output resistance, and a two-tone transient of the IF chain at the TIA output level of the IIP3 bench's tones gives the cubic term. The third-order products of the quad and TIA alone were about 20 dB below those at the pins in an exploratory run at typical, so the cubic term sits in the IF chain. A fit whose error exceeds 0.3 dB, or a block run whose operating point falls back to a transient one, fails the bench. The model then runs in the conversion bench's conditions and is measured with the conversion bench's code, and the transistor conversion bench runs in the same command. model.cg_err_db is the difference of the two conversion gains. The model decks use the transistor decks' solver settings (gear, 1 ps largest step), so both carry the same discretisation error.
+The model bench fits every parameter at the corner from block simulations of the transistor netlist that the other benches use. An AC run of the RF input, loaded by the quad's gates, gives the port resistance and the tank. A 4 ns transient with the gates driven at eight RF tones around vg, and the LO through its port and balun, gives the drain swing, the LO port resistance and the quad and TIA's transimpedance from 0.5 to 4 GHz, to which the TIA's poles are fitted. An AC run from the TIA outputs into the pin loads gives the IF chain's response and output resistance, and a two-tone transient of the IF chain at the TIA output level of the IIP3 bench's tones gives the cubic term. The third-order products of the quad and TIA alone were about 20 dB below those at the pins in an exploratory run at typical, so the cubic term sits in the IF chain. A fit whose error exceeds 0.3 dB, or a block run whose operating point falls back to a transient one, fails the bench. The model then runs in the conversion bench's conditions and is measured with the conversion bench's code, and the transistor conversion bench runs in the same command. model.cg_err_db is the difference of the two conversion gains. The model decks use the transistor decks' solver settings (gear, reltol 1e-4, 0.5 ps largest step in the signal runs), so both carry the same discretisation error.
 
 The model's figures in the characteristics table (model.cg_err_db and model.cg_db) come from that fit at each corner. In the sign-off run named there the model agreed with the transistors within 0.26 dB at every corner, and a model bench run takes about 5.5 CPU-minutes, most of it in the transistor conversion bench. The model's IIP3 holds only the IF chain's distortion and differed from the transistors' by -0.4 to +2.5 dB over the corners in runs of commit 47bccaa (fast_hot largest), so IIP3 is judged on transistors alone.
 
@@ -549,12 +549,12 @@ Three records run on the model outside CI. Each names its commit in its own docu
    * - Record
      - Make target
      - Result (model)
-   * - IF flatness, 50 MHz to 2 GHz at every corner (document IF flatness of the model, commit 47bccaa)
+   * - IF flatness, 50 MHz to 2 GHz at every corner (document IF flatness of the model, commit 150f41c)
      - ``make flatness``
-     - gain at 500 MHz from 5.61 dB (fast_cold) to 9.24 dB (typ); peaking above the 100 MHz gain from 1.6 dB (slow corners) to 6.2 dB (fast_cold, at 1.35 GHz)
-   * - BPSK eye, 500 Mbaud PRBS7 on a carrier 1 GHz above the LO, -30 dBm, demodulated at the pins (document BPSK eye on the model, commit 47bccaa)
+     - gain at 500 MHz from 5.43 dB (fast_cold) to 9.37 dB (typ), peaking above the 100 MHz gain from 1.75 dB (slow corners) to 6.29 dB (fast_cold, near 1.45 GHz)
+   * - BPSK eye, 500 Mbaud PRBS7 on a carrier 1 GHz above the LO, -30 dBm, demodulated at the pins (document BPSK eye on the model, commit e7befb3, whose circuits and benches are those of 150f41c)
      - ``make eye``
-     - eye opening 0.915 of the level distance at typical, sampled 438 ps into the symbol
+     - eye opening 0.921 of the level distance at typical, sampled 438 ps into the symbol
    * - Gain yield, 100 mismatch samples at 1.08 V, -40 and 125 C, each fitted from its own block runs (document Conversion-gain yield of the model, commit 1aec329)
      - ``make yield``
      - 200 of 200 samples at or above +3 dB, least 4.06 dB (-40 C, sample 21)
