@@ -555,9 +555,9 @@ Three records run on the model outside CI. Each names its commit in its own docu
    * - BPSK eye, 500 Mbaud PRBS7 on a carrier 1 GHz above the LO, -30 dBm, demodulated at the pins (document BPSK eye on the model, commit e7befb3, whose circuits and benches are those of 150f41c)
      - ``make eye``
      - eye opening 0.921 of the level distance at typical, sampled 438 ps into the symbol
-   * - Gain yield, 100 mismatch samples at 1.08 V, -40 and 125 C, each fitted from its own block runs (document Conversion-gain yield of the model, commit 1aec329)
+   * - Gain yield, 100 mismatch samples at 1.08 V, -40 and 125 C, each fitted from its own block runs (document Conversion-gain yield of the model, commit ccdc2f8)
      - ``make yield``
-     - 200 of 200 samples at or above +3 dB, least 4.06 dB (-40 C, sample 21)
+     - 200 of 200 samples at or above +3 dB, least 4.22 dB (-40 C, sample 76)
 
 .. image:: eye.png
 
