@@ -221,4 +221,4 @@ OpenVAF built for the host processor
    OpenVAF targets the host processor by default, which the project does not allow for its builds. The Makefile passes --target_cpu generic.
 
 Model fit without an operating point on a mismatch sample
-   The first gain-yield run on commit 150f41c stopped on sample 43 at -40 C: the quad block of the model fit found no operating point by Newton, gmin or source stepping, and ngspice fell back to a transient operating point, which the model bench refuses. signoff writes no values once a sample's run fails, so that run left no record. Skipping the direct Newton attempt (noopiter), as the mismatch bench does, let dynamic gmin stepping converge on that sample in a run of the deck alone, and the quad block's deck now does so. The yield was run again afterwards.
+   The first gain-yield run on commit 150f41c stopped on sample 43 at -40 C: the quad block of the model fit found no operating point by Newton, gmin or source stepping, and ngspice fell back to a transient operating point, which the model bench refuses. signoff writes no values once a sample's run fails, so that run left no record. Skipping the direct Newton attempt (noopiter), as the mismatch bench does, let dynamic gmin stepping converge on that sample in a run of the deck alone, and the quad block's deck now does so. The yield run on commit ccdc2f8 then gave a value on all 200 samples, sample 43 at -40 C included (6.43 dB).
