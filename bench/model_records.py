@@ -44,7 +44,6 @@ YIELD_LIMIT = 3.0
 YIELD_AT = {"vdd": 1.08, "temp": [-40, 125]}
 
 
-
 def save_plot(figure, axis, xlabel, ylabel, title, name):
     axis.set_xlabel(xlabel)
     axis.set_ylabel(ylabel)
@@ -52,6 +51,7 @@ def save_plot(figure, axis, xlabel, ylabel, title, name):
     figure.tight_layout()
     figure.savefig(DOC / name, dpi=100)
     plt.close(figure)
+
 
 def source():
     """The commit of the tree, marked when tracked files differ from it."""

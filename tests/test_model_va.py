@@ -45,7 +45,8 @@ def run(tmp_path, values, edit=None):
     if not OSDI.exists():
         pytest.fail("build/model/gosmix.osdi is missing, run make")
     text = deck_text(ROOT / "bench" / "model_conv.sp", fit.card(values, OSDI) + ".param vdd=1.2\n", "")
-    # steps ten times finer than the bench's, whose solver loses a few tenths of a decibel at 28 GHz
+    # a tenth of the bench's print step and a fifth of its largest step, since the bench's solver
+    # loses up to a few tenths of a decibel at 28 GHz
     text = text.replace("tran 0.5p 12n 0 0.5p", "tran 0.05p 12n 0 0.1p")
     assert "tran 0.05p" in text
     simulate(edit(text) if edit else text, tmp_path, "model_conv")
