@@ -1,30 +1,60 @@
 module gosmix_seq #(
-  parameter int SETTLE_CYCLES = 15,
-  parameter int HOLD_CYCLES = 8
+  parameter int BUF_CYCLES = 6,
+  parameter int OK_CYCLES = 3,
+  parameter int COLD_CYCLES = 400,
+  parameter int HOLD_CYCLES = 4
 ) (
   input  logic clk,
   input  logic pd,
   input  logic por,
   input  logic cm_ok,
   output logic bias_en,
+  output logic buf_en,
   output logic clamp_en,
   output logic ready
 );
 
-  localparam int COUNT_BITS = $clog2(SETTLE_CYCLES > HOLD_CYCLES ? SETTLE_CYCLES : HOLD_CYCLES);
+  // The shared counter is a 9-bit LFSR (x^9 + x^5 + 1, XNOR feedback) rather
+  // than a binary counter. It needs no carry chain, which saves about 120
+  // transistors in the whole-macro transients. From zero it steps through 511
+  // states, so the follower delay and the cold wait together must fit in 511.
+  localparam int PERIOD = 511;
+
+  // the run keeps the samples before the current one
+  localparam int RUN_BITS = OK_CYCLES - 1;
+
+  if (BUF_CYCLES < 1 || OK_CYCLES < 2 || COLD_CYCLES < 1 || HOLD_CYCLES < 1 ||
+      BUF_CYCLES + COLD_CYCLES > PERIOD || HOLD_CYCLES > PERIOD)
+    $error("gosmix_seq: cycle counts out of range");
+
+  function automatic logic [8:0] step(logic [8:0] state);
+    return {state[7:0], state[8] ~^ state[4]};
+  endfunction
+
+  function automatic logic [8:0] after(int steps);
+    logic [8:0] state;
+    state = '0;
+    for (int i = 0; i < steps; i++) state = step(state);
+    return state;
+  endfunction
 
   logic awake;
   logic [1:0] release_sync;
   logic [1:0] cm_sync;
+  logic [RUN_BITS-1:0] cm_run;
   logic sync_clk;
   logic state_clk;
   logic bias_state;
+  logic buf_state;
   logic clamp_state;
   logic ready_state;
-  logic [COUNT_BITS-1:0] count;
-  logic settled;
-  logic held;
+  logic warm;
+  logic [8:0] count;
+  logic buf_due;
+  logic cold_end;
+  logic cm_steady;
   logic release_clamp;
+  logic held;
   logic final_state;
 
   assign awake = ~(pd | por);
@@ -57,36 +87,61 @@ module gosmix_seq #(
       cm_sync <= {cm_sync[0], cm_ok};
     end
 
-  // terminal counts
-  assign settled = count == COUNT_BITS'(SETTLE_CYCLES - 1);
-  assign held = count == COUNT_BITS'(HOLD_CYCLES - 1);
-  assign release_clamp = clamp_state & bias_state & settled & cm_sync[1];
-  assign final_state = ready_state & bias_state & ~clamp_state & held;
+  // phase ends
+  assign buf_due = bias_state & ~buf_state & (count == after(BUF_CYCLES - 1));
+  assign cold_end = count == after(BUF_CYCLES + COLD_CYCLES - 1);
+  assign cm_steady = cm_sync[1] & (&cm_run);
+  assign release_clamp = clamp_state & buf_state & cm_steady & (warm | cold_end);
+  assign held = count == after(HOLD_CYCLES - 1);
+  assign final_state = ready_state & bias_state & buf_state & ~clamp_state & held;
 
   // state registers
+  // The counter runs from bias_en through the follower delay and the cold
+  // wait, and again from the clamp release to the hold end, where it stops.
+  // It wraps while the clamp waits for cm_ok, which is harmless because warm
+  // holds the end of the cold wait.
   always_ff @(posedge state_clk or negedge awake)
     if (!awake) begin
       bias_state <= 1'b0;
+      buf_state <= 1'b0;
       clamp_state <= 1'b1;
       ready_state <= 1'b0;
+      cm_run <= '0;
       count <= '0;
     end else begin
       bias_state <= release_sync[1];
 
       if (!bias_state || release_clamp)
         count <= '0;
-      else if (clamp_state ? !settled : !held)
-        count <= count + 1'b1;
+      else if (clamp_state || !held)
+        count <= step(count);
+
+      if (buf_due)
+        buf_state <= 1'b1;
+
+      cm_run <= buf_state ? RUN_BITS'({cm_run, cm_sync[1]}) : '0;
 
       if (release_clamp)
         clamp_state <= 1'b0;
 
-      ready_state <= bias_state & ~clamp_state & held;
+      ready_state <= buf_state & ~clamp_state & held;
     end
 
-  // outputs forced while asleep
+  // cold start flag
+  // Only por clears it. A PD during the cold wait leaves it cleared, so the
+  // next wake waits the whole count again.
+  always_ff @(posedge state_clk or posedge por)
+    if (por)
+      warm <= 1'b0;
+    else if (buf_state && clamp_state && cold_end)
+      warm <= 1'b1;
+
+  // outputs
+  // Each output is gated by the one before it as well as by PD and por, so a
+  // reset pulse that clears only some flops cannot break the order.
   assign bias_en = bias_state & awake;
-  assign clamp_en = clamp_state | ~awake;
-  assign ready = ready_state & awake;
+  assign buf_en = buf_state & bias_en;
+  assign clamp_en = clamp_state | ~buf_en;
+  assign ready = ready_state & ~clamp_en;
 
 endmodule

@@ -2,19 +2,34 @@
 
 module gosmix_seq_tb;
 
-  localparam int SETTLE_CYCLES = 15;
-  localparam int HOLD_CYCLES = 8;
+  localparam int BUF_CYCLES = 6;
+  localparam int OK_CYCLES = 3;
+  localparam int COLD_CYCLES = 400;
+  localparam int HOLD_CYCLES = 4;
   localparam realtime PERIOD = 10.0;
 
   // bias_en rises at the third clock edge after release: two synchroniser flops and the bias register
   localparam int BIAS_EDGE = 3;
+  localparam int BUF_EDGE = BIAS_EDGE + BUF_CYCLES;
+  localparam int COLD_EDGE = BUF_EDGE + COLD_CYCLES;
+
+  // cm_ok passes two synchroniser flops before the run counts it
+  localparam int CM_SYNC_EDGES = 2;
 
   // core settling times, kept off the clock grid so that cm_ok never moves at an edge
+  localparam realtime SETTLE_EARLY = 23.3;
   localparam realtime SETTLE_SHORT = 87.3;
   localparam realtime SETTLE_LONG = 412.7;
+  localparam realtime SETTLE_LATE = 9427.3;
   localparam realtime NEVER = -1.0;
 
-  localparam int READY_TIMEOUT = 150;
+  // offset of a scripted cm_ok change after its clock edge
+  localparam realtime CM_STEP = 3.3;
+
+  // the counter in the RTL repeats after this many states
+  localparam int COUNTER_PERIOD = 511;
+
+  localparam int READY_TIMEOUT = 1200;
   localparam int REPORT_LIMIT = 40;
 
   logic clk;
@@ -22,11 +37,14 @@ module gosmix_seq_tb;
   logic por;
   logic cm_ok;
   logic bias_en;
+  logic buf_en;
   logic clamp_en;
   logic ready;
 
   gosmix_seq #(
-    .SETTLE_CYCLES(SETTLE_CYCLES),
+    .BUF_CYCLES(BUF_CYCLES),
+    .OK_CYCLES(OK_CYCLES),
+    .COLD_CYCLES(COLD_CYCLES),
     .HOLD_CYCLES(HOLD_CYCLES)
   ) dut (
     .clk(clk),
@@ -34,6 +52,7 @@ module gosmix_seq_tb;
     .por(por),
     .cm_ok(cm_ok),
     .bias_en(bias_en),
+    .buf_en(buf_en),
     .clamp_en(clamp_en),
     .ready(ready)
   );
@@ -51,8 +70,8 @@ module gosmix_seq_tb;
     failures++;
     case_failures++;
     if (failures <= REPORT_LIMIT)
-      $display("FAIL %0.3f ns, case %s: %s (pd %b por %b cm_ok %b bias_en %b clamp_en %b ready %b)",
-               $realtime, case_name, what, pd, por, cm_ok, bias_en, clamp_en, ready);
+      $display("FAIL %0.3f ns, case %s: %s (pd %b por %b cm_ok %b bias_en %b buf_en %b clamp_en %b ready %b)",
+               $realtime, case_name, what, pd, por, cm_ok, bias_en, buf_en, clamp_en, ready);
     else if (failures == REPORT_LIMIT + 1)
       $display("further failures counted, not printed");
   endfunction
@@ -60,6 +79,8 @@ module gosmix_seq_tb;
   // reference model
   int edges;
   int clamp_edge;
+  int run;
+  bit warm;
   logic cm_last;
   logic cm_before_last;
   realtime last_edge = -1.0;
@@ -72,30 +93,31 @@ module gosmix_seq_tb;
   function automatic void model_sleep();
     edges = 0;
     clamp_edge = 0;
+    run = 0;
     cm_last = 1'b0;
     cm_before_last = 1'b0;
   endfunction
 
-  // cm_ok passes its own two-flop synchroniser, so the clamp may fall at an edge
-  // only when cm_ok was high two edges before it
+  // the sample that reaches the run at an edge is cm_ok as it was two edges before
   function automatic void model_edge();
     if (asleep()) begin
       model_sleep();
       return;
     end
     edges++;
-    if (clamp_edge == 0 && edges >= BIAS_EDGE + SETTLE_CYCLES && cm_before_last === 1'b1)
-      clamp_edge = edges;
+    if (edges > BUF_EDGE) run = cm_before_last === 1'b1 ? run + 1 : 0;
+    if (clamp_edge == 0 && run >= OK_CYCLES && (warm || edges >= COLD_EDGE)) clamp_edge = edges;
+    if (edges == COLD_EDGE) warm = 1'b1;
     cm_before_last = cm_last;
     cm_last = cm_ok;
   endfunction
 
-  typedef enum int {SYNCHRONISER, SETTLE_COUNT, CM_OK_WAIT, HOLD_COUNT, FINAL} phase_t;
+  typedef enum int {SYNCHRONISER, FOLLOWER_DELAY, COLD_WAIT, CM_OK_RUN, HOLD_COUNT, FINAL} phase_t;
 
   function automatic phase_t phase();
     if (edges < BIAS_EDGE) return SYNCHRONISER;
-    if (edges < BIAS_EDGE + SETTLE_CYCLES) return SETTLE_COUNT;
-    if (clamp_edge == 0) return CM_OK_WAIT;
+    if (edges < BUF_EDGE) return FOLLOWER_DELAY;
+    if (clamp_edge == 0) return !warm && edges < COLD_EDGE ? COLD_WAIT : CM_OK_RUN;
     if (edges < clamp_edge + HOLD_CYCLES) return HOLD_COUNT;
     return FINAL;
   endfunction
@@ -144,29 +166,37 @@ module gosmix_seq_tb;
   // checks, 1 ps after every event so that the outputs have settled
   task automatic check_outputs();
     logic want_bias;
+    logic want_buf;
     logic want_clamp;
     logic want_ready;
 
     #1ps;
     checks++;
     // $isunknown of a concatenation returns 1 in Icarus 13 even when every bit is known
-    if ((^{bias_en, clamp_en, ready}) === 1'bx) begin
+    if ((^{bias_en, buf_en, clamp_en, ready}) === 1'bx) begin
       unknown_outputs++;
       fail("unknown output");
     end
     if (asleep()) begin
-      if (bias_en !== 1'b0 || clamp_en !== 1'b1 || ready !== 1'b0)
+      if (bias_en !== 1'b0 || buf_en !== 1'b0 || clamp_en !== 1'b1 || ready !== 1'b0)
         fail("PD or por does not force the outputs at once");
       return;
     end
-    if (ready === 1'b1 && (bias_en !== 1'b1 || clamp_en !== 1'b0))
-      fail("READY high while bias_en is low or clamp_en is high");
+    if (buf_en === 1'b1 && bias_en !== 1'b1)
+      fail("buf_en high while bias_en is low");
+    if (clamp_en === 1'b0 && buf_en !== 1'b1)
+      fail("clamp_en low while buf_en is low");
+    if (ready === 1'b1 && (bias_en !== 1'b1 || buf_en !== 1'b1 || clamp_en !== 1'b0))
+      fail("READY high while bias_en or buf_en is low or clamp_en is high");
 
     want_bias = edges >= BIAS_EDGE;
+    want_buf = edges >= BUF_EDGE;
     want_clamp = clamp_edge == 0;
     want_ready = clamp_edge != 0 && edges >= clamp_edge + HOLD_CYCLES;
     if (bias_en !== want_bias)
       fail($sformatf("bias_en is %b, %0d edges after release", bias_en, edges));
+    if (buf_en !== want_buf)
+      fail($sformatf("buf_en is %b, %0d edges after release", buf_en, edges));
     if (clamp_en !== want_clamp)
       fail($sformatf("clamp_en is %b, %0d edges after release, model clamp edge %0d (0 for none)", clamp_en,
                      edges, clamp_edge));
@@ -175,21 +205,36 @@ module gosmix_seq_tb;
                      clamp_edge));
   endtask
 
-  always @(posedge clk, pd, por, bias_en, clamp_en, ready)
+  always @(posedge clk, pd, por, bias_en, buf_en, clamp_en, ready)
     fork
       check_outputs();
     join_none
 
-  always @(bias_en, clamp_en, ready)
+  always @(bias_en, buf_en, clamp_en, ready)
     if ($realtime > 0.0 && $realtime != last_edge && $realtime != last_drive)
       fail("output moved away from a clock edge or a PD or por change");
 
-  always @(posedge ready) ready_rises++;
+  // edges of the last clamp release and READY rise, for the cases that know them
+  int clamp_fall_edge;
+  int ready_rise_edge;
+
+  always @(negedge clamp_en)
+    if (!asleep()) clamp_fall_edge = edges;
+
+  always @(posedge ready) begin
+    ready_rises++;
+    ready_rise_edge = edges;
+  end
 
   // stimulus helpers
   task automatic drive(logic pd_level, logic por_level);
     last_drive = $realtime;
     if (pd_level || por_level) model_sleep();
+    if (por_level) warm = 1'b0;
+    if (!pd_level && !por_level) begin
+      clamp_fall_edge = 0;
+      ready_rise_edge = 0;
+    end
     pd = pd_level;
     por = por_level;
   endtask
@@ -208,11 +253,22 @@ module gosmix_seq_tb;
     #(width);
   endtask
 
+  // the flag is internal, so it is looked at directly while por holds it
+  task automatic power_on_reset(logic pd_level, realtime width);
+    drive(pd_level, 1'b1);
+    #(width);
+    if (dut.warm !== 1'b0) fail("por did not clear the cold-start flag");
+  endtask
+
   // release at an offset after a rising clock edge
   task automatic release_after_edge(realtime offset);
     @(posedge clk);
     #(offset);
     drive(1'b0, 1'b0);
+  endtask
+
+  task automatic wait_edge(int edge_number);
+    while (edges < edge_number) @(posedge clk);
   endtask
 
   task automatic expect_ready(string what);
@@ -229,6 +285,26 @@ module gosmix_seq_tb;
     if (ready !== 1'b1) fail({"READY did not stay high after ", what});
   endtask
 
+  // edges worked out by hand, apart from the model
+  task automatic expect_edges(int clamp_at, int ready_at);
+    if (clamp_fall_edge != clamp_at)
+      fail($sformatf("clamp released at edge %0d, expected %0d", clamp_fall_edge, clamp_at));
+    if (ready_rise_edge != ready_at)
+      fail($sformatf("READY rose at edge %0d, expected %0d", ready_rise_edge, ready_at));
+  endtask
+
+  // One level a cycle, each set just after its edge and sampled at the next
+  // edge. The run then sees the level of character k at edge
+  // start_edge + k + 1 + CM_SYNC_EDGES.
+  task automatic cm_pattern(int start_edge, string levels);
+    wait_edge(start_edge);
+    for (int i = 0; i < levels.len(); i++) begin
+      #(CM_STEP);
+      cm_ok = levels[i] == "1";
+      @(posedge clk);
+    end
+  endtask
+
   task automatic pulse(realtime width);
     drive(1'b1, 1'b0);
     #(width);
@@ -236,13 +312,13 @@ module gosmix_seq_tb;
   endtask
 
   // cases
-  int pulse_edges[13] = '{1, 2, 3, 9, 17, 18, 31, 46, 47, 51, 54, 55, 64};
+  int pulse_edges[14] = '{1, 2, 3, 8, 9, 10, 31, 47, 48, 49, 51, 52, 53, 64};
   realtime pulse_offsets[6] = '{0.02, 3.1, 4.98, 5.02, 7.3, 9.96};
   realtime pulse_widths[3] = '{0.03, 1.7, 9.2};
   realtime edge_offsets[6] = '{-1.0, -0.1, -0.01, 0.01, 0.1, 1.0};
 
   initial begin
-    bit [4:0] phases_seen;
+    bit [5:0] phases_seen;
     phase_t pulse_phase;
     int rises;
 
@@ -252,16 +328,18 @@ module gosmix_seq_tb;
     check_outputs();
     #800.0;
     supply_low = 1'b0;
-    #203.3;
+    power_on_reset(1'b0, 203.3);
     drive(1'b0, 1'b0);
     expect_ready("the power-on reset");
+    expect_edges(COLD_EDGE, COLD_EDGE + HOLD_CYCLES);
 
-    begin_case("wake from steady power-down, counter last", SETTLE_SHORT);
+    begin_case("wake from steady power-down, cm_ok before buf_en", SETTLE_EARLY);
     steady_power_down(500.0);
     release_after_edge(3.3);
     expect_ready("release");
+    expect_edges(BUF_EDGE + OK_CYCLES, BUF_EDGE + OK_CYCLES + HOLD_CYCLES);
 
-    begin_case("wake from steady power-down, cm_ok last", SETTLE_LONG);
+    begin_case("wake from steady power-down, cm_ok after buf_en", SETTLE_LONG);
     steady_power_down(500.0);
     release_after_edge(6.1);
     expect_ready("release");
@@ -288,17 +366,32 @@ module gosmix_seq_tb;
           expect_ready($sformatf("a %0.2f ns pulse %0.2f ns after edge %0d (%s)", pulse_widths[k],
                                  pulse_offsets[j], pulse_edges[i], pulse_phase.name()));
         end
-    if (phases_seen != '1) fail($sformatf("the pulses met only phases %b", phases_seen));
+    if (phases_seen != ~(6'b1 << COLD_WAIT)) fail($sformatf("the pulses met only phases %b", phases_seen));
 
     begin_case("PD during the wait for cm_ok", SETTLE_LONG);
     steady_power_down(100.0);
     release_after_edge(4.4);
-    repeat (BIAS_EDGE + SETTLE_CYCLES + 10) @(posedge clk);
+    wait_edge(BUF_EDGE + 20);
     #1.3;
-    if (phase() != CM_OK_WAIT) fail("PD came outside the wait for cm_ok");
+    if (phase() != CM_OK_RUN) fail("PD came outside the wait for cm_ok");
     steady_power_down(203.1);
     drive(1'b0, 1'b0);
     expect_ready("PD during the wait for cm_ok");
+
+    begin_case("cm_ok chatters in runs shorter than OK_CYCLES", NEVER);
+    steady_power_down(100.0);
+    release_after_edge(5.7);
+    cm_pattern(BUF_EDGE, "101101100111");
+    expect_ready("a run after the chatter");
+    expect_edges(BUF_EDGE + 11 + 1 + CM_SYNC_EDGES, BUF_EDGE + 11 + 1 + CM_SYNC_EDGES + HOLD_CYCLES);
+
+    // the samples before buf_en would complete a run at edge BUF_EDGE + 1 if they counted
+    begin_case("cm_ok high before buf_en, dropping in the run", NEVER);
+    steady_power_down(100.0);
+    release_after_edge(2.2);
+    cm_pattern(BUF_EDGE - 4, "1111011111");
+    expect_ready("a run after the drop");
+    expect_edges(BUF_EDGE + 6, BUF_EDGE + 6 + HOLD_CYCLES);
 
     begin_case("cm_ok slow to fall", SETTLE_SHORT);
     cm_fall = 30.0;
@@ -313,25 +406,84 @@ module gosmix_seq_tb;
     steady_power_down(100.0);
     rises = ready_rises;
     release_after_edge(1.9);
-    repeat (400) @(posedge clk);
+    repeat (1200) @(posedge clk);
     #2;
     if (ready_rises != rises || ready !== 1'b0) fail("READY rose without cm_ok");
-    if (bias_en !== 1'b1 || clamp_en !== 1'b1) fail("the sequencer left the wait for cm_ok");
+    if (bias_en !== 1'b1 || buf_en !== 1'b1 || clamp_en !== 1'b1) fail("the sequencer left the wait for cm_ok");
 
     begin_case("supply dip with PD low", SETTLE_SHORT);
     steady_power_down(100.0);
     release_after_edge(8.2);
     expect_ready("release");
-    drive(1'b0, 1'b1);
-    #317.7;
+    power_on_reset(1'b0, 317.7);
     drive(1'b0, 1'b0);
     expect_ready("the power-on reset");
+    expect_edges(COLD_EDGE, COLD_EDGE + HOLD_CYCLES);
 
     begin_case("PD during READY", SETTLE_SHORT);
     #3.7;
     steady_power_down(250.0);
     drive(1'b0, 1'b0);
     expect_ready("release");
+    if (clamp_fall_edge >= COLD_EDGE) fail("the wake after a cold start waited again");
+
+    begin_case("supply dip during power-down", SETTLE_SHORT);
+    steady_power_down(100.0);
+    power_on_reset(1'b1, 150.0);
+    steady_power_down(100.0);
+    release_after_edge(3.9);
+    expect_ready("release");
+    expect_edges(COLD_EDGE, COLD_EDGE + HOLD_CYCLES);
+
+    begin_case("PD during the cold wait", SETTLE_SHORT);
+    power_on_reset(1'b0, 100.0);
+    steady_power_down(100.0);
+    release_after_edge(4.4);
+    wait_edge(BUF_EDGE + 200);
+    #1.3;
+    if (phase() != COLD_WAIT) fail("PD came outside the cold wait");
+    steady_power_down(203.1);
+    drive(1'b0, 1'b0);
+    expect_ready("PD during the cold wait");
+    expect_edges(COLD_EDGE, COLD_EDGE + HOLD_CYCLES);
+
+    begin_case("PD in the last cycle of the cold wait", SETTLE_SHORT);
+    power_on_reset(1'b0, 100.0);
+    release_after_edge(6.6);
+    wait_edge(COLD_EDGE - 1);
+    #8.7;
+    if (phase() != COLD_WAIT) fail("PD came outside the cold wait");
+    steady_power_down(100.0);
+    release_after_edge(1.1);
+    expect_ready("PD in the last cycle of the cold wait");
+    expect_edges(COLD_EDGE, COLD_EDGE + HOLD_CYCLES);
+
+    begin_case("PD after the cold wait, before cm_ok", NEVER);
+    power_on_reset(1'b0, 100.0);
+    release_after_edge(6.6);
+    wait_edge(COLD_EDGE);
+    #0.5;
+    if (phase() != CM_OK_RUN) fail("PD came outside the wait for cm_ok");
+    steady_power_down(100.0);
+    cm_settle = SETTLE_EARLY;
+    release_after_edge(3.3);
+    expect_ready("PD after the cold wait");
+    expect_edges(BUF_EDGE + OK_CYCLES, BUF_EDGE + OK_CYCLES + HOLD_CYCLES);
+
+    begin_case("cm_ok drops as the cold wait ends", NEVER);
+    power_on_reset(1'b0, 100.0);
+    release_after_edge(7.7);
+    cm_pattern(BUF_EDGE - 4, "1");
+    // the run sees the low at the last edge of the cold wait
+    cm_pattern(COLD_EDGE - 2 - CM_SYNC_EDGES, "01");
+    expect_ready("the cold wait");
+    expect_edges(COLD_EDGE + OK_CYCLES - 1, COLD_EDGE + OK_CYCLES - 1 + HOLD_CYCLES);
+
+    begin_case("cm_ok long after the cold wait", SETTLE_LATE);
+    power_on_reset(1'b0, 100.0);
+    release_after_edge(7.7);
+    expect_ready("the cold wait");
+    if (clamp_fall_edge <= COLD_EDGE + COUNTER_PERIOD) fail("cm_ok came before the counter's second cold end");
 
     $display("case %s: %0d failures", case_name, case_failures);
     $display("summary: cases %0d checks %0d failures %0d unknown_outputs %0d", cases, checks, failures,
