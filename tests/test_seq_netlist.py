@@ -11,7 +11,10 @@ KIT = (
     Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 )
-PORTS = ["clk", "pd", "por", "cm_ok", "bias_en", "clamp_en", "ready", "vdd", "vss"]
+PORTS = ["clk", "pd", "por", "cm_ok", "bias_en", "buf_en", "clamp_en", "ready", "vdd", "vss"]
+
+# the whole-macro transients simulate every one of these, and their run time grows with the count
+TRANSISTOR_LIMIT = 1000
 
 sys.path.insert(0, str(ROOT / "flow"))
 import seq_spice  # noqa: E402
@@ -61,6 +64,32 @@ def test_outputs_and_inputs_are_connected():
     used = [node for words in cells for node in words[1:-1]]
     for port in PORTS:
         assert port in used, f"port {port} reaches no cell"
+
+
+def kit_transistors():
+    devices = {}
+    cell = None
+    for line in KIT.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            cell = words[1]
+            devices[cell] = 0
+        elif words[0].lower() == ".ends":
+            cell = None
+        elif cell and any(word.lower() in ("sg13_lv_nmos", "sg13_lv_pmos") for word in words[1:]):
+            devices[cell] += 1
+    return devices
+
+
+def test_transistor_count():
+    kit_pins()
+    devices = kit_transistors()
+    cells = instances(netlist_lines())
+    assert all(devices[words[-1]] > 0 for words in cells)
+    total = sum(devices[words[-1]] for words in cells)
+    assert total <= TRANSISTOR_LIMIT, f"{total} transistors"
 
 
 def small_design(kind):

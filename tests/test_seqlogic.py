@@ -1,4 +1,5 @@
 import json
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,7 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 from gosmeas import MeasureError
 from gosmeas.logic import icarus_major, read_metrics, read_slacks, read_summary, route_violations, worst_slacks
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FAULT = ROOT / "tests" / "faults" / "seq_counter_free.patch"
 SIM = CASES / "seqsim"
 FLOW = CASES / "seqflow"
 
@@ -30,19 +33,24 @@ def test_icarus_version():
 
 def test_clean_summary():
     counts = read_summary(text(SIM / "clean.log"))
-    assert counts == {"cases": 10, "checks": 26554, "failures": 0, "unknown_outputs": 0}
+    assert counts == {"cases": 18, "checks": 34710, "failures": 0, "unknown_outputs": 0}
 
 
 def test_planted_fault_summary():
     counts = read_summary(text(SIM / "counter_free.log"))
-    assert counts["failures"] == 104
+    assert counts["failures"] == 2029
     assert counts["unknown_outputs"] == 0
 
 
+def test_planted_fault_applies():
+    result = subprocess.run(["git", "apply", "--check", str(FAULT)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+
 def test_unknown_outputs_kept_apart_from_failures():
-    counts = read_summary(text(SIM / "clamp_unreset.log"))
-    assert counts["failures"] == 137991
-    assert counts["unknown_outputs"] == 47770
+    counts = read_summary(text(SIM / "buf_unreset.log"))
+    assert counts["failures"] == 1314620
+    assert counts["unknown_outputs"] == 341448
 
 
 def test_missing_summary_fails():
@@ -58,14 +66,14 @@ def test_garbled_summary_fails():
 
 
 def test_second_summary_fails():
-    doubled = text(SIM / "clean.log") + "summary: cases 10 checks 26554 failures 0 unknown_outputs 0\n"
+    doubled = text(SIM / "clean.log") + "summary: cases 18 checks 34710 failures 0 unknown_outputs 0\n"
     with pytest.raises(MeasureError, match="more than one"):
         read_summary(doubled)
 
 
 def test_summary_against_case_lines():
     # a summary that drops failures the case lines counted
-    lowered = text(SIM / "counter_free.log").replace("failures 104 ", "failures 10 ")
+    lowered = text(SIM / "counter_free.log").replace("failures 2029 ", "failures 29 ")
     with pytest.raises(MeasureError, match="disagrees"):
         read_summary(lowered)
     missing_case = text(SIM / "clean.log").replace("case cm_ok never comes: 0 failures\n", "")
