@@ -1,6 +1,6 @@
 """Whole-macro transients with the sequencer as transistors and the drawn core's schematic.
 
-These runs hold 556 sequencer devices under a 100 MHz clock for microseconds, so the core
+These runs hold the sequencer's transistors under a 100 MHz clock for microseconds, so the core
 keeps its schematic here to bound a run's CPU time; the signal benches run its extraction.
 The reference core runs first, alone and active, for the supply current and IF common mode
 that the macro must settle to, so a macro run can end 0.5 us after READY.

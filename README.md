@@ -10,7 +10,7 @@ gosmix is a 28 GHz receive downconverter hard macro on IHP SG13G2. A single-ende
             vcm (lo centre tap)                                                        |
   ifp, ifn --[ifcm]-- clamp while clamp_en, follower bias after it, cm_ok              |
   iref --[bias]-- vg, vcm, vifcm, bias currents, supply headers      [por]-- por
-  clk, pd, por, cm_ok --[seq]-- bias_en, clamp_en, ready
+  clk, pd, por, cm_ok --[seq]-- bias_en, buf_en, clamp_en, ready
 ```
 
 ## Quick start
