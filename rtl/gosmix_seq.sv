@@ -1,5 +1,6 @@
 module gosmix_seq #(
   parameter int BUF_CYCLES = 6,
+  parameter int OVERLAP_CYCLES = 14,
   parameter int OK_CYCLES = 3,
   parameter int COLD_CYCLES = 400,
   parameter int HOLD_CYCLES = 4
@@ -23,7 +24,9 @@ module gosmix_seq #(
   // the run keeps the samples before the current one
   localparam int RUN_BITS = OK_CYCLES - 1;
 
-  if (BUF_CYCLES < 1 || OK_CYCLES < 2 || COLD_CYCLES < 1 || HOLD_CYCLES < 1 ||
+  // the cold wait must cover the overlap, because a cold start checks only its own end
+  if (BUF_CYCLES < 1 || OVERLAP_CYCLES < 1 || OK_CYCLES < 2 || COLD_CYCLES < 1 || HOLD_CYCLES < 1 ||
+      OVERLAP_CYCLES > COLD_CYCLES || BUF_CYCLES + OVERLAP_CYCLES > PERIOD ||
       BUF_CYCLES + COLD_CYCLES > PERIOD || HOLD_CYCLES > PERIOD)
     $error("gosmix_seq: cycle counts out of range");
 
@@ -51,7 +54,9 @@ module gosmix_seq #(
   logic warm;
   logic [8:0] count;
   logic buf_due;
+  logic overlap_end;
   logic cold_end;
+  logic wait_end;
   logic cm_steady;
   logic release_clamp;
   logic held;
@@ -89,17 +94,18 @@ module gosmix_seq #(
 
   // phase ends
   assign buf_due = bias_state & ~buf_state & (count == after(BUF_CYCLES - 1));
+  assign overlap_end = count == after(BUF_CYCLES + OVERLAP_CYCLES - 1);
   assign cold_end = count == after(BUF_CYCLES + COLD_CYCLES - 1);
+  assign wait_end = (warm & overlap_end) | cold_end;
   assign cm_steady = cm_sync[1] & (&cm_run);
-  assign release_clamp = clamp_state & buf_state & cm_steady & (warm | cold_end);
+  assign release_clamp = clamp_state & buf_state & cm_steady & wait_end;
   assign held = count == after(HOLD_CYCLES - 1);
   assign final_state = ready_state & bias_state & buf_state & ~clamp_state & held;
 
   // state registers
-  // The counter runs from bias_en through the follower delay and the cold
-  // wait, and again from the clamp release to the hold end, where it stops.
-  // It wraps while the clamp waits for cm_ok, which is harmless because warm
-  // holds the end of the cold wait.
+  // The counter stops at the end of the overlap, or of the cold wait on a
+  // cold start, until the clamp is released. Holding that state keeps
+  // wait_end true while cm_ok is awaited, so no flop has to remember it.
   always_ff @(posedge state_clk or negedge awake)
     if (!awake) begin
       bias_state <= 1'b0;
@@ -113,7 +119,7 @@ module gosmix_seq #(
 
       if (!bias_state || release_clamp)
         count <= '0;
-      else if (clamp_state || !held)
+      else if (clamp_state ? !wait_end : !held)
         count <= step(count);
 
       if (buf_due)

@@ -3,6 +3,7 @@
 module gosmix_seq_tb;
 
   localparam int BUF_CYCLES = 6;
+  localparam int OVERLAP_CYCLES = 14;
   localparam int OK_CYCLES = 3;
   localparam int COLD_CYCLES = 400;
   localparam int HOLD_CYCLES = 4;
@@ -11,6 +12,7 @@ module gosmix_seq_tb;
   // bias_en rises at the third clock edge after release: two synchroniser flops and the bias register
   localparam int BIAS_EDGE = 3;
   localparam int BUF_EDGE = BIAS_EDGE + BUF_CYCLES;
+  localparam int OVERLAP_EDGE = BUF_EDGE + OVERLAP_CYCLES;
   localparam int COLD_EDGE = BUF_EDGE + COLD_CYCLES;
 
   // cm_ok passes two synchroniser flops before the run counts it
@@ -43,6 +45,7 @@ module gosmix_seq_tb;
 
   gosmix_seq #(
     .BUF_CYCLES(BUF_CYCLES),
+    .OVERLAP_CYCLES(OVERLAP_CYCLES),
     .OK_CYCLES(OK_CYCLES),
     .COLD_CYCLES(COLD_CYCLES),
     .HOLD_CYCLES(HOLD_CYCLES)
@@ -106,18 +109,20 @@ module gosmix_seq_tb;
     end
     edges++;
     if (edges > BUF_EDGE) run = cm_before_last === 1'b1 ? run + 1 : 0;
-    if (clamp_edge == 0 && run >= OK_CYCLES && (warm || edges >= COLD_EDGE)) clamp_edge = edges;
+    if (clamp_edge == 0 && run >= OK_CYCLES && edges >= OVERLAP_EDGE && (warm || edges >= COLD_EDGE))
+      clamp_edge = edges;
     if (edges == COLD_EDGE) warm = 1'b1;
     cm_before_last = cm_last;
     cm_last = cm_ok;
   endfunction
 
-  typedef enum int {SYNCHRONISER, FOLLOWER_DELAY, COLD_WAIT, CM_OK_RUN, HOLD_COUNT, FINAL} phase_t;
+  typedef enum int {SYNCHRONISER, FOLLOWER_DELAY, OVERLAP, COLD_WAIT, CM_OK_RUN, HOLD_COUNT, FINAL} phase_t;
 
   function automatic phase_t phase();
     if (edges < BIAS_EDGE) return SYNCHRONISER;
     if (edges < BUF_EDGE) return FOLLOWER_DELAY;
-    if (clamp_edge == 0) return !warm && edges < COLD_EDGE ? COLD_WAIT : CM_OK_RUN;
+    if (clamp_edge == 0 && !warm && edges < COLD_EDGE) return COLD_WAIT;
+    if (clamp_edge == 0) return edges < OVERLAP_EDGE ? OVERLAP : CM_OK_RUN;
     if (edges < clamp_edge + HOLD_CYCLES) return HOLD_COUNT;
     return FINAL;
   endfunction
@@ -312,13 +317,13 @@ module gosmix_seq_tb;
   endtask
 
   // cases
-  int pulse_edges[14] = '{1, 2, 3, 8, 9, 10, 31, 47, 48, 49, 51, 52, 53, 64};
+  int pulse_edges[15] = '{1, 2, 3, 8, 9, 10, 22, 31, 47, 48, 49, 51, 52, 53, 64};
   realtime pulse_offsets[6] = '{0.02, 3.1, 4.98, 5.02, 7.3, 9.96};
   realtime pulse_widths[3] = '{0.03, 1.7, 9.2};
   realtime edge_offsets[6] = '{-1.0, -0.1, -0.01, 0.01, 0.1, 1.0};
 
   initial begin
-    bit [5:0] phases_seen;
+    bit [6:0] phases_seen;
     phase_t pulse_phase;
     int rises;
 
@@ -337,7 +342,7 @@ module gosmix_seq_tb;
     steady_power_down(500.0);
     release_after_edge(3.3);
     expect_ready("release");
-    expect_edges(BUF_EDGE + OK_CYCLES, BUF_EDGE + OK_CYCLES + HOLD_CYCLES);
+    expect_edges(OVERLAP_EDGE, OVERLAP_EDGE + HOLD_CYCLES);
 
     begin_case("wake from steady power-down, cm_ok after buf_en", SETTLE_LONG);
     steady_power_down(500.0);
@@ -366,7 +371,7 @@ module gosmix_seq_tb;
           expect_ready($sformatf("a %0.2f ns pulse %0.2f ns after edge %0d (%s)", pulse_widths[k],
                                  pulse_offsets[j], pulse_edges[i], pulse_phase.name()));
         end
-    if (phases_seen != ~(6'b1 << COLD_WAIT)) fail($sformatf("the pulses met only phases %b", phases_seen));
+    if (phases_seen != ~(7'b1 << COLD_WAIT)) fail($sformatf("the pulses met only phases %b", phases_seen));
 
     begin_case("PD during the wait for cm_ok", SETTLE_LONG);
     steady_power_down(100.0);
@@ -381,17 +386,34 @@ module gosmix_seq_tb;
     begin_case("cm_ok chatters in runs shorter than OK_CYCLES", NEVER);
     steady_power_down(100.0);
     release_after_edge(5.7);
-    cm_pattern(BUF_EDGE, "101101100111");
+    // the run sees the first level at the end of the overlap, so the overlap hides none of the chatter
+    cm_pattern(OVERLAP_EDGE - 1 - CM_SYNC_EDGES, "101101100111");
     expect_ready("a run after the chatter");
-    expect_edges(BUF_EDGE + 11 + 1 + CM_SYNC_EDGES, BUF_EDGE + 11 + 1 + CM_SYNC_EDGES + HOLD_CYCLES);
+    expect_edges(OVERLAP_EDGE + 11, OVERLAP_EDGE + 11 + HOLD_CYCLES);
 
-    // the samples before buf_en would complete a run at edge BUF_EDGE + 1 if they counted
+    // the run restarts after the drop and is complete again at edge BUF_EDGE + 6, inside the overlap
     begin_case("cm_ok high before buf_en, dropping in the run", NEVER);
     steady_power_down(100.0);
     release_after_edge(2.2);
     cm_pattern(BUF_EDGE - 4, "1111011111");
     expect_ready("a run after the drop");
-    expect_edges(BUF_EDGE + 6, BUF_EDGE + 6 + HOLD_CYCLES);
+    expect_edges(OVERLAP_EDGE, OVERLAP_EDGE + HOLD_CYCLES);
+
+    begin_case("cm_ok steady from buf_en", NEVER);
+    steady_power_down(100.0);
+    release_after_edge(4.9);
+    cm_pattern(BUF_EDGE, "1");
+    expect_ready("the overlap");
+    expect_edges(OVERLAP_EDGE, OVERLAP_EDGE + HOLD_CYCLES);
+
+    begin_case("cm_ok steady only after the overlap end", NEVER);
+    steady_power_down(100.0);
+    release_after_edge(6.4);
+    cm_pattern(BUF_EDGE - 4, "1");
+    // the run sees the low at the last edge of the overlap
+    cm_pattern(OVERLAP_EDGE - 1 - CM_SYNC_EDGES, "01");
+    expect_ready("the overlap");
+    expect_edges(OVERLAP_EDGE + OK_CYCLES, OVERLAP_EDGE + OK_CYCLES + HOLD_CYCLES);
 
     begin_case("cm_ok slow to fall", SETTLE_SHORT);
     cm_fall = 30.0;
@@ -468,7 +490,7 @@ module gosmix_seq_tb;
     cm_settle = SETTLE_EARLY;
     release_after_edge(3.3);
     expect_ready("PD after the cold wait");
-    expect_edges(BUF_EDGE + OK_CYCLES, BUF_EDGE + OK_CYCLES + HOLD_CYCLES);
+    expect_edges(OVERLAP_EDGE, OVERLAP_EDGE + HOLD_CYCLES);
 
     begin_case("cm_ok drops as the cold wait ends", NEVER);
     power_on_reset(1'b0, 100.0);
@@ -483,7 +505,8 @@ module gosmix_seq_tb;
     power_on_reset(1'b0, 100.0);
     release_after_edge(7.7);
     expect_ready("the cold wait");
-    if (clamp_fall_edge <= COLD_EDGE + COUNTER_PERIOD) fail("cm_ok came before the counter's second cold end");
+    if (clamp_fall_edge <= COLD_EDGE + COUNTER_PERIOD)
+      fail("cm_ok came within one counter period of the end of the cold wait");
 
     $display("case %s: %0d failures", case_name, case_failures);
     $display("summary: cases %0d checks %0d failures %0d unknown_outputs %0d", cases, checks, failures,
