@@ -33,12 +33,12 @@ def test_icarus_version():
 
 def test_clean_summary():
     counts = read_summary(text(SIM / "clean.log"))
-    assert counts == {"cases": 18, "checks": 34710, "failures": 0, "unknown_outputs": 0}
+    assert counts == {"cases": 20, "checks": 36756, "failures": 0, "unknown_outputs": 0}
 
 
 def test_planted_fault_summary():
     counts = read_summary(text(SIM / "counter_free.log"))
-    assert counts["failures"] == 2029
+    assert counts["failures"] == 2278
     assert counts["unknown_outputs"] == 0
 
 
@@ -49,8 +49,8 @@ def test_planted_fault_applies():
 
 def test_unknown_outputs_kept_apart_from_failures():
     counts = read_summary(text(SIM / "buf_unreset.log"))
-    assert counts["failures"] == 1314620
-    assert counts["unknown_outputs"] == 341448
+    assert counts["failures"] == 1409816
+    assert counts["unknown_outputs"] == 365967
 
 
 def test_missing_summary_fails():
@@ -66,14 +66,14 @@ def test_garbled_summary_fails():
 
 
 def test_second_summary_fails():
-    doubled = text(SIM / "clean.log") + "summary: cases 18 checks 34710 failures 0 unknown_outputs 0\n"
+    doubled = text(SIM / "clean.log") + "summary: cases 20 checks 36756 failures 0 unknown_outputs 0\n"
     with pytest.raises(MeasureError, match="more than one"):
         read_summary(doubled)
 
 
 def test_summary_against_case_lines():
     # a summary that drops failures the case lines counted
-    lowered = text(SIM / "counter_free.log").replace("failures 2029 ", "failures 29 ")
+    lowered = text(SIM / "counter_free.log").replace("failures 2278 ", "failures 78 ")
     with pytest.raises(MeasureError, match="disagrees"):
         read_summary(lowered)
     missing_case = text(SIM / "clean.log").replace("case cm_ok never comes: 0 failures\n", "")
