@@ -86,7 +86,7 @@ The IF common-mode loop (gosmix_ifcm) senses both pins through a resistive divid
 Power-down and wake-up
 ----------------------
 
-PD high resets the sequencer and forces bias_en low, clamp_en high and READY low. A power-on reset (gosmix_por) acts on the same gates while the supply ramps. On release a clock gate opens, a two-flop synchroniser takes the release and bias_en rises. For 48 ns (fast_hot) to 135 ns (slow_cold) after bias_en a precharge window sets the follower bias net from a replica diode, and the loop takes over. The sequencer then raises buf_en and waits for cm_ok, which is high while the clamp current, sensed as the drop across the clamp's header replica, lies within a window meant as plus and minus 80 uA (about -180 to +15 uA at slow_hot as built). It then lowers clamp_en, which turns the follower headers and sinks on, and raises READY a few cycles later. The first wake after a power-on reset also waits for the IF loads to charge. The Sequencer section gives the cycle counts.
+PD high resets the sequencer and forces bias_en low, clamp_en high and READY low. A power-on reset (gosmix_por) acts on the same gates while the supply ramps. On release a clock gate opens, a two-flop synchroniser takes the release and bias_en rises. For 48 ns (fast_hot) to 135 ns (slow_cold) after bias_en a precharge window sets the follower bias net from a replica diode, and the loop takes over. The sequencer then raises buf_en and waits for cm_ok, which is high while the clamp current, sensed as the drop across the clamp's header replica, lies within a window meant as plus and minus 80 uA (about -180 to +15 uA at slow_hot as built). Once cm_ok is steady and a minimum overlap has passed, it lowers clamp_en, which turns the follower headers and sinks on, and raises READY a few cycles later. The first wake after a power-on reset also waits for the IF loads to charge. The Sequencer section gives the cycle counts.
 
 The largest common-mode excursion between PD release and READY (wake.cm_excursion_mv, no limit) is a spike of 130 to 200 mV at clamp release, a few ns long. It comes from the follower header's turn-on, whose drain step kicks the AC-coupled follower gates. Averaged over one clock period it is about 25 mV. Capacitors of 24 fF from each follower gate to the header's gate cancel part of it, and larger ones cost conversion gain at fast_cold. The wake figures average over one clock period, as the specification's settling bands are read.
 
@@ -123,7 +123,7 @@ Power-down current by block at ff, 1.32 V, 125 C, from one transient with PD hig
 Sequencer
 ---------
 
-The sequencer is synthesised from rtl/gosmix_seq.sv into sg13g2 cells. The transistor benches simulate that synthesised netlist as transistors (68 cells, 918 transistors, 20 of the cells flip-flops). The routed netlist of the flow below was timed with its parasitics but not simulated in ngspice.
+The sequencer is synthesised from rtl/gosmix_seq.sv into sg13g2 cells. The transistor benches simulate that synthesised netlist as transistors (75 cells, 962 transistors, 20 of the cells flip-flops). The routed netlist of the flow below was timed with its parasitics but not simulated in ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +167,9 @@ The core of this macro takes no buf_en yet, so buf_en ends on its 20 fF wire loa
    * - BUF_CYCLES
      - 6
      - clock edges from bias_en to buf_en
+   * - OVERLAP_CYCLES
+     - 14
+     - clock edges from buf_en to the earliest clamp release
    * - OK_CYCLES
      - 3
      - consecutive high samples of the synchronised cm_ok that release the clamp
@@ -177,13 +180,15 @@ The core of this macro takes no buf_en yet, so buf_en ends on its 20 fF wire loa
      - 4
      - clock edges from the clamp release to READY
 
-Edges are counted from the release of PD and por, the first rising clock edge after it being edge 1. A two-flop synchroniser takes the release, and bias_en rises at edge 3. buf_en rises BUF_CYCLES edges later (edge 9), while clamp_en stays high, so the followers are on beside the clamp before it lets go. cm_ok passes its own two-flop synchroniser. From the first edge with buf_en high, the sequencer counts the edges at which the synchronised cm_ok is high, and any low sample restarts the run. clamp_en falls at the edge that completes a run of OK_CYCLES. READY is registered from the final state and rises HOLD_CYCLES edges after clamp_en falls. With cm_ok already high when buf_en rises, clamp_en falls at edge 12 and READY rises at edge 16.
+Edges are counted from the release of PD and por, the first rising clock edge after it being edge 1. A two-flop synchroniser takes the release, and bias_en rises at edge 3. buf_en rises BUF_CYCLES edges later (edge 9), while clamp_en stays high, so the followers are on beside the clamp before it lets go. cm_ok passes its own two-flop synchroniser. From the first edge with buf_en high, the sequencer counts the edges at which the synchronised cm_ok is high, and any low sample restarts the run. clamp_en falls at the first edge that completes a run of OK_CYCLES and lies at least OVERLAP_CYCLES edges after the edge at which buf_en rose (edge 23). READY is registered from the final state and rises HOLD_CYCLES edges after clamp_en falls. With cm_ok already high when buf_en rises, clamp_en falls at edge 23 and READY rises at edge 27.
 
-After a power-on reset the coupling capacitors of the IF loads are empty. A flag (warm) is cleared asynchronously by por and never by PD. It is set at the edge that ends a cold wait of COLD_CYCLES edges counted from the edge at which buf_en rose, which is edge 409, so the wait must run to its end while awake. While the flag is clear, clamp_en falls only once the cold wait has ended and the cm_ok run is complete, which makes edge 409 the earliest clamp release and edge 413 the earliest READY of a cold start. A PD during the cold wait leaves the flag clear, and the next wake waits the whole count again. Every wake with the flag set skips the cold wait.
+The overlap is there because cm_ok can be steady within a few cycles of buf_en, while in transistor simulations at the slow corners the IF common mode and the supply current needed about 140 ns to settle once the followers were on beside the clamp. At 100 MHz the default of 14 edges covers that time.
+
+After a power-on reset the coupling capacitors of the IF loads are empty. A flag (warm) is cleared asynchronously by por and never by PD. It is set at the edge that ends a cold wait of COLD_CYCLES edges counted from the edge at which buf_en rose, which is edge 409, so the wait must run to its end while awake. While the flag is clear, clamp_en falls only once the cold wait has ended and the cm_ok run is complete, which makes edge 409 the earliest clamp release and edge 413 the earliest READY of a cold start. The cold wait is longer than the overlap and so covers it. A PD during the cold wait leaves the flag clear, and the next wake waits the whole count again. Every wake with the flag set skips the cold wait and waits for the overlap only.
 
 PD and por reset the sequencer asynchronously and force bias_en and buf_en low, clamp_en high and READY low at once through gates at the outputs, for a pulse of any width. Each output is also gated by the one before it, so buf_en is never high without bias_en, clamp_en never falls without buf_en, and READY is never high with the clamp on. A clock gate (sg13g2_lgcp_1) stops every flop in power-down. A second gate stops the state registers in the final state and is open in every other state.
 
-One counter serves the follower delay, the cold wait and the hold. It is a 9-bit LFSR, which needs no carry chain and so costs about 120 transistors less than a binary counter. It is held at zero while bias_en is low, runs from bias_en through the follower delay and the cold wait, restarts at the clamp release and stops at the end of the hold. The follower delay and the cold wait together must fit in its 511 states, which the RTL checks at elaboration.
+One counter serves the follower delay, the overlap, the cold wait and the hold. It is a 9-bit LFSR, which needs no carry chain and so costs about 120 transistors less than a binary counter. It is held at zero while bias_en is low and runs from bias_en. It stops at the end of the overlap, or at the end of the cold wait while the flag is clear, and stays there until the clamp is released. The end of the wait is then held by the counter's state and needs no flip-flop of its own. From the clamp release the counter runs again from zero and stops at the end of the hold. The follower delay and the cold wait together must fit in its 511 states, and OVERLAP_CYCLES must lie between 1 and COLD_CYCLES. The RTL checks both at elaboration.
 
 rtl/gosmix_seq_tb.sv is its self-checking testbench in Icarus Verilog 13, with the kit's Verilog cell models. A behavioural core raises cm_ok a settling time after bias_en rises and drops it when bias_en falls. Some cases drive cm_ok instead, one level per clock cycle. The testbench counts clock edges from the release and predicts every output from the rules above, with its own copy of the warm flag, which por clears and the end of a cold wait sets. The outputs are compared with the prediction 1 ps after every clock edge, PD or por change and output change. Cases whose clamp release and READY edges follow directly from their stimulus also check those edges against values worked out by hand. The testbench also checks the order of the outputs, that PD or por forces them at once, that por clears the warm flag, and that no output is unknown after the power-on reset.
 
@@ -195,19 +200,23 @@ rtl/gosmix_seq_tb.sv is its self-checking testbench in Icarus Verilog 13, with t
    * - power-on reset with PD low
      - por high from time zero with PD low and cm_ok unknown until the supply is up, then released (clamp release at edge 409, READY at edge 413)
    * - wake from steady power-down, cm_ok before buf_en
-     - 500 ns of PD, cm_ok 23 ns after bias_en, whose samples before buf_en do not count (clamp release at edge 12)
+     - 500 ns of PD, cm_ok 23 ns after bias_en (clamp release at edge 23, the end of the overlap)
    * - wake from steady power-down, cm_ok after buf_en
      - 500 ns of PD, cm_ok 413 ns after bias_en
    * - release close to a clock edge
      - releases 1, 0.1 and 0.01 ns before and after a rising edge
    * - PD pulses shorter than a cycle
-     - pulses of 0.03, 1.7 and 9.2 ns at six points of the cycle after 14 different edges, in the synchroniser, the follower delay, the wait for cm_ok, the hold count and READY
+     - pulses of 0.03, 1.7 and 9.2 ns at six points of the cycle after 15 different edges, in the synchroniser, the follower delay, the overlap, the wait for cm_ok, the hold count and READY
    * - PD during the wait for cm_ok
      - 203 ns of PD while the sequencer waits for cm_ok
    * - cm_ok chatters in runs shorter than OK_CYCLES
-     - cm_ok 101101100111, one level a cycle from buf_en (clamp release at edge 23)
+     - cm_ok 101101100111, one level a cycle, the first seen by the run at edge 23 (clamp release at edge 34)
    * - cm_ok high before buf_en, dropping in the run
-     - cm_ok high from edge 5 and low for one cycle two samples into the run (clamp release at edge 15)
+     - cm_ok high from edge 5 and low for one cycle two samples into the run, which is complete again at edge 15 (clamp release at edge 23)
+   * - cm_ok steady from buf_en
+     - cm_ok high from just after the edge at which buf_en rises (clamp release at edge 23)
+   * - cm_ok steady only after the overlap end
+     - cm_ok high from edge 5, with the synchronised cm_ok low at edge 23 only (clamp release at edge 26)
    * - cm_ok slow to fall
      - cm_ok falls 30 ns after bias_en, across a 4 ns pulse
    * - cm_ok never comes
@@ -223,11 +232,11 @@ rtl/gosmix_seq_tb.sv is its self-checking testbench in Icarus Verilog 13, with t
    * - PD in the last cycle of the cold wait
      - PD 1.3 ns before edge 409, then the whole cold wait again
    * - PD after the cold wait, before cm_ok
-     - PD 0.5 ns after edge 409 with cm_ok low, then a wake without the cold wait (clamp release at edge 12)
+     - PD 0.5 ns after edge 409 with cm_ok low, then a wake without the cold wait (clamp release at edge 23)
    * - cm_ok drops as the cold wait ends
      - the synchronised cm_ok low at edge 408 only (clamp release at edge 411)
    * - cm_ok long after the cold wait
-     - cm_ok 9.4 us after bias_en, after the counter has passed the end of the cold wait a second time
+     - cm_ok 9.4 us after bias_en, more than one counter period after the end of the cold wait
 
 The RTL testbench has no gate delays, so a PD pulse shorter than the flip-flops' reset pulse width is carried by the gates at the outputs and is not shown by this bench.
 
