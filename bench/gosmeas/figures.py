@@ -246,6 +246,109 @@ def noise(par, data):
     return [("nf_db", 10 * math.log10(factor) if factor > 0 else -math.inf)]
 
 
+def _us(par, key):
+    return par.number(key) * 1e-6
+
+
+def _traces(data, name):
+    return data.real(f"{name}_vdd"), data.real(f"{name}_por")
+
+
+def _crossing(find, time, vdd, por, start, stop, what):
+    """Time and supply at which por crosses half the supply, between start and stop."""
+    try:
+        when = find(time, por - vdd / 2, 0, start)
+    except MeasureError:
+        when = math.inf
+    if when > stop:
+        raise MeasureError(f"por is not {what} between {start * 1e6:g} and {min(stop, time[-1]) * 1e6:g} us")
+    return when, float(np.interp(when, time, vdd))
+
+
+def _released(time, vdd, por, start, stop):
+    return _crossing(falling_crossing, time, vdd, por, start, stop, "released")
+
+
+def _asserted(time, vdd, por, start, stop):
+    return _crossing(rising_crossing, time, vdd, por, start, stop, "asserted")
+
+
+def por(par, data):
+    """Reset levels and timing of the power-on reset, one cell on each supply.
+
+    por is held where the supply lies between held_from_v and held_to_v on the ramps (the
+    dip has its own figures), and its release and assert levels are those at which it
+    crosses half the supply. The 1 us ramp ends before the RC releases por, so that ramp
+    gives the reset length after the supply passes the slow ramp's release level instead.
+    """
+    time = data.scale("time")
+    end = time[-1]
+    low, high = par.number("held_from_v"), par.positive("held_to_v")
+    if not 0 <= low < high:
+        raise MeasureError(f"held_from_v = {low:g} must lie below held_to_v = {high:g}")
+
+    held = []
+    for name in ("fast", "mid", "slow", "dip"):
+        vdd, reset = _traces(data, name)
+        inside = (vdd > low) & (vdd < high)
+        if name == "dip":
+            inside &= time < _us(par, "dip_fall_us")
+        if not inside.any():
+            raise MeasureError(f"{name} supply never lies between {low:g} and {high:g} V")
+        held.append((reset[inside] / vdd[inside]).min())
+
+    # release and assert levels
+    vdd, reset = _traces(data, "slow")
+    fall = _us(par, "slow_fall_us")
+    _, slow_up = _released(time, vdd, reset, rising_crossing(time, vdd, low, 0), fall)
+    _, slow_down = _asserted(time, vdd, reset, fall, _us(par, "slow_low_us"))
+
+    vdd, reset = _traces(data, "mid")
+    fall = _us(par, "mid_fall_us")
+    _, mid_up = _released(time, vdd, reset, rising_crossing(time, vdd, low, 0), fall)
+    _, mid_again = _released(time, vdd, reset, _us(par, "mid_rise_us"), end)
+    releases = [slow_up, mid_up, mid_again]
+
+    # reset length after a fast ramp
+    vdd, reset = _traces(data, "fast")
+    crossed = rising_crossing(time, vdd, slow_up, 0)
+    released, _ = _released(time, vdd, reset, crossed, end)
+    width = released - crossed
+
+    # dip
+    vdd, reset = _traces(data, "dip")
+    fall, rise = _us(par, "dip_fall_us"), _us(par, "dip_rise_us")
+    if np.interp(fall, time, reset) > np.interp(fall, time, vdd) / 2:
+        raise MeasureError("por is still asserted when the dip starts")
+    lost = falling_crossing(time, vdd, slow_down, fall)
+    asserted, _ = _asserted(time, vdd, reset, fall, rise)
+    bottom = (time >= _us(par, "dip_hold_from_us")) & (time <= rise)
+    if not bottom.any():
+        raise MeasureError("no samples at the bottom of the dip")
+    dip_held = (reset[bottom] / vdd[bottom]).min()
+    back = rising_crossing(time, vdd, slow_up, rise)
+    released, _ = _released(time, vdd, reset, back, end)
+
+    # settled current of the cells that stay up
+    span = _us(par, "idd_span_us")
+    if end - span < max(_us(par, "fast_ramp_us"), _us(par, "dip_high_us")):
+        raise MeasureError(f"the run ends within {span * 1e6:g} us of the last supply edge")
+    idd = max(mean(time, data.real(f"{name}_idd"), end - span, end) for name in ("fast", "dip"))
+
+    return [
+        ("held_min_frac", min(held)),
+        ("release_min_v", min(releases)),
+        ("release_max_v", max(releases)),
+        ("fast_width_ns", width * 1e9),
+        ("assert_v", slow_down),
+        ("hysteresis_mv", (slow_up - slow_down) * 1e3),
+        ("dip_assert_ns", (asserted - lost) * 1e9),
+        ("dip_held_frac", dip_held),
+        ("dip_release_ns", (released - back) * 1e9),
+        ("idd_ua", idd * 1e6),
+    ]
+
+
 BENCHES = {
     "conv": conv,
     "iip3": iip3,
@@ -257,4 +360,5 @@ BENCHES = {
     "stab": stab,
     "stabcm": stab,
     "noise": noise,
+    "por": por,
 }
