@@ -222,3 +222,6 @@ OpenVAF built for the host processor
 
 Model fit without an operating point on a mismatch sample
    The first gain-yield run on commit 150f41c stopped on sample 43 at -40 C: the quad block of the model fit found no operating point by Newton, gmin or source stepping, and ngspice fell back to a transient operating point, which the model bench refuses. signoff writes no values once a sample's run fails, so that run left no record. Skipping the direct Newton attempt (noopiter), as the mismatch bench does, let dynamic gmin stepping converge on that sample in a run of the deck alone, and the quad block's deck now does so. The yield run on commit ccdc2f8 then gave a value on all 200 samples, sample 43 at -40 C included (6.43 dB).
+
+Level detector of the power-on reset too soft at fast and hot
+   The first level detector drove a long nMOS from the divider tap against an rhigh load into an inverter. That nMOS runs near its zero-temperature-coefficient current density to hold the threshold over temperature, and there its current grows little above the threshold, while the load current grows with the supply. At fast_hot the detector output therefore fell only to 0.29 V at 1.32 V. The inverter then set the threshold (0.95, 1.04 and 1.15 V at fast_hot for three inverter sizes), and its nMOS leaked through the whole settled state. The divider tap now goes to a comparator against the gate voltage of a reference stack fed from rhigh. Once the tap passes the reference, the comparator's output sits at the supply, and no gate is left half on in the settled state. The reference was first simulated as one 1 by 70 um gate (0.07 V of threshold spread over the corners). Split into 10 um gates, the kit's longest, the spread rose to 0.12 V. The stack is now 1 by 30 um in three devices, the comparator's tail returns to the stack's first inner node, and the reference resistor was tuned, which brought the spread of the release level on the 10 ms ramp to 0.09 V (0.85 to 0.94 V).
