@@ -8,6 +8,7 @@ iref 0 iref 50u
 
 * enables as the sequencer leaves them once ready
 xbias_on bias_en vdd 0 sg13g2_tiehi
+xbuf_on buf_en vdd 0 sg13g2_tiehi
 xclamp_off clamp_en vdd 0 sg13g2_tielo
 
 * two rf tones of -25 dbm and lo 0 dbm available from 50 ohm
@@ -17,7 +18,7 @@ xrf rf_src rf port_50
 vlo lo_src 0 dc 0 sin(0 0.6325 28g)
 xlo lo_src lo port_50
 
-x1 rf lo iref bias_en clamp_en cm_ok por ifp ifn vdd 0 gosmix_core
+x1 rf lo iref bias_en buf_en clamp_en cm_ok por ifp ifn vdd 0 gosmix_core
 xloadp ifp lp if_load
 xloadn ifn ln if_load
 

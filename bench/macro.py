@@ -6,6 +6,8 @@ The reference core runs first, alone and active, for the supply current and IF c
 that the macro must settle to, so a macro run can end 0.5 us after READY.
 """
 
+import re
+
 import post
 from gosmeas import MeasureError
 from gosmeas.command import inputs, run
@@ -14,7 +16,28 @@ from gosmeas.files import read_dat
 from gosmeas.spice import ROOT, deck_text, simulate
 
 BENCHES = ("wake", "rewake", "startup", "coldpd")
+# decks that start from a steady power-down of a macro that has been awake before
+WARM_START = ("wake", "rewake")
 REFERENCE = ROOT / "bench" / "reference.sp"
+
+
+def warm_start(deck, header, netlist, instance="x1.xseq"):
+    """The deck with the sequencer's warm flag stored as set. The flag is cleared only by the
+    power-on reset, and an operating point leaves a flop that PD does not reset in either
+    state, so its two latches get initial conditions (the kit flop's slave is net5 and net2,
+    its master net4 and net6)."""
+    supply = re.search(r"^\.param vdd\s*=\s*(\S+)", header, re.M | re.I)
+    flop = re.findall(r"^(x\S+) warm \S+ \S+ \S+ \S+ \S+ sg13g2_dfrbpq_1\s*$", netlist, re.M | re.I)
+    if not supply:
+        raise MeasureError("the corner header gives no vdd")
+    if len(flop) != 1:
+        raise MeasureError("no single flop drives the sequencer's warm flag")
+    high, name = supply.group(1), f"{instance}.{flop[0].lower()}"
+    levels = {"net5": high, "net2": "0", "net4": high, "net6": "0"}
+    line = ".ic " + " ".join(f"v({name}.{node})={level}" for node, level in levels.items())
+    if "\n.control" not in deck:
+        raise MeasureError("the deck has no control block")
+    return deck.replace("\n.control", f"\n{line}\n.control", 1)
 
 
 def main(argv):
@@ -25,11 +48,15 @@ def main(argv):
     if "subckt gosmix_quadtia" in netlist.lower():
         raise MeasureError("the netlist holds gosmix_quadtia, which the decks include as schematic")
 
-    simulate(deck_text(REFERENCE, header, netlist), folder, "reference")
-    current, common_mode = reference_levels(read_dat(folder / "reference.dat"))
-    simulate(deck_text(ROOT / "bench" / f"{bench}.sp", header, netlist), folder, bench)
+    reference = warm_start(deck_text(REFERENCE, header, netlist), header, netlist, "xseq")
+    simulate(reference, folder, "reference")
+    current, common_mode, bias = reference_levels(read_dat(folder / "reference.dat"))
+    deck = deck_text(ROOT / "bench" / f"{bench}.sp", header, netlist)
+    if bench in WARM_START:
+        deck = warm_start(deck, header, netlist)
+    simulate(deck, folder, bench)
     with open(folder / f"{bench}.par", "a") as par:
-        par.write(f"idd_ref_a = {current:.9g}\ncmv_ref_v = {common_mode:.9g}\n")
+        par.write(f"idd_ref_a = {current:.9g}\ncmv_ref_v = {common_mode:.9g}\nfcm_ref_v = {bias:.9g}\n")
     post.report(post.measure(bench, folder))
 
 

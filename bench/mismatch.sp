@@ -7,6 +7,7 @@ gosmix mismatch sample, if and tia offsets, quad idle current, tia transimpedanc
 vdd vdd 0 {vdd}
 iref 0 iref 50u
 xbias_on bias_en vdd 0 sg13g2_tiehi
+xbuf_on buf_en vdd 0 sg13g2_tiehi
 xclamp_off clamp_en vdd 0 sg13g2_tielo
 
 * rf and lo quiet; the loops joined as in gosmix_core
@@ -16,7 +17,7 @@ xrfin rf vg rfp rfn 0 gosmix_rfin
 xloin lo vcm lop lon 0 gosmix_loin
 xqt lop lon rfp rfn sp sn tp tn tp tn tcm tcm vcm ib_tia vdd_tia 0 gosmix_quadtia
 *quad-root xqt
-xif tp tn fcm fcm iref bias_en clamp_en cm_ok por ifp ifn vg vcm vcm gm gm ib_tia vdd_tia vdd 0 gosmix_ifchain
+xif tp tn fcm fcm iref bias_en buf_en clamp_en cm_ok por ifp ifn vg vcm vcm gm gm ib_tia vdd_tia vdd 0 gosmix_ifchain
 xloadp ifp lp if_load
 xloadn ifn ln if_load
 

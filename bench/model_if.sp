@@ -6,6 +6,7 @@ gosmix model fit, if amplifier and followers into the pin loads, ac from tp and 
 vdd vdd 0 {vdd}
 iref 0 iref 50u
 xbias_on bias_en vdd 0 sg13g2_tiehi
+xbuf_on buf_en vdd 0 sg13g2_tiehi
 xclamp_off clamp_en vdd 0 sg13g2_tielo
 
 xrf 0 rf port_50
@@ -17,7 +18,7 @@ xloin lo vcm lop lon 0 gosmix_loin
 xqt lop lon rfp rfn sp sn to ton to ton tcm tcm vcm ib_tia vdd_tia 0 gosmix_quadtia
 vtp tp to dc 0 ac 0.5
 vtn tn ton dc 0 ac -0.5
-xif tp tn fcm fcm iref bias_en clamp_en cm_ok por ifp ifn vg vcm vcm gm gm ib_tia vdd_tia vdd 0 gosmix_ifchain
+xif tp tn fcm fcm iref bias_en buf_en clamp_en cm_ok por ifp ifn vg vcm vcm gm gm ib_tia vdd_tia vdd 0 gosmix_ifchain
 xloadp ifp lp if_load
 xloadn ifn ln if_load
 

@@ -6,6 +6,7 @@ gosmix model fit, if amplifier and followers, two tones at 500 and 600 mhz from 
 vdd vdd 0 {vdd}
 iref 0 iref 50u
 xbias_on bias_en vdd 0 sg13g2_tiehi
+xbuf_on buf_en vdd 0 sg13g2_tiehi
 xclamp_off clamp_en vdd 0 sg13g2_tielo
 
 xrf 0 rf port_50
@@ -19,7 +20,7 @@ vtp1 tpm to dc 0 sin(0 {tone_v / 2} 500meg)
 vtp2 tp tpm dc 0 sin(0 {tone_v / 2} 600meg)
 vtn1 tnm ton dc 0 sin(0 {-tone_v / 2} 500meg)
 vtn2 tn tnm dc 0 sin(0 {-tone_v / 2} 600meg)
-xif tp tn fcm fcm iref bias_en clamp_en cm_ok por ifp ifn vg vcm vcm gm gm ib_tia vdd_tia vdd 0 gosmix_ifchain
+xif tp tn fcm fcm iref bias_en buf_en clamp_en cm_ok por ifp ifn vg vcm vcm gm gm ib_tia vdd_tia vdd 0 gosmix_ifchain
 xloadp ifp lp if_load
 xloadn ifn ln if_load
 

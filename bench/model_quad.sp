@@ -8,6 +8,7 @@ gosmix model fit, quad and tia, gates driven around vg at eight rf tones, lo thr
 vdd vdd 0 {vdd}
 iref 0 iref 50u
 xbias_on bias_en vdd 0 sg13g2_tiehi
+xbuf_on buf_en vdd 0 sg13g2_tiehi
 xclamp_off clamp_en vdd 0 sg13g2_tielo
 
 vlo lo_src 0 dc 0 sin(0 0.6325 28g)
@@ -26,7 +27,7 @@ vg8 g7 vg dc 0 sin(0 5m 32.0g 0 0 180)
 egate rfn vg vg rfp 1
 
 xqt lop lon rfp rfn sp sn tp tn tp tn tcm tcm vcm ib_tia vdd_tia 0 gosmix_quadtia
-xif tp tn fcm fcm iref bias_en clamp_en cm_ok por ifp ifn vg vcm vcm gm gm ib_tia vdd_tia vdd 0 gosmix_ifchain
+xif tp tn fcm fcm iref bias_en buf_en clamp_en cm_ok por ifp ifn vg vcm vcm gm gm ib_tia vdd_tia vdd 0 gosmix_ifchain
 xloadp ifp lp if_load
 xloadn ifn ln if_load
 

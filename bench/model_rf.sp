@@ -6,13 +6,14 @@ gosmix model fit, rf input into the quad's gates, ac from a 1 v source behind th
 vdd vdd 0 {vdd}
 iref 0 iref 50u
 xbias_on bias_en vdd 0 sg13g2_tiehi
+xbuf_on buf_en vdd 0 sg13g2_tiehi
 xclamp_off clamp_en vdd 0 sg13g2_tielo
 
 vrf rf_src 0 dc 0 ac 1
 xrf rf_src rf port_50
 xlo 0 lo port_50
 
-x1 rf lo iref bias_en clamp_en cm_ok por ifp ifn vdd 0 gosmix_core
+x1 rf lo iref bias_en buf_en clamp_en cm_ok por ifp ifn vdd 0 gosmix_core
 xloadp ifp lp if_load
 xloadn ifn ln if_load
 

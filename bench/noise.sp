@@ -6,6 +6,7 @@ gosmix ssb noise figure estimate, .noise at frozen lo phases
 
 vdd vdd 0 {vdd}
 xbias_on bias_en vdd 0 sg13g2_tiehi
+xbuf_on buf_en vdd 0 sg13g2_tiehi
 xclamp_off clamp_en vdd 0 sg13g2_tielo
 
 * copy with the lo frozen on the drains, 0.15 v peak a side
@@ -16,7 +17,7 @@ xrfin rff vgf rfpf rfnf 0 gosmix_rfin
 vlop lopf vcmf dc {0.15*lo_cos}
 vlon lonf vcmf dc {-0.15*lo_cos}
 xqt lopf lonf rfpf rfnf spf snf tpf tnf tpf tnf tcmf tcmf vcmf ib_tiaf vdd_tiaf 0 gosmix_quadtia
-xif tpf tnf fcmf fcmf iref_frozen bias_en clamp_en cm_okf porf ifpf ifnf vgf vcmf vcmf gmf gmf ib_tiaf vdd_tiaf vdd 0 gosmix_ifchain
+xif tpf tnf fcmf fcmf iref_frozen bias_en buf_en clamp_en cm_okf porf ifpf ifnf vgf vcmf vcmf gmf gmf ib_tiaf vdd_tiaf vdd 0 gosmix_ifchain
 xloadp_frozen ifpf lpf if_load
 xloadn_frozen ifnf lnf if_load
 

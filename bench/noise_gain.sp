@@ -5,6 +5,7 @@ gosmix conversion gain for the noise figure estimate
 
 vdd vdd 0 {vdd}
 xbias_on bias_en vdd 0 sg13g2_tiehi
+xbuf_on buf_en vdd 0 sg13g2_tiehi
 xclamp_off clamp_en vdd 0 sg13g2_tielo
 
 * conversion gain run, as in the conversion bench
@@ -13,7 +14,7 @@ vrf rf_src 0 dc 0 sin(0 20m 28.5g)
 xrf rf_src rf port_50
 vlo lo_src 0 dc 0 sin(0 0.6325 28g)
 xlo lo_src lo port_50
-x1 rf lo iref bias_en clamp_en cm_ok por ifp ifn vdd 0 gosmix_core
+x1 rf lo iref bias_en buf_en clamp_en cm_ok por ifp ifn vdd 0 gosmix_core
 xloadp ifp lp if_load
 xloadn ifn ln if_load
 

@@ -29,9 +29,11 @@ let idd = -i(vdd)
 let cmv = (v(ifp) + v(ifn)) / 2
 let ready = v(ready)
 let clamp = v(x1.clamp_en)
+let fcm = v(x1.xcore.fcm)
+let buf = v(x1.buf_en)
 set wr_singlescale
 set wr_vecnames
-wrdata rewake.dat idd cmv ready clamp
+wrdata rewake.dat idd cmv ready clamp fcm buf
 echo "t_release_ns = 1300" > rewake.par
 echo "t_clk_ns = 10" >> rewake.par
 let vsupply = mean(v(vdd))

@@ -8,6 +8,7 @@ gosmix loop stability, tian probes at the cell ports of the active loops
 vdd vdd 0 {vdd}
 iref 0 iref 50u
 xbias_on bias_en vdd 0 sg13g2_tiehi
+xbuf_on buf_en vdd 0 sg13g2_tiehi
 xclamp_off clamp_en vdd 0 sg13g2_tielo
 
 * rf and lo ports quiet, terminated in 50 ohm
@@ -17,7 +18,7 @@ xrfin rf vg rfp rfn 0 gosmix_rfin
 xloin lo vcm lop lon 0 gosmix_loin
 xqt lop lon rfp rfn sp sn fbp fbn tp tn tcmo tcmi vcm ib_tia vdd_tia 0 gosmix_quadtia
 *quad-root xqt
-xif tp tn fcmo fcmi iref bias_en clamp_en cm_ok por ifp ifn vg vcm vcmi gmo gmi ib_tia vdd_tia vdd 0 gosmix_ifchain
+xif tp tn fcmo fcmi iref bias_en buf_en clamp_en cm_ok por ifp ifn vg vcm vcmi gmo gmi ib_tia vdd_tia vdd 0 gosmix_ifchain
 xloadp ifp lp if_load
 xloadn ifn ln if_load
 

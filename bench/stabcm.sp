@@ -8,7 +8,7 @@ gosmix if common-mode loop stability in power-down and clamped, tian probes at t
 vdd vdd 0 {vdd}
 
 * the if common-mode loop held in power-down and clamped, broken at its pin sense
-.subckt cm_chain bias_en clamp_en scmo scmi ifp ifn vdd vss
+.subckt cm_chain bias_en buf_en clamp_en scmo scmi ifp ifn vdd vss
 iref vss iref 50u
 xrf vss rf port_50
 xlo vss lo port_50
@@ -16,20 +16,23 @@ xrfin rf vg rfp rfn vss gosmix_rfin
 xloin lo vcm lop lon vss gosmix_loin
 xqt lop lon rfp rfn sp sn tp tn tp tn tcm tcm vcm ib_tia vdd_tia vss gosmix_quadtia
 xifamp tp tn ap an ib_if vdd_if vss gosmix_ifamp
-xbuf ap an ifp ifn clamp_en fcm ib_buf vdd vss gosmix_buf
-xifcm ifp ifn vifcm iref ib_buf bias_en clamp_en fcm scmo scmi cm_ok vdd vss gosmix_ifcm
+xbuf ap an ifp ifn buf_en fcm ib_buf vdd vss gosmix_buf
+xifcm ifp ifn vifcm iref ib_buf bias_en clamp_en fcm scmo scmi vclamp vsw clamp_on vdd vss gosmix_ifcm
+xcmdet vsw vclamp ib_buf clamp_on cm_ok vdd vss gosmix_cmdet
 xbias iref bias_en vg vcm vcm gm gm vifcm ib_tia ib_if ib_buf vdd_tia vdd_if vdd vss gosmix_bias
 xwirecm fcm vss cparasitic c=30f
 .ends cm_chain
 
 xpd_bias pd_bias_en vdd 0 sg13g2_tielo
 xpd_clamp pd_clamp_en vdd 0 sg13g2_tiehi
-xpd pd_bias_en pd_clamp_en pd_scmo pd_scmi pd_ifp pd_ifn vdd 0 cm_chain
+xpd_buf pd_buf_en vdd 0 sg13g2_tielo
+xpd pd_bias_en pd_buf_en pd_clamp_en pd_scmo pd_scmi pd_ifp pd_ifn vdd 0 cm_chain
 xpd_loadp pd_ifp pd_lp if_load
 xpd_loadn pd_ifn pd_ln if_load
 xcl_bias cl_bias_en vdd 0 sg13g2_tiehi
 xcl_clamp cl_clamp_en vdd 0 sg13g2_tiehi
-xcl cl_bias_en cl_clamp_en cl_scmo cl_scmi cl_ifp cl_ifn vdd 0 cm_chain
+xcl_buf cl_buf_en vdd 0 sg13g2_tielo
+xcl cl_bias_en cl_buf_en cl_clamp_en cl_scmo cl_scmi cl_ifp cl_ifn vdd 0 cm_chain
 xcl_loadp cl_ifp cl_lp if_load
 xcl_loadn cl_ifn cl_ln if_load
 

@@ -12,12 +12,12 @@ gosmix start-up after a 1 us supply ramp with power-down held
 * power-down held through the ramp, released at its end
 vpd pd_src 0 pwl(0 0 1u {vdd} 1000.1n 0)
 
-* the run ends 0.5 us after ready rises, or 1.5 us after release without ready, which
-* holds the start-up runs inside ci's time bound while the clamp charges the loads
+* the run ends 0.5 us after ready rises, or 6.5 us after the ramp without ready; the
+* sequencer's cold wait of 400 cycles lets the followers charge the empty loads first
 .control
 stop when v(ready) > 0.5
-stop when time > 2.5u
-tran 1n 3.1u 0 2n
+stop when time > 7.5u
+tran 1n 8.1u 0 2n
 let ready_now = v(ready)[length(time) - 1]
 if ready_now > 0.5
   let t_end = time[length(time) - 1] + 0.55u

@@ -26,9 +26,11 @@ let idd = -i(vdd)
 let cmv = (v(ifp) + v(ifn)) / 2
 let ready = v(ready)
 let clamp = v(x1.clamp_en)
+let fcm = v(x1.xcore.fcm)
+let buf = v(x1.buf_en)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat idd cmv ready clamp
+wrdata wake.dat idd cmv ready clamp fcm buf
 echo "t_release_ns = 100" > wake.par
 echo "t_clk_ns = 10" >> wake.par
 let vsupply = mean(v(vdd))

@@ -17,4 +17,4 @@ x1 rf lo iref clk pd ifp ifn ready vdd 0 gosmix
 xloadp ifp lp if_load
 xloadn ifn ln if_load
 
-.save v(ifp) v(ifn) v(ready) v(vdd) i(vdd) v(x1.clamp_en)
+.save v(ifp) v(ifn) v(ready) v(vdd) i(vdd) v(x1.clamp_en) v(x1.buf_en) v(x1.xcore.fcm)

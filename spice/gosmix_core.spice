@@ -19,10 +19,11 @@ xwiren lon vss cparasitic c=10f
 .ends gosmix_loin
 
 * if chain after the tia, with the if common-mode loop and the bias loops open at cell ports
-.subckt gosmix_ifchain tp tn fcmo fcmi iref bias_en clamp_en cm_ok por ifp ifn vg vcm vcmi gmo gmi ib_tia vdd_tia vdd vss
+.subckt gosmix_ifchain tp tn fcmo fcmi iref bias_en buf_en clamp_en cm_ok por ifp ifn vg vcm vcmi gmo gmi ib_tia vdd_tia vdd vss
 xifamp tp tn ap an ib_if vdd_if vss gosmix_ifamp
-xbuf ap an ifp ifn clamp_en fcmi ib_buf vdd vss gosmix_buf
-xifcm ifp ifn vifcm iref ib_buf bias_en clamp_en fcmo sns sns cm_ok vdd vss gosmix_ifcm
+xbuf ap an ifp ifn buf_en fcmi ib_buf vdd vss gosmix_buf
+xifcm ifp ifn vifcm iref ib_buf bias_en clamp_en fcmo sns sns vclamp vsw clamp_on vdd vss gosmix_ifcm
+xcmdet vsw vclamp ib_buf clamp_on cm_ok vdd vss gosmix_cmdet
 xbias iref bias_en vg vcm vcmi gmo gmi vifcm ib_tia ib_if ib_buf vdd_tia vdd_if vdd vss gosmix_bias
 xpor por vdd vss gosmix_por
 xwiretp tp vss cparasitic c=10f
@@ -34,13 +35,14 @@ xwireib2 ib_if vss cparasitic c=30f
 xwireib3 ib_buf vss cparasitic c=30f
 xwirecm fcmo vss cparasitic c=30f
 xwirevifcm vifcm vss cparasitic c=20f
+xwirevsw vsw vss cparasitic c=10f
 .ends gosmix_ifchain
 
-.subckt gosmix_core rf lo iref bias_en clamp_en cm_ok por ifp ifn vdd vss
+.subckt gosmix_core rf lo iref bias_en buf_en clamp_en cm_ok por ifp ifn vdd vss
 xrfin rf vg rfp rfn vss gosmix_rfin
 xloin lo vcm lop lon vss gosmix_loin
 
 * tia feedback, tia cmfb, if common-mode loop, vcm buffer and constant-gm loop joined here; the core's wire loads come from its extraction
 xqt lop lon rfp rfn sp sn tp tn tp tn tcm tcm vcm ib_tia vdd_tia vss gosmix_quadtia
-xifchain tp tn fcm fcm iref bias_en clamp_en cm_ok por ifp ifn vg vcm vcm gm gm ib_tia vdd_tia vdd vss gosmix_ifchain
+xifchain tp tn fcm fcm iref bias_en buf_en clamp_en cm_ok por ifp ifn vg vcm vcm gm gm ib_tia vdd_tia vdd vss gosmix_ifchain
 .ends gosmix_core

@@ -13,7 +13,7 @@ from gosmeas.settle import settle_time
 
 CLOCK = 10e-9
 RELEASE = 100e-9
-PAR = {"t_release_ns": 100, "t_clk_ns": 10, "vdd": 1.2, "idd_ref_a": 0.02, "cmv_ref_v": 0.6}
+PAR = {"t_release_ns": 100, "t_clk_ns": 10, "vdd": 1.2, "idd_ref_a": 0.02, "cmv_ref_v": 0.6, "fcm_ref_v": 0.9}
 
 
 def uneven_time(stop, step=0.05e-9, seed=11):
@@ -47,7 +47,9 @@ def columns(stop=3700e-9, idd_tau=40e-9, cm_tau=30e-9, ready_at=280e-9, pd_cm=0.
     # a glitch on READY before release must not count
     ready = edge(time, ready_at) + edge(time, 20e-9) - edge(time, 40e-9)
     clamp = 1.2 - edge(time, clamp_at)
-    return {"time": time, "idd": idd, "cmv": cmv, "ready": ready, "clamp": clamp}
+    # the follower bias net settles with the common mode
+    fcm = np.where(after, 0.9 - 0.02 * np.exp(-since / cm_tau), 0.0)
+    return {"time": time, "idd": idd, "cmv": cmv, "ready": ready, "clamp": clamp, "fcm": fcm}
 
 
 def run(function, par=PAR, data=None):
@@ -65,7 +67,7 @@ def test_wake_supply_settles_last():
     assert found["pd_idd_ua"] == pytest.approx(5.0, abs=0.01)
     assert found["pd_cm_shift_mv"] == pytest.approx(20.0, abs=0.01)
     assert list(found) == ["ready_ns", "ready_margin_ns", "settle_ns", "pd_idd_ua", "pd_cm_shift_mv",
-                           "handover_mv", "cm_excursion_mv"]
+                           "handover_mv", "cm_excursion_mv", "handover_bias_mv", "ready_idd_ma"]
 
 
 def test_wake_common_mode_settles_last():
@@ -175,6 +177,22 @@ def test_wake_excursion_takes_the_largest(step, spike):
     assert found["handover_mv"] == pytest.approx(4.0, abs=0.01)
 
 
+def test_wake_bias_net_and_supply_at_handover():
+    # clamp release at 250 ns and READY at 280 ns, each averaged over the period before it
+    found = run(wake)
+    window = np.exp(-np.array([140e-9, 150e-9]) / 30e-9)
+    bias = 0.02 * 30e-9 * (window[0] - window[1]) / CLOCK
+    supply = 0.01 * 40e-9 * (np.exp(-170e-9 / 40e-9) - np.exp(-180e-9 / 40e-9)) / CLOCK
+    assert found["handover_bias_mv"] == pytest.approx(bias * 1e3, rel=0.01)
+    assert found["ready_idd_ma"] == pytest.approx(supply * 1e3, rel=0.05)
+
+
+@pytest.mark.parametrize("key", ["fcm_ref_v"])
+def test_wake_needs_bias_reference(key):
+    with pytest.raises(MeasureError, match=f"key {key} is missing"):
+        run(wake, par={name: value for name, value in PAR.items() if name != key})
+
+
 def test_wake_clamp_after_ready_fails():
     with pytest.raises(MeasureError, match="after READY"):
         run(wake, data=columns(clamp_at=300e-9))
@@ -207,7 +225,8 @@ def test_settle_already_settled():
 
 def test_rewake():
     found = run(rewake)
-    assert list(found) == ["ready_ns", "ready_margin_ns", "settle_ns", "handover_mv", "cm_excursion_mv"]
+    assert list(found) == ["ready_ns", "ready_margin_ns", "settle_ns", "handover_mv", "cm_excursion_mv",
+                           "handover_bias_mv", "ready_idd_ma"]
     assert found["ready_ns"] == pytest.approx(180.1, abs=0.01)
     assert found["settle_ns"] == pytest.approx(tail_settle(0.5, 40e-9, 0.02) * 1e9, abs=0.05)
 
@@ -259,16 +278,24 @@ def test_startup_missing_reference(key):
         run(startup, par=par, data=startup_columns(2700e-9))
 
 
-def reference_columns(current, common_mode):
+def reference_columns(current, common_mode, ready_at=270e-9):
     time = uneven_time(400e-9)
-    return {"time": time, "idd_ref": current(time), "cmv_ref": common_mode(time)}
+    return {"time": time, "idd_ref": current(time), "cmv_ref": common_mode(time),
+            "fcm_ref": 0.9 + 0 * time, "ready_ref": edge(time, ready_at), "vdd_ref": 1.2 + 0 * time}
 
 
 def test_reference_levels_are_the_last_100ns():
     data = reference_columns(lambda t: np.where(t > 290e-9, 0.021, 0.019), lambda t: np.where(t > 290e-9, 0.61, 0.5))
-    current, common_mode = reference_levels(Data(data))
+    current, common_mode, bias = reference_levels(Data(data))
     assert current == pytest.approx(0.021, rel=1e-6)
     assert common_mode == pytest.approx(0.61, rel=1e-6)
+    assert bias == pytest.approx(0.9, rel=1e-6)
+
+
+def test_reference_sequencer_not_in_final_state_fails():
+    data = reference_columns(lambda t: 0.02 + 0 * t, lambda t: 0.6 + 0 * t, ready_at=500e-9)
+    with pytest.raises(MeasureError, match="final state"):
+        reference_levels(Data(data))
 
 
 def test_reference_current_must_be_positive():
@@ -277,7 +304,7 @@ def test_reference_current_must_be_positive():
         reference_levels(Data(data))
 
 
-@pytest.mark.parametrize("column", ["idd_ref", "cmv_ref"])
+@pytest.mark.parametrize("column", ["idd_ref", "cmv_ref", "fcm_ref", "ready_ref"])
 def test_reference_missing_column(column):
     data = reference_columns(lambda t: 0.02 + 0 * t, lambda t: 0.6 + 0 * t)
     del data[column]

@@ -8,7 +8,7 @@ C {ipin.sym} 40 -40 0 0 {name=p1 lab=inp}
 C {ipin.sym} 40 -70 0 0 {name=p2 lab=inn}
 C {iopin.sym} 40 -100 0 0 {name=p3 lab=ifp}
 C {iopin.sym} 40 -130 0 0 {name=p4 lab=ifn}
-C {ipin.sym} 40 -160 0 0 {name=p5 lab=clamp_en}
+C {ipin.sym} 40 -160 0 0 {name=p5 lab=buf_en}
 C {ipin.sym} 40 -190 0 0 {name=p6 lab=cmi}
 C {ipin.sym} 40 -220 0 0 {name=p7 lab=ib}
 C {iopin.sym} 40 -250 0 0 {name=p8 lab=vdd}
@@ -19,26 +19,26 @@ C {lab_pin.sym} 320 -170 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 320 -200 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=MND w=4u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {constant-gm reference diode, 100 ua} 330 -160 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -170 0 1 {name=l5 lab=clamp_b}
-C {lab_pin.sym} 540 -200 0 0 {name=l6 lab=clamp_en}
+C {lab_pin.sym} 580 -170 0 1 {name=l5 lab=off}
+C {lab_pin.sym} 540 -200 0 0 {name=l6 lab=buf_en}
 C {lab_pin.sym} 580 -230 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 580 -200 0 1 {name=l8 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -200 0 0 {name=MINP w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {clamp_en inverter, strong so the sinks turn on with the header} 590 -160 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -230 0 1 {name=l9 lab=clamp_b}
-C {lab_pin.sym} 800 -200 0 0 {name=l10 lab=clamp_en}
+C {lab_pin.sym} 840 -230 0 1 {name=l9 lab=off}
+C {lab_pin.sym} 800 -200 0 0 {name=l10 lab=buf_en}
 C {lab_pin.sym} 840 -170 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 840 -200 0 1 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 -200 0 0 {name=MINN w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {clamp_en inverter} 850 -160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1100 -170 0 1 {name=l13 lab=hx}
-C {lab_pin.sym} 1060 -200 0 0 {name=l14 lab=clamp_en}
+C {lab_pin.sym} 1060 -200 0 0 {name=l14 lab=off}
 C {lab_pin.sym} 1100 -230 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 1100 -200 0 1 {name=l16 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -200 0 0 {name=MHAP w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {header driver first stage} 1110 -160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1360 -230 0 1 {name=l17 lab=hx}
-C {lab_pin.sym} 1320 -200 0 0 {name=l18 lab=clamp_en}
+C {lab_pin.sym} 1320 -200 0 0 {name=l18 lab=off}
 C {lab_pin.sym} 1360 -170 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1360 -200 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -200 0 0 {name=MHAN w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 1360 -640 0 1 {name=l52 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -640 0 0 {name=MSP w=200u l=0.26u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {follower sink, 5 ma} 1370 -600 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -890 0 1 {name=l53 lab=fp}
-C {lab_pin.sym} 280 -860 0 0 {name=l54 lab=clamp_b}
+C {lab_pin.sym} 280 -860 0 0 {name=l54 lab=foot}
 C {lab_pin.sym} 320 -830 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 320 -860 0 1 {name=l56 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -860 0 0 {name=MFTP w=200u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 580 -860 0 1 {name=l60 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -860 0 0 {name=MSN w=200u l=0.26u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {follower sink, 5 ma} 590 -820 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 -890 0 1 {name=l61 lab=fn}
-C {lab_pin.sym} 800 -860 0 0 {name=l62 lab=clamp_b}
+C {lab_pin.sym} 800 -860 0 0 {name=l62 lab=foot}
 C {lab_pin.sym} 840 -830 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 840 -860 0 1 {name=l64 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 -860 0 0 {name=MFTN w=200u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -129,3 +129,15 @@ C {lab_pin.sym} 560 -1110 0 1 {name=l71 lab=gn}
 C {lab_pin.sym} 560 -1050 0 1 {name=l72 lab=hdr}
 C {sg13g2_pr/cap_cmim.sym} 560 -1080 0 0 {name=CKN w=4.9u l=4.9u m=1 model=cap_cmim spiceprefix=X}
 T {cancels part of the drain kick through the follower at header turn-on} 590 -1040 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -5450 0 1 {name=l73 lab=foot}
+C {lab_pin.sym} 800 -5480 0 0 {name=l74 lab=off}
+C {lab_pin.sym} 840 -5510 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 840 -5480 0 1 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -5480 0 0 {name=MIFP w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {foot driver, 400 um of foot gates} 850 -5440 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -5510 0 1 {name=l77 lab=foot}
+C {lab_pin.sym} 1060 -5480 0 0 {name=l78 lab=off}
+C {lab_pin.sym} 1100 -5450 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 1100 -5480 0 1 {name=l80 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -5480 0 0 {name=MIFN w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {foot driver} 1110 -5440 0 0 0.15 0.15 {}

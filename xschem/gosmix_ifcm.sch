@@ -14,9 +14,11 @@ C {ipin.sym} 40 -220 0 0 {name=p7 lab=clamp_en}
 C {opin.sym} 40 -250 0 0 {name=p8 lab=cmo}
 C {opin.sym} 40 -280 0 0 {name=p9 lab=sno}
 C {ipin.sym} 40 -310 0 0 {name=p10 lab=sni}
-C {opin.sym} 40 -340 0 0 {name=p11 lab=cm_ok}
-C {iopin.sym} 40 -370 0 0 {name=p12 lab=vdd}
-C {iopin.sym} 40 -400 0 0 {name=p13 lab=vss}
+C {opin.sym} 40 -340 0 0 {name=p11 lab=vclamp}
+C {opin.sym} 40 -370 0 0 {name=p12 lab=vsw}
+C {opin.sym} 40 -400 0 0 {name=p13 lab=ce}
+C {iopin.sym} 40 -430 0 0 {name=p14 lab=vdd}
+C {iopin.sym} 40 -460 0 0 {name=p15 lab=vss}
 C {lab_pin.sym} 320 -230 0 1 {name=l1 lab=bias_b}
 C {lab_pin.sym} 280 -200 0 0 {name=l2 lab=bias_en}
 C {lab_pin.sym} 320 -170 0 1 {name=l3 lab=vss}
@@ -197,13 +199,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1520 0 0 {name=MH2 w=3u l=4u ng=1 m=1 model=
 T {power-down hold sink, keeps the first stage output near its clamped level at fast and hot, where the if sinks take most of the hold current} 330 -1480 0 0 0.15 0.15 {}
 C {lab_pin.sym} 580 -1550 0 1 {name=l117 lab=ifp}
 C {lab_pin.sym} 540 -1520 0 0 {name=l118 lab=clamp_en}
-C {lab_pin.sym} 580 -1490 0 1 {name=l119 lab=vclamp}
+C {lab_pin.sym} 580 -1490 0 1 {name=l119 lab=vsw}
 C {lab_pin.sym} 580 -1520 0 1 {name=l120 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -1520 0 0 {name=SP w=40u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {pin switch} 590 -1480 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 -1550 0 1 {name=l121 lab=ifn}
 C {lab_pin.sym} 800 -1520 0 0 {name=l122 lab=clamp_en}
-C {lab_pin.sym} 840 -1490 0 1 {name=l123 lab=vclamp}
+C {lab_pin.sym} 840 -1490 0 1 {name=l123 lab=vsw}
 C {lab_pin.sym} 840 -1520 0 1 {name=l124 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 -1520 0 0 {name=SN w=40u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {pin switch} 850 -1480 0 0 0.15 0.15 {}
@@ -221,7 +223,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -1520 0 0 {name=MW2 w=0.5u l=0.13u ng=1 m=1 
 T {window reset in power-down} 1370 -1480 0 0 0.15 0.15 {}
 C {lab_pin.sym} 300 -1770 0 1 {name=l133 lab=dw}
 C {lab_pin.sym} 300 -1710 0 1 {name=l134 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 -1740 0 0 {name=CW w=30u l=30u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -1740 0 0 {name=CW w=21u l=21u m=1 model=cap_cmim spiceprefix=X}
 T {window delay, near 70 ns, past the settling of the if amplifier} 330 -1700 0 0 0.15 0.15 {}
 C {lab_pin.sym} 580 -1770 0 1 {name=l135 lab=dwb}
 C {lab_pin.sym} 540 -1740 0 0 {name=l136 lab=dw}
@@ -409,213 +411,55 @@ C {lab_pin.sym} 580 -3030 0 1 {name=l257 lab=vss}
 C {lab_pin.sym} 580 -3060 0 1 {name=l258 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3060 0 0 {name=MCS2 w=33.6u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {clamp sink foot, 1/6 of an if sink foot} 590 -3020 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -3030 0 1 {name=l259 lab=khi}
-C {lab_pin.sym} 800 -3060 0 0 {name=l260 lab=pwb2}
-C {lab_pin.sym} 840 -3090 0 1 {name=l261 lab=vdd}
-C {lab_pin.sym} 840 -3060 0 1 {name=l262 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -3060 0 0 {name=MRH1 w=5.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {one finger of the header at a third of sink plus 80 ua} 850 -3020 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -3090 0 1 {name=l263 lab=khi}
-C {lab_pin.sym} 1060 -3060 0 0 {name=l264 lab=ib}
-C {lab_pin.sym} 1100 -3030 0 1 {name=l265 lab=r1x}
-C {lab_pin.sym} 1100 -3060 0 1 {name=l266 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -3060 0 0 {name=MRS1 w=11.1u l=0.26u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {third of sink plus 80 ua} 1110 -3020 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -3090 0 1 {name=l267 lab=r1x}
-C {lab_pin.sym} 1320 -3060 0 0 {name=l268 lab=cs}
-C {lab_pin.sym} 1360 -3030 0 1 {name=l269 lab=vss}
-C {lab_pin.sym} 1360 -3060 0 1 {name=l270 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -3060 0 0 {name=MRS1F w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {off unless clamping} 1370 -3020 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -3250 0 1 {name=l271 lab=klo}
-C {lab_pin.sym} 280 -3280 0 0 {name=l272 lab=pwb2}
-C {lab_pin.sym} 320 -3310 0 1 {name=l273 lab=vdd}
-C {lab_pin.sym} 320 -3280 0 1 {name=l274 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -3280 0 0 {name=MRH2 w=5.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {one finger of the header at a third of sink less 80 ua} 330 -3240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -3310 0 1 {name=l275 lab=klo}
-C {lab_pin.sym} 540 -3280 0 0 {name=l276 lab=ib}
-C {lab_pin.sym} 580 -3250 0 1 {name=l277 lab=r2x}
-C {lab_pin.sym} 580 -3280 0 1 {name=l278 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3280 0 0 {name=MRS2 w=8.7u l=0.26u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {third of sink less 80 ua} 590 -3240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -3310 0 1 {name=l279 lab=r2x}
-C {lab_pin.sym} 800 -3280 0 0 {name=l280 lab=cs}
-C {lab_pin.sym} 840 -3250 0 1 {name=l281 lab=vss}
-C {lab_pin.sym} 840 -3280 0 1 {name=l282 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -3280 0 0 {name=MRS2F w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {off unless clamping} 850 -3240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -3310 0 1 {name=l283 lab=oa}
-C {lab_pin.sym} 1060 -3280 0 0 {name=l284 lab=csb}
-C {lab_pin.sym} 1100 -3250 0 1 {name=l285 lab=vss}
-C {lab_pin.sym} 1100 -3280 0 1 {name=l286 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -3280 0 0 {name=MKPA w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {flags defined when off} 1110 -3240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -3310 0 1 {name=l287 lab=ob}
-C {lab_pin.sym} 1320 -3280 0 0 {name=l288 lab=csb}
-C {lab_pin.sym} 1360 -3250 0 1 {name=l289 lab=vss}
-C {lab_pin.sym} 1360 -3280 0 1 {name=l290 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -3280 0 0 {name=MKPB w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {flags defined when off} 1370 -3240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -3530 0 1 {name=l291 lab=k4x}
-C {lab_pin.sym} 280 -3500 0 0 {name=l292 lab=cs}
-C {lab_pin.sym} 320 -3470 0 1 {name=l293 lab=vss}
-C {lab_pin.sym} 320 -3500 0 1 {name=l294 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -3500 0 0 {name=MK5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ok nand} 330 -3460 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -3470 0 1 {name=l295 lab=okb}
-C {lab_pin.sym} 540 -3500 0 0 {name=l296 lab=cs}
-C {lab_pin.sym} 580 -3530 0 1 {name=l297 lab=vdd}
-C {lab_pin.sym} 580 -3500 0 1 {name=l298 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -3500 0 0 {name=MK8 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {ok nand} 590 -3460 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -3530 0 1 {name=l299 lab=cm_ok}
-C {lab_pin.sym} 800 -3500 0 0 {name=l300 lab=okb}
-C {lab_pin.sym} 840 -3470 0 1 {name=l301 lab=vss}
-C {lab_pin.sym} 840 -3500 0 1 {name=l302 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -3500 0 0 {name=MK9 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ok inverter} 850 -3460 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -3470 0 1 {name=l303 lab=cm_ok}
-C {lab_pin.sym} 1060 -3500 0 0 {name=l304 lab=okb}
-C {lab_pin.sym} 1100 -3530 0 1 {name=l305 lab=vdd}
-C {lab_pin.sym} 1100 -3500 0 1 {name=l306 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -3500 0 0 {name=MK10 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {ok inverter} 1110 -3460 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -3470 0 1 {name=l307 lab=ga}
-C {lab_pin.sym} 1320 -3500 0 0 {name=l308 lab=ga}
-C {lab_pin.sym} 1360 -3530 0 1 {name=l309 lab=khi}
-C {lab_pin.sym} 1360 -3500 0 1 {name=l310 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -3500 0 0 {name=MQA1 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {common-gate comparator, reference side} 1370 -3460 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -3690 0 1 {name=l311 lab=oa}
-C {lab_pin.sym} 280 -3720 0 0 {name=l312 lab=ga}
-C {lab_pin.sym} 320 -3750 0 1 {name=l313 lab=mcd}
-C {lab_pin.sym} 320 -3720 0 1 {name=l314 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -3720 0 0 {name=MQA2 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {high while the clamp sources less than the sink plus threshold} 330 -3680 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -3750 0 1 {name=l315 lab=ga}
-C {lab_pin.sym} 540 -3720 0 0 {name=l316 lab=ib}
-C {lab_pin.sym} 580 -3690 0 1 {name=l317 lab=qax}
-C {lab_pin.sym} 580 -3720 0 1 {name=l318 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3720 0 0 {name=MQA3 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {comparator bias, 6 ua} 590 -3680 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -3750 0 1 {name=l319 lab=oa}
-C {lab_pin.sym} 800 -3720 0 0 {name=l320 lab=ib}
-C {lab_pin.sym} 840 -3690 0 1 {name=l321 lab=qax}
-C {lab_pin.sym} 840 -3720 0 1 {name=l322 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -3720 0 0 {name=MQA4 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {comparator bias, 6 ua} 850 -3680 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -3750 0 1 {name=l323 lab=qax}
-C {lab_pin.sym} 1060 -3720 0 0 {name=l324 lab=cs}
-C {lab_pin.sym} 1100 -3690 0 1 {name=l325 lab=vss}
-C {lab_pin.sym} 1100 -3720 0 1 {name=l326 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -3720 0 0 {name=MQA5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {off unless clamping} 1110 -3680 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -3690 0 1 {name=l327 lab=gb}
-C {lab_pin.sym} 1320 -3720 0 0 {name=l328 lab=gb}
-C {lab_pin.sym} 1360 -3750 0 1 {name=l329 lab=klo}
-C {lab_pin.sym} 1360 -3720 0 1 {name=l330 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -3720 0 0 {name=MQB1 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {common-gate comparator, reference side} 1370 -3680 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -3910 0 1 {name=l331 lab=ob}
-C {lab_pin.sym} 280 -3940 0 0 {name=l332 lab=gb}
-C {lab_pin.sym} 320 -3970 0 1 {name=l333 lab=mcd}
-C {lab_pin.sym} 320 -3940 0 1 {name=l334 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -3940 0 0 {name=MQB2 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {high while the clamp sources less than the sink less threshold} 330 -3900 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -3970 0 1 {name=l335 lab=gb}
-C {lab_pin.sym} 540 -3940 0 0 {name=l336 lab=ib}
-C {lab_pin.sym} 580 -3910 0 1 {name=l337 lab=qbx}
-C {lab_pin.sym} 580 -3940 0 1 {name=l338 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3940 0 0 {name=MQB3 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {comparator bias, 6 ua} 590 -3900 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -3970 0 1 {name=l339 lab=ob}
-C {lab_pin.sym} 800 -3940 0 0 {name=l340 lab=ib}
-C {lab_pin.sym} 840 -3910 0 1 {name=l341 lab=qbx}
-C {lab_pin.sym} 840 -3940 0 1 {name=l342 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -3940 0 0 {name=MQB4 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {comparator bias, 6 ua} 850 -3900 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -3970 0 1 {name=l343 lab=qbx}
-C {lab_pin.sym} 1060 -3940 0 0 {name=l344 lab=cs}
-C {lab_pin.sym} 1100 -3910 0 1 {name=l345 lab=vss}
-C {lab_pin.sym} 1100 -3940 0 1 {name=l346 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -3940 0 0 {name=MQB5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {off unless clamping} 1110 -3900 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -3970 0 1 {name=l347 lab=obb}
-C {lab_pin.sym} 1320 -3940 0 0 {name=l348 lab=ob}
-C {lab_pin.sym} 1360 -3910 0 1 {name=l349 lab=vss}
-C {lab_pin.sym} 1360 -3940 0 1 {name=l350 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -3940 0 0 {name=MK1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {low flag inverter} 1370 -3900 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -4130 0 1 {name=l351 lab=obb}
-C {lab_pin.sym} 280 -4160 0 0 {name=l352 lab=ob}
-C {lab_pin.sym} 320 -4190 0 1 {name=l353 lab=vdd}
-C {lab_pin.sym} 320 -4160 0 1 {name=l354 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -4160 0 0 {name=MK2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {low flag inverter} 330 -4120 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -4190 0 1 {name=l355 lab=okb}
-C {lab_pin.sym} 540 -4160 0 0 {name=l356 lab=oa}
-C {lab_pin.sym} 580 -4130 0 1 {name=l357 lab=k3x}
-C {lab_pin.sym} 580 -4160 0 1 {name=l358 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -4160 0 0 {name=MK3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ok nand} 590 -4120 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -4190 0 1 {name=l359 lab=k3x}
-C {lab_pin.sym} 800 -4160 0 0 {name=l360 lab=obb}
-C {lab_pin.sym} 840 -4130 0 1 {name=l361 lab=k4x}
-C {lab_pin.sym} 840 -4160 0 1 {name=l362 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -4160 0 0 {name=MK4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ok nand} 850 -4120 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -4130 0 1 {name=l363 lab=okb}
-C {lab_pin.sym} 1060 -4160 0 0 {name=l364 lab=oa}
-C {lab_pin.sym} 1100 -4190 0 1 {name=l365 lab=vdd}
-C {lab_pin.sym} 1100 -4160 0 1 {name=l366 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -4160 0 0 {name=MK6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {ok nand} 1110 -4120 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -4130 0 1 {name=l367 lab=okb}
-C {lab_pin.sym} 1320 -4160 0 0 {name=l368 lab=obb}
-C {lab_pin.sym} 1360 -4190 0 1 {name=l369 lab=vdd}
-C {lab_pin.sym} 1360 -4160 0 1 {name=l370 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -4160 0 0 {name=MK7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {ok nand} 1370 -4120 0 0 0.15 0.15 {}
-C {lab_pin.sym} 300 -4410 0 1 {name=l371 lab=o1}
-C {lab_pin.sym} 300 -4350 0 1 {name=l372 lab=cmo}
+C {lab_pin.sym} 300 -4410 0 1 {name=l259 lab=o1}
+C {lab_pin.sym} 300 -4350 0 1 {name=l260 lab=cmo}
 C {sg13g2_pr/cap_cmim.sym} 300 -4380 0 0 {name=CC w=17u l=17u m=1 model=cap_cmim spiceprefix=X}
 T {miller compensation, 17 um for 45 degrees at slow_cold behind the 180 um followers} 330 -4340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 560 -4410 0 1 {name=l373 lab=vclamp}
-C {lab_pin.sym} 560 -4350 0 1 {name=l374 lab=vss}
+C {lab_pin.sym} 560 -4410 0 1 {name=l261 lab=vclamp}
+C {lab_pin.sym} 560 -4350 0 1 {name=l262 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 560 -4380 0 0 {name=CWV C=30f model=cparasitic spiceprefix=X}
 T {clamp wiring to both pin switches} 590 -4340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 -4410 0 1 {name=l375 lab=sno}
-C {lab_pin.sym} 820 -4350 0 1 {name=l376 lab=vss}
+C {lab_pin.sym} 820 -4410 0 1 {name=l263 lab=sno}
+C {lab_pin.sym} 820 -4350 0 1 {name=l264 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 820 -4380 0 0 {name=CWS C=10f model=cparasitic spiceprefix=X}
 T {sense wiring} 850 -4340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -4410 0 1 {name=l377 lab=o1}
-C {lab_pin.sym} 1060 -4380 0 0 {name=l378 lab=pwb}
-C {lab_pin.sym} 1100 -4350 0 1 {name=l379 lab=o1}
-C {lab_pin.sym} 1100 -4380 0 1 {name=l380 lab=vss}
+C {lab_pin.sym} 1100 -4410 0 1 {name=l265 lab=o1}
+C {lab_pin.sym} 1060 -4380 0 0 {name=l266 lab=pwb}
+C {lab_pin.sym} 1100 -4350 0 1 {name=l267 lab=o1}
+C {lab_pin.sym} 1100 -4380 0 1 {name=l268 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -4380 0 0 {name=MODD w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {half-size dummy of mod, takes back its channel charge at the end of the window} 1110 -4340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -4630 0 1 {name=l385 lab=pwn}
-C {lab_pin.sym} 1060 -4600 0 0 {name=l386 lab=pwb}
-C {lab_pin.sym} 1100 -4570 0 1 {name=l387 lab=vss}
-C {lab_pin.sym} 1100 -4600 0 1 {name=l388 lab=vss}
+C {lab_pin.sym} 1100 -4630 0 1 {name=l269 lab=pwn}
+C {lab_pin.sym} 1060 -4600 0 0 {name=l270 lab=pwb}
+C {lab_pin.sym} 1100 -4570 0 1 {name=l271 lab=vss}
+C {lab_pin.sym} 1100 -4600 0 1 {name=l272 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -4600 0 0 {name=MWD1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {switch delay, so mod opens before the precharge switches} 1110 -4560 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -4570 0 1 {name=l389 lab=pwn}
-C {lab_pin.sym} 1320 -4600 0 0 {name=l390 lab=pwb}
-C {lab_pin.sym} 1360 -4630 0 1 {name=l391 lab=vdd}
-C {lab_pin.sym} 1360 -4600 0 1 {name=l392 lab=vdd}
+C {lab_pin.sym} 1360 -4570 0 1 {name=l273 lab=pwn}
+C {lab_pin.sym} 1320 -4600 0 0 {name=l274 lab=pwb}
+C {lab_pin.sym} 1360 -4630 0 1 {name=l275 lab=vdd}
+C {lab_pin.sym} 1360 -4600 0 1 {name=l276 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -4600 0 0 {name=MWD2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {switch delay} 1370 -4560 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -4850 0 1 {name=l393 lab=pwd}
-C {lab_pin.sym} 280 -4820 0 0 {name=l394 lab=pwn}
-C {lab_pin.sym} 320 -4790 0 1 {name=l395 lab=vss}
-C {lab_pin.sym} 320 -4820 0 1 {name=l396 lab=vss}
+C {lab_pin.sym} 320 -4850 0 1 {name=l277 lab=pwd}
+C {lab_pin.sym} 280 -4820 0 0 {name=l278 lab=pwn}
+C {lab_pin.sym} 320 -4790 0 1 {name=l279 lab=vss}
+C {lab_pin.sym} 320 -4820 0 1 {name=l280 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -4820 0 0 {name=MWD3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {precharge switch driver} 330 -4780 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -4790 0 1 {name=l397 lab=pwd}
-C {lab_pin.sym} 540 -4820 0 0 {name=l398 lab=pwn}
-C {lab_pin.sym} 580 -4850 0 1 {name=l399 lab=vdd}
-C {lab_pin.sym} 580 -4820 0 1 {name=l400 lab=vdd}
+C {lab_pin.sym} 580 -4790 0 1 {name=l281 lab=pwd}
+C {lab_pin.sym} 540 -4820 0 0 {name=l282 lab=pwn}
+C {lab_pin.sym} 580 -4850 0 1 {name=l283 lab=vdd}
+C {lab_pin.sym} 580 -4820 0 1 {name=l284 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -4820 0 0 {name=MWD4 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {precharge switch driver, strong so both switches open on a sharp edge} 590 -4780 0 0 0.15 0.15 {}
+C {lab_pin.sym} 300 -7930 0 1 {name=l285 lab=vclamp}
+C {lab_pin.sym} 300 -7870 0 1 {name=l286 lab=vsw}
+C {sg13g2_pr/rppd.sym} 300 -7900 0 0 {name=RCS body=vss w=5u l=2u b=0 m=1 model=rppd spiceprefix=X}
+T {clamp current sense, 100 ohm, 5 mv at 50 ua for the detector} 330 -7860 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 -7930 0 1 {name=l287 lab=mcd}
+C {lab_pin.sym} 540 -7900 0 0 {name=l288 lab=pwb2}
+C {lab_pin.sym} 580 -7870 0 1 {name=l289 lab=vss}
+C {lab_pin.sym} 580 -7900 0 1 {name=l290 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -7900 0 0 {name=MCDP w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds the clamp follower drain while its header is off} 590 -7860 0 0 0.15 0.15 {}

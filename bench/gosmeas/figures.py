@@ -154,9 +154,10 @@ def _release(par, data):
 
 
 def _handover(par, data, release, cmv_settled):
-    """The clamped-to-active step: the common mode over the clock period before the clamp
-    releases against its settled value, and the largest raw excursion from that value
-    between PD release and READY."""
+    """What the clamp hands over at release: the common mode and the follower bias net over
+    the clock period before the clamp releases against their settled values, the supply
+    current over the period before READY against its settled value, and the largest raw
+    excursion of the common mode between PD release and READY."""
     time = data.scale("time")
     period = par.positive("t_clk_ns") * 1e-9
     vdd = par.positive("vdd")
@@ -171,7 +172,14 @@ def _handover(par, data, release, cmv_settled):
     inside = cmv[(time > release) & (time < ready_at)]
     ends = np.interp([release, ready_at], time, cmv)
     excursion = np.abs(np.concatenate((inside, ends)) - cmv_settled).max()
-    return [("handover_mv", abs(clamped - cmv_settled) * 1e3), ("cm_excursion_mv", excursion * 1e3)]
+    bias = mean(time, data.real("fcm"), clamp_off - period, clamp_off)
+    supply = mean(time, data.real("idd"), ready_at - period, ready_at)
+    return [
+        ("handover_mv", abs(clamped - cmv_settled) * 1e3),
+        ("cm_excursion_mv", excursion * 1e3),
+        ("handover_bias_mv", abs(bias - par.positive("fcm_ref_v")) * 1e3),
+        ("ready_idd_ma", abs(supply - par.positive("idd_ref_a")) * 1e3),
+    ]
 
 
 def wake(par, data):
@@ -190,14 +198,16 @@ def rewake(par, data):
 
 
 def reference_levels(data):
-    """Settled supply current and IF common mode of the reference core's own run. The
-    sequencer is not in it, and its current in the last state (near 12 uA at typical) is
-    under a tenth of a percent of the supply."""
+    """Settled supply current, IF common mode and follower bias net of the reference core held
+    active. A sequencer beside it must have reached its final state, so that its current there
+    is in the supply current."""
     time = data.scale("time")
     current = settled(time, data.real("idd_ref"))
     if current <= 0:
         raise MeasureError("settled idd_ref is not positive")
-    return current, settled(time, data.real("cmv_ref"))
+    if data.real("ready_ref")[-1] < 0.5 * data.real("vdd_ref")[-1]:
+        raise MeasureError("the reference's sequencer is not in its final state at the end")
+    return current, settled(time, data.real("cmv_ref")), settled(time, data.real("fcm_ref"))
 
 
 def startup(par, data):
