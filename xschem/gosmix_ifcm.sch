@@ -315,151 +315,139 @@ C {lab_pin.sym} 320 -2370 0 1 {name=l193 lab=vss}
 C {lab_pin.sym} 320 -2400 0 1 {name=l194 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -2400 0 0 {name=MRSW w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {on in the precharge window} 330 -2360 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -2430 0 1 {name=l195 lab=csb}
-C {lab_pin.sym} 540 -2400 0 0 {name=l196 lab=ce}
-C {lab_pin.sym} 580 -2370 0 1 {name=l197 lab=s1x}
-C {lab_pin.sym} 580 -2400 0 1 {name=l198 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -2400 0 0 {name=MS1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamp drive after the window, nand} 590 -2360 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -2430 0 1 {name=l199 lab=s1x}
-C {lab_pin.sym} 800 -2400 0 0 {name=l200 lab=pwb}
-C {lab_pin.sym} 840 -2370 0 1 {name=l201 lab=s2x}
-C {lab_pin.sym} 840 -2400 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 840 -2430 0 1 {name=l195 lab=csb}
+C {lab_pin.sym} 800 -2400 0 0 {name=l196 lab=pwb}
+C {lab_pin.sym} 840 -2370 0 1 {name=l197 lab=s2x}
+C {lab_pin.sym} 840 -2400 0 1 {name=l198 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 -2400 0 0 {name=MS2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamp drive after the window, nand} 850 -2360 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -2430 0 1 {name=l203 lab=s2x}
-C {lab_pin.sym} 1060 -2400 0 0 {name=l204 lab=bias_en}
-C {lab_pin.sym} 1100 -2370 0 1 {name=l205 lab=vss}
-C {lab_pin.sym} 1100 -2400 0 1 {name=l206 lab=vss}
+T {clamp follower on after the precharge window, in every state with the bias on} 850 -2360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -2430 0 1 {name=l199 lab=s2x}
+C {lab_pin.sym} 1060 -2400 0 0 {name=l200 lab=bias_en}
+C {lab_pin.sym} 1100 -2370 0 1 {name=l201 lab=vss}
+C {lab_pin.sym} 1100 -2400 0 1 {name=l202 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -2400 0 0 {name=MS3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {clamp drive after the window, nand} 1110 -2360 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -2370 0 1 {name=l207 lab=csb}
-C {lab_pin.sym} 1320 -2400 0 0 {name=l208 lab=ce}
-C {lab_pin.sym} 1360 -2430 0 1 {name=l209 lab=vdd}
-C {lab_pin.sym} 1360 -2400 0 1 {name=l210 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -2400 0 0 {name=MS4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {clamp drive after the window, nand} 1370 -2360 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -2590 0 1 {name=l211 lab=csb}
-C {lab_pin.sym} 280 -2620 0 0 {name=l212 lab=pwb}
-C {lab_pin.sym} 320 -2650 0 1 {name=l213 lab=vdd}
-C {lab_pin.sym} 320 -2620 0 1 {name=l214 lab=vdd}
+C {lab_pin.sym} 320 -2590 0 1 {name=l203 lab=csb}
+C {lab_pin.sym} 280 -2620 0 0 {name=l204 lab=pwb}
+C {lab_pin.sym} 320 -2650 0 1 {name=l205 lab=vdd}
+C {lab_pin.sym} 320 -2620 0 1 {name=l206 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -2620 0 0 {name=MS5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {clamp drive after the window, nand} 330 -2580 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -2590 0 1 {name=l215 lab=csb}
-C {lab_pin.sym} 540 -2620 0 0 {name=l216 lab=bias_en}
-C {lab_pin.sym} 580 -2650 0 1 {name=l217 lab=vdd}
-C {lab_pin.sym} 580 -2620 0 1 {name=l218 lab=vdd}
+C {lab_pin.sym} 580 -2590 0 1 {name=l207 lab=csb}
+C {lab_pin.sym} 540 -2620 0 0 {name=l208 lab=bias_en}
+C {lab_pin.sym} 580 -2650 0 1 {name=l209 lab=vdd}
+C {lab_pin.sym} 580 -2620 0 1 {name=l210 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -2620 0 0 {name=MS6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {clamp drive after the window, nand} 590 -2580 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -2650 0 1 {name=l219 lab=cs}
-C {lab_pin.sym} 800 -2620 0 0 {name=l220 lab=csb}
-C {lab_pin.sym} 840 -2590 0 1 {name=l221 lab=vss}
-C {lab_pin.sym} 840 -2620 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 840 -2650 0 1 {name=l211 lab=cs}
+C {lab_pin.sym} 800 -2620 0 0 {name=l212 lab=csb}
+C {lab_pin.sym} 840 -2590 0 1 {name=l213 lab=vss}
+C {lab_pin.sym} 840 -2620 0 1 {name=l214 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 -2620 0 0 {name=MS7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {clamp drive inverter} 850 -2580 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -2590 0 1 {name=l223 lab=cs}
-C {lab_pin.sym} 1060 -2620 0 0 {name=l224 lab=csb}
-C {lab_pin.sym} 1100 -2650 0 1 {name=l225 lab=vdd}
-C {lab_pin.sym} 1100 -2620 0 1 {name=l226 lab=vdd}
+C {lab_pin.sym} 1100 -2590 0 1 {name=l215 lab=cs}
+C {lab_pin.sym} 1060 -2620 0 0 {name=l216 lab=csb}
+C {lab_pin.sym} 1100 -2650 0 1 {name=l217 lab=vdd}
+C {lab_pin.sym} 1100 -2620 0 1 {name=l218 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -2620 0 0 {name=MS8 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {clamp drive inverter} 1110 -2580 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -2650 0 1 {name=l227 lab=pwb2}
-C {lab_pin.sym} 1320 -2620 0 0 {name=l228 lab=cs}
-C {lab_pin.sym} 1360 -2590 0 1 {name=l229 lab=vss}
-C {lab_pin.sym} 1360 -2620 0 1 {name=l230 lab=vss}
+C {lab_pin.sym} 1360 -2650 0 1 {name=l219 lab=pwb2}
+C {lab_pin.sym} 1320 -2620 0 0 {name=l220 lab=cs}
+C {lab_pin.sym} 1360 -2590 0 1 {name=l221 lab=vss}
+C {lab_pin.sym} 1360 -2620 0 1 {name=l222 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -2620 0 0 {name=MS9 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {header drive} 1370 -2580 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -2810 0 1 {name=l231 lab=pwb2}
-C {lab_pin.sym} 280 -2840 0 0 {name=l232 lab=cs}
-C {lab_pin.sym} 320 -2870 0 1 {name=l233 lab=vdd}
-C {lab_pin.sym} 320 -2840 0 1 {name=l234 lab=vdd}
+C {lab_pin.sym} 320 -2810 0 1 {name=l223 lab=pwb2}
+C {lab_pin.sym} 280 -2840 0 0 {name=l224 lab=cs}
+C {lab_pin.sym} 320 -2870 0 1 {name=l225 lab=vdd}
+C {lab_pin.sym} 320 -2840 0 1 {name=l226 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -2840 0 0 {name=MS10 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {header drive} 330 -2800 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -2810 0 1 {name=l235 lab=pps}
-C {lab_pin.sym} 540 -2840 0 0 {name=l236 lab=ppd}
-C {lab_pin.sym} 580 -2870 0 1 {name=l237 lab=vdd}
-C {lab_pin.sym} 580 -2840 0 1 {name=l238 lab=vdd}
+C {lab_pin.sym} 580 -2810 0 1 {name=l227 lab=pps}
+C {lab_pin.sym} 540 -2840 0 0 {name=l228 lab=ppd}
+C {lab_pin.sym} 580 -2870 0 1 {name=l229 lab=vdd}
+C {lab_pin.sym} 580 -2840 0 1 {name=l230 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -2840 0 0 {name=MPS w=64u l=0.26u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {precharge source into the follower bias net} 590 -2800 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -2810 0 1 {name=l239 lab=cmo}
-C {lab_pin.sym} 800 -2840 0 0 {name=l240 lab=pwd}
-C {lab_pin.sym} 840 -2870 0 1 {name=l241 lab=pps}
-C {lab_pin.sym} 840 -2840 0 1 {name=l242 lab=vdd}
+C {lab_pin.sym} 840 -2810 0 1 {name=l231 lab=cmo}
+C {lab_pin.sym} 800 -2840 0 0 {name=l232 lab=pwd}
+C {lab_pin.sym} 840 -2870 0 1 {name=l233 lab=pps}
+C {lab_pin.sym} 840 -2840 0 1 {name=l234 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 -2840 0 0 {name=MPSW w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {on in the precharge window, a twin of mrdw so both open together} 850 -2800 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -2870 0 1 {name=l243 lab=mcd}
-C {lab_pin.sym} 1060 -2840 0 0 {name=l244 lab=cmo}
-C {lab_pin.sym} 1100 -2810 0 1 {name=l245 lab=vclamp}
-C {lab_pin.sym} 1100 -2840 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 1100 -2870 0 1 {name=l235 lab=mcd}
+C {lab_pin.sym} 1060 -2840 0 0 {name=l236 lab=cmo}
+C {lab_pin.sym} 1100 -2810 0 1 {name=l237 lab=vclamp}
+C {lab_pin.sym} 1100 -2840 0 1 {name=l238 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -2840 0 0 {name=MCF w=30u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {clamp follower, 1/6 replica of an if follower} 1110 -2800 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -2810 0 1 {name=l247 lab=mcd}
-C {lab_pin.sym} 1320 -2840 0 0 {name=l248 lab=pwb2}
-C {lab_pin.sym} 1360 -2870 0 1 {name=l249 lab=vdd}
-C {lab_pin.sym} 1360 -2840 0 1 {name=l250 lab=vdd}
+C {lab_pin.sym} 1360 -2810 0 1 {name=l239 lab=mcd}
+C {lab_pin.sym} 1320 -2840 0 0 {name=l240 lab=pwb2}
+C {lab_pin.sym} 1360 -2870 0 1 {name=l241 lab=vdd}
+C {lab_pin.sym} 1360 -2840 0 1 {name=l242 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -2840 0 0 {name=MCH w=16.5u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {replica of the if follower header, its drop senses the clamp current} 1370 -2800 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -3090 0 1 {name=l251 lab=vclamp}
-C {lab_pin.sym} 280 -3060 0 0 {name=l252 lab=ib}
-C {lab_pin.sym} 320 -3030 0 1 {name=l253 lab=csx}
-C {lab_pin.sym} 320 -3060 0 1 {name=l254 lab=vss}
+C {lab_pin.sym} 320 -3090 0 1 {name=l243 lab=vclamp}
+C {lab_pin.sym} 280 -3060 0 0 {name=l244 lab=ib}
+C {lab_pin.sym} 320 -3030 0 1 {name=l245 lab=csx}
+C {lab_pin.sym} 320 -3060 0 1 {name=l246 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -3060 0 0 {name=MCS w=33.6u l=0.26u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {clamp sink, 1/6 replica of an if sink} 330 -3020 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -3090 0 1 {name=l255 lab=csx}
-C {lab_pin.sym} 540 -3060 0 0 {name=l256 lab=cs}
-C {lab_pin.sym} 580 -3030 0 1 {name=l257 lab=vss}
-C {lab_pin.sym} 580 -3060 0 1 {name=l258 lab=vss}
+C {lab_pin.sym} 580 -3090 0 1 {name=l247 lab=csx}
+C {lab_pin.sym} 540 -3060 0 0 {name=l248 lab=cs}
+C {lab_pin.sym} 580 -3030 0 1 {name=l249 lab=vss}
+C {lab_pin.sym} 580 -3060 0 1 {name=l250 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3060 0 0 {name=MCS2 w=33.6u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {clamp sink foot, 1/6 of an if sink foot} 590 -3020 0 0 0.15 0.15 {}
-C {lab_pin.sym} 300 -4410 0 1 {name=l259 lab=o1}
-C {lab_pin.sym} 300 -4350 0 1 {name=l260 lab=cmo}
+C {lab_pin.sym} 300 -4410 0 1 {name=l251 lab=o1}
+C {lab_pin.sym} 300 -4350 0 1 {name=l252 lab=cmo}
 C {sg13g2_pr/cap_cmim.sym} 300 -4380 0 0 {name=CC w=17u l=17u m=1 model=cap_cmim spiceprefix=X}
 T {miller compensation, 17 um for 45 degrees at slow_cold behind the 180 um followers} 330 -4340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 560 -4410 0 1 {name=l261 lab=vclamp}
-C {lab_pin.sym} 560 -4350 0 1 {name=l262 lab=vss}
+C {lab_pin.sym} 560 -4410 0 1 {name=l253 lab=vclamp}
+C {lab_pin.sym} 560 -4350 0 1 {name=l254 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 560 -4380 0 0 {name=CWV C=30f model=cparasitic spiceprefix=X}
 T {clamp wiring to both pin switches} 590 -4340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 -4410 0 1 {name=l263 lab=sno}
-C {lab_pin.sym} 820 -4350 0 1 {name=l264 lab=vss}
+C {lab_pin.sym} 820 -4410 0 1 {name=l255 lab=sno}
+C {lab_pin.sym} 820 -4350 0 1 {name=l256 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 820 -4380 0 0 {name=CWS C=10f model=cparasitic spiceprefix=X}
 T {sense wiring} 850 -4340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -4410 0 1 {name=l265 lab=o1}
-C {lab_pin.sym} 1060 -4380 0 0 {name=l266 lab=pwb}
-C {lab_pin.sym} 1100 -4350 0 1 {name=l267 lab=o1}
-C {lab_pin.sym} 1100 -4380 0 1 {name=l268 lab=vss}
+C {lab_pin.sym} 1100 -4410 0 1 {name=l257 lab=o1}
+C {lab_pin.sym} 1060 -4380 0 0 {name=l258 lab=pwb}
+C {lab_pin.sym} 1100 -4350 0 1 {name=l259 lab=o1}
+C {lab_pin.sym} 1100 -4380 0 1 {name=l260 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -4380 0 0 {name=MODD w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {half-size dummy of mod, takes back its channel charge at the end of the window} 1110 -4340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -4630 0 1 {name=l269 lab=pwn}
-C {lab_pin.sym} 1060 -4600 0 0 {name=l270 lab=pwb}
-C {lab_pin.sym} 1100 -4570 0 1 {name=l271 lab=vss}
-C {lab_pin.sym} 1100 -4600 0 1 {name=l272 lab=vss}
+C {lab_pin.sym} 1100 -4630 0 1 {name=l261 lab=pwn}
+C {lab_pin.sym} 1060 -4600 0 0 {name=l262 lab=pwb}
+C {lab_pin.sym} 1100 -4570 0 1 {name=l263 lab=vss}
+C {lab_pin.sym} 1100 -4600 0 1 {name=l264 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -4600 0 0 {name=MWD1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {switch delay, so mod opens before the precharge switches} 1110 -4560 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -4570 0 1 {name=l273 lab=pwn}
-C {lab_pin.sym} 1320 -4600 0 0 {name=l274 lab=pwb}
-C {lab_pin.sym} 1360 -4630 0 1 {name=l275 lab=vdd}
-C {lab_pin.sym} 1360 -4600 0 1 {name=l276 lab=vdd}
+C {lab_pin.sym} 1360 -4570 0 1 {name=l265 lab=pwn}
+C {lab_pin.sym} 1320 -4600 0 0 {name=l266 lab=pwb}
+C {lab_pin.sym} 1360 -4630 0 1 {name=l267 lab=vdd}
+C {lab_pin.sym} 1360 -4600 0 1 {name=l268 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -4600 0 0 {name=MWD2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {switch delay} 1370 -4560 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -4850 0 1 {name=l277 lab=pwd}
-C {lab_pin.sym} 280 -4820 0 0 {name=l278 lab=pwn}
-C {lab_pin.sym} 320 -4790 0 1 {name=l279 lab=vss}
-C {lab_pin.sym} 320 -4820 0 1 {name=l280 lab=vss}
+C {lab_pin.sym} 320 -4850 0 1 {name=l269 lab=pwd}
+C {lab_pin.sym} 280 -4820 0 0 {name=l270 lab=pwn}
+C {lab_pin.sym} 320 -4790 0 1 {name=l271 lab=vss}
+C {lab_pin.sym} 320 -4820 0 1 {name=l272 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -4820 0 0 {name=MWD3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {precharge switch driver} 330 -4780 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -4790 0 1 {name=l281 lab=pwd}
-C {lab_pin.sym} 540 -4820 0 0 {name=l282 lab=pwn}
-C {lab_pin.sym} 580 -4850 0 1 {name=l283 lab=vdd}
-C {lab_pin.sym} 580 -4820 0 1 {name=l284 lab=vdd}
+C {lab_pin.sym} 580 -4790 0 1 {name=l273 lab=pwd}
+C {lab_pin.sym} 540 -4820 0 0 {name=l274 lab=pwn}
+C {lab_pin.sym} 580 -4850 0 1 {name=l275 lab=vdd}
+C {lab_pin.sym} 580 -4820 0 1 {name=l276 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -4820 0 0 {name=MWD4 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {precharge switch driver, strong so both switches open on a sharp edge} 590 -4780 0 0 0.15 0.15 {}
-C {lab_pin.sym} 300 -7930 0 1 {name=l285 lab=vclamp}
-C {lab_pin.sym} 300 -7870 0 1 {name=l286 lab=vsw}
+C {lab_pin.sym} 300 -7930 0 1 {name=l277 lab=vclamp}
+C {lab_pin.sym} 300 -7870 0 1 {name=l278 lab=vsw}
 C {sg13g2_pr/rppd.sym} 300 -7900 0 0 {name=RCS body=vss w=5u l=2u b=0 m=1 model=rppd spiceprefix=X}
 T {clamp current sense, 100 ohm, 5 mv at 50 ua for the detector} 330 -7860 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -7930 0 1 {name=l287 lab=mcd}
-C {lab_pin.sym} 540 -7900 0 0 {name=l288 lab=pwb2}
-C {lab_pin.sym} 580 -7870 0 1 {name=l289 lab=vss}
-C {lab_pin.sym} 580 -7900 0 1 {name=l290 lab=vss}
+C {lab_pin.sym} 580 -7930 0 1 {name=l279 lab=mcd}
+C {lab_pin.sym} 540 -7900 0 0 {name=l280 lab=pwb2}
+C {lab_pin.sym} 580 -7870 0 1 {name=l281 lab=vss}
+C {lab_pin.sym} 580 -7900 0 1 {name=l282 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -7900 0 0 {name=MCDP w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {holds the clamp follower drain while its header is off} 590 -7860 0 0 0.15 0.15 {}
