@@ -10,7 +10,7 @@ MODEL := $(BUILD)/model/gosmix.osdi
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists seq layout model picture test crossings seqsim seqflow flatness eye yield clean
+.PHONY: all netlists seq layout model picture test crossings seqsim seqflow flatness eye yield settled clean
 
 all: netlists seq layout model
 
@@ -72,6 +72,10 @@ eye: all
 
 yield: all
 	python3 bench/model_records.py yield -j $(or $(JOBS),4) --samples $(or $(SAMPLES),100)
+
+# long wake and start-up runs at every corner against the reference core, into doc/settled.rst
+settled: all
+	python3 bench/settled_records.py -j $(or $(JOBS),8)
 
 clean:
 	rm -rf $(BUILD)

@@ -7,7 +7,8 @@ gosmix start-up with power-down low through a 1 us supply ramp
 * reltol 1e-3 is enough for settling to 2% and 10 mV and halves the run time. gear stopped
 * fast_hot runs at clock edges with 'timestep too small' at node pd; trap ran those through,
 * but a slow_hot run still stopped there in ci
-.option reltol=1e-3
+* klu: the default sparse solver took three times as long per iteration on the sequencer at slow_cold
+.option reltol=1e-3 klu
 
 * power-down never asserted; the power-on reset holds the sequencer
 vpd pd_src 0 0

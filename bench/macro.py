@@ -13,9 +13,14 @@ from gosmeas import MeasureError
 from gosmeas.command import inputs, run
 from gosmeas.figures import reference_levels
 from gosmeas.files import read_dat
+from gosmeas.settle import settled
+from gosmeas.waves import rising_crossing
 from gosmeas.spice import ROOT, deck_text, simulate
 
-BENCHES = ("wake", "rewake", "startup", "coldpd")
+BENCHES = ("wake", "rewake", "startup", "coldpd", "wake_long", "startup_long")
+# runs that go on 3.5 us after READY, outside CI, to show that the reference is the settled state
+LONG_AFTER_READY = "3.55u"
+LONG_STOP = "12u"
 # decks that start from a steady power-down of a macro that has been awake before
 WARM_START = ("wake", "rewake")
 REFERENCE = ROOT / "bench" / "reference.sp"
@@ -40,6 +45,34 @@ def warm_start(deck, header, netlist, instance="x1.xseq"):
     return deck.replace("\n.control", f"\n{line}\n.control", 1)
 
 
+def long_deck(deck):
+    """The deck run on to 3.5 us past READY: its resume target and its transient stop move out."""
+    lines = deck.splitlines()
+    moved = 0
+    for index, line in enumerate(lines):
+        if line.startswith("  let t_end = ") and line.endswith(" + 0.55u"):
+            lines[index] = line[: -len("0.55u")] + LONG_AFTER_READY
+            moved += 1
+        elif re.fullmatch(r"tran 1n \S+ 0 2n", line):
+            lines[index] = f"tran 1n {LONG_STOP} 0 2n"
+            moved += 1
+    if moved != 2:
+        raise MeasureError("the deck's resume target or transient line was not found")
+    return "\n".join(lines) + "\n"
+
+
+def long_figures(folder, bench, current, common_mode):
+    """The long run's last 100 ns against the reference core's settled levels."""
+    data = read_dat(folder / f"{bench}.dat")
+    time = data.scale("time")
+    supply, level = settled(time, data.real("idd")), settled(time, data.real("cmv"))
+    return [
+        ("idd_end_dev_pct", 100 * abs(supply - current) / current),
+        ("cmv_end_dev_mv", abs(level - common_mode) * 1e3),
+        ("run_after_ready_us", (time[-1] - rising_crossing(time, data.real("ready"), 0.5 * data.real("ready").max(), 0)) * 1e6),
+    ]
+
+
 def main(argv):
     if len(argv) != 1 or argv[0] not in BENCHES:
         raise MeasureError(f"usage: macro.py {'|'.join(BENCHES)}")
@@ -51,13 +84,19 @@ def main(argv):
     reference = warm_start(deck_text(REFERENCE, header, netlist), header, netlist, "xseq")
     simulate(reference, folder, "reference")
     current, common_mode, bias = reference_levels(read_dat(folder / "reference.dat"))
-    deck = deck_text(ROOT / "bench" / f"{bench}.sp", header, netlist)
-    if bench in WARM_START:
+    base = bench.removesuffix("_long")
+    deck = deck_text(ROOT / "bench" / f"{base}.sp", header, netlist)
+    if base in WARM_START:
         deck = warm_start(deck, header, netlist)
-    simulate(deck, folder, bench)
-    with open(folder / f"{bench}.par", "a") as par:
+    if bench != base:
+        deck = long_deck(deck)
+    simulate(deck, folder, base)
+    with open(folder / f"{base}.par", "a") as par:
         par.write(f"idd_ref_a = {current:.9g}\ncmv_ref_v = {common_mode:.9g}\nfcm_ref_v = {bias:.9g}\n")
-    post.report(post.measure(bench, folder))
+    figures = post.measure(base, folder)
+    if bench != base:
+        figures += long_figures(folder, base, current, common_mode)
+    post.report(figures)
 
 
 if __name__ == "__main__":

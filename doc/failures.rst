@@ -225,3 +225,48 @@ Model fit without an operating point on a mismatch sample
 
 Level detector of the power-on reset too soft at fast and hot
    The first level detector drove a long nMOS from the divider tap against an rhigh load into an inverter. That nMOS runs near its zero-temperature-coefficient current density to hold the threshold over temperature, and there its current grows little above the threshold, while the load current grows with the supply. At fast_hot the detector output therefore fell only to 0.29 V at 1.32 V. The inverter then set the threshold (0.95, 1.04 and 1.15 V at fast_hot for three inverter sizes), and its nMOS leaked through the whole settled state. The divider tap now goes to a comparator against the gate voltage of a reference stack fed from rhigh. Once the tap passes the reference, the comparator's output sits at the supply, and no gate is left half on in the settled state. The reference was first simulated as one 1 by 70 um gate (0.07 V of threshold spread over the corners). Split into 10 um gates, the kit's longest, the spread rose to 0.12 V. The stack is now 1 by 30 um in three devices, the comparator's tail returns to the stack's first inner node, and the reference resistor was tuned, which brought the spread of the release level on the 10 ms ramp to 0.09 V (0.85 to 0.94 V).
+
+Clamp hand-over of the second circuit against the two schemes of the plan
+   Short wake runs of the core without the sequencer, with bias_en, the follower enable and the clamp driven from sources (bias_en at 25 ns), compared the orders on the second circuit's IF common-mode cells at slow_hot, slow_cold and fast_hot. The table gives the time after the start of the run at which the one-clock averages of supply current and IF common mode last leave 2% and 10 mV of the active reference.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Order
+        - slow_hot
+        - slow_cold
+        - fast_hot
+      * - Followers on at the clamp release, 180 ns (the second circuit)
+        - 319.5 ns
+        - 297.6 ns
+        - 188.9 ns
+      * - Overlap: followers on at 80 ns beside the clamp, release at 170 ns
+        - 239.6 ns
+        - 232.5 ns
+        - 173.3 ns
+      * - Overlap: followers on at 105 ns, release at 205 ns
+        - 268.6 ns
+        - 238.6 ns
+        - 208.3 ns
+      * - Overlap: followers on at 60 ns, inside the IF amplifier's start
+        - 513.9 ns
+        - not settled in 600 ns
+        - 153.9 ns
+      * - No clamp: followers on and clamp released at bias-on, 25 ns
+        - not settled in 600 ns (+0.49 mA)
+        - not settled in 600 ns (+0.43 mA)
+        - 168.3 ns (+0.12 mA at 600 ns)
+
+   Without a clamp the IF amplifier's start (its outputs step from 0.1 V to about 1 V in power-down to bias-on) reaches the pins through the follower gates, and the loads recharge for microseconds. The overlap was built. A third order, which let the pins float on their loads after the precharge window while the loop servoed the clamp follower's own output, settled the follower bias net within 2 to 3 mV when left alone, but the servo overshot by 30 mV at slow_hot and took about 250 ns, and with the followers on at 165 ns it settled at 237, 419 and 228 ns.
+
+Precharge of the follower bias net off by 40 to 70 mV at the slow corners
+   With the followers on beside the clamp, the pins dip by about 30 mV at slow_hot when the followers come on, because the follower bias net then sits 55 to 70 mV under its active level. The precharge replica diode leaves the net about 40 mV low at slow_hot and 25 mV low at slow_cold by the end of its window, the output stage's takeover at the end of the window kicks it another 25 to 35 mV down, and the clamped loop, whose only error signal is the pins held by 10 nF, recovers it over some hundred nanoseconds. The active loop then removes the dip with a time constant near 45 ns, and the charge it leaves on the loads keeps about 0.1 mA in the supply for a microsecond. Cut-down runs of the clamped phase (followers off), read 60 ns after bias_en, recorded three remedies: a five times wider precharge switch with the precharge mirror twice as wide (-65 against -69 mV at slow_hot), a narrower replica diode (7 and 6 um against 8.7 um: -55 and -36 mV at slow_hot, +16 and +62 mV at fast_hot), and the second stage's balance replica from 14 to 26 um (the kick moves between slow_hot and fast_hot). Every variant kept a spread of 80 to 100 mV between slow_hot and fast_hot, so none was adopted. Whole-macro wake runs with the followers on beside the clamp put the follower bias net at release 7.0 mV from its settled level at slow_hot (1.4 mV at typ, 1.7 mV at fast_hot) and the supply current at READY 0.12 mA from its settled value at slow_hot and 0.20 mA at fast_hot, where the pins also sit 2.7 mV low in power-down.
+
+Power-down operating point lost with a floating clamp follower drain
+   Once the clamp current comparators left the IF common-mode cell, the clamp follower's drain had no path while its header was off. The operating point of the power-down stability bench then needed source stepping and landed with the pins at 1 mV, and the power-down loop showed no gain. A 0.5 um nMOS now holds that drain low while the header is off, and the power-down and clamped margins at slow_cold are 83.8 and 53.3 degrees again.
+
+Clamp follower switched off at the release
+   Turning the clamp follower's sink and header off with the release kicked the follower bias net by about 10 mV at fast_hot, and READY came 4 ns before the supply current settled. The clamp follower now runs whenever the bias is on, so the release only opens the pin switches, and the reference core carries its current as well.
+
+Wake runs stopped at nodes iref and clk
+   With gear and reltol 1e-3 a wake run at fast_cold stopped at 245 ns, a clock edge inside the overlap, with 'timestep too small' at node iref, with either of two detector stand-ins and with either sparse solver. With trapezoidal integration that run went through, but the slow_cold run rang from point to point after bias_en (the supply current alternated in sign between time points) and stopped at 133 ns at node clk. With reltol 1e-4 both ran through under either method, and gear with reltol 1e-4 is now the wake decks' setting, at about twice the CPU time. The circuit node behind the stops was not found. The whole-macro decks also use KLU, because the default sparse solver took three times as long per iteration on the 962-transistor sequencer at slow_cold (30.6 against 9.3 s for 60 ns of the sequencer alone) and fell back to gmin stepping for its operating point.

@@ -5,7 +5,7 @@ module gosmix_seq_tb;
   localparam int BUF_CYCLES = 6;
   localparam int OVERLAP_CYCLES = 14;
   localparam int OK_CYCLES = 3;
-  localparam int COLD_CYCLES = 400;
+  localparam int COLD_CYCLES = 300;
   localparam int HOLD_CYCLES = 4;
   localparam realtime PERIOD = 10.0;
 

@@ -247,8 +247,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3060 0 0 {name=MCS2 w=33.6u l=0.13u ng=8 m=1
 T {clamp sink foot, 1/6 of an if sink foot} 590 -3020 0 0 0.15 0.15 {}
 C {lab_pin.sym} 300 -4410 0 1 {name=l145 lab=o1}
 C {lab_pin.sym} 300 -4350 0 1 {name=l146 lab=cmo}
-C {sg13g2_pr/cap_cmim.sym} 300 -4380 0 0 {name=CC w=17u l=17u m=1 model=cap_cmim spiceprefix=X}
-T {miller compensation, 17 um for 45 degrees at slow_cold behind the 180 um followers} 330 -4340 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -4380 0 0 {name=CC w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
+T {miller compensation, 20 um damps the loop's recovery from the followers' turn-on at the slow corners} 330 -4340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 560 -4410 0 1 {name=l147 lab=vclamp}
 C {lab_pin.sym} 560 -4350 0 1 {name=l148 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 560 -4380 0 0 {name=CWV C=30f model=cparasitic spiceprefix=X}
@@ -267,9 +267,9 @@ C {lab_pin.sym} 300 -7930 0 1 {name=l155 lab=vclamp}
 C {lab_pin.sym} 300 -7870 0 1 {name=l156 lab=vsw}
 C {sg13g2_pr/rppd.sym} 300 -7900 0 0 {name=RCS body=vss w=5u l=2u b=0 m=1 model=rppd spiceprefix=X}
 T {clamp current sense, 100 ohm, 5 mv at 50 ua for the detector} 330 -7860 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -7930 0 1 {name=l157 lab=mcd}
-C {lab_pin.sym} 540 -7900 0 0 {name=l158 lab=pwb2}
-C {lab_pin.sym} 580 -7870 0 1 {name=l159 lab=vss}
-C {lab_pin.sym} 580 -7900 0 1 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -7900 0 0 {name=MCDP w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {holds the clamp follower drain while its header is off} 590 -7860 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -6330 0 1 {name=l157 lab=mcd}
+C {lab_pin.sym} 1060 -6360 0 0 {name=l158 lab=cs}
+C {lab_pin.sym} 1100 -6390 0 1 {name=l159 lab=vdd}
+C {lab_pin.sym} 1100 -6360 0 1 {name=l160 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -6360 0 0 {name=MCDP w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds the clamp follower drain at the supply while its header is off, so the header does not leak} 1110 -6320 0 0 0.15 0.15 {}

@@ -216,6 +216,16 @@ def startup(par, data):
     return figures + [("idd_dev_pct", 100 * abs(settled(time, data.real("idd")) - reference) / reference)]
 
 
+def pdblocks(par, data):
+    """Power-down current of each block from its own supply, in uA. The TIA and the IF amplifier
+    are fed through the bias cell's headers, so the bias cell's own share excludes them."""
+    blocks = {name: abs(par.number(f"{name}_ua")) * 1e6 for name in
+              ("tia", "ifamp", "buf", "pre", "ifcm", "det", "bias", "por", "seq")}
+    blocks["bias"] -= blocks["tia"] + blocks["ifamp"]
+    total = sum(blocks.values())
+    return [(f"pd_{name}_ua", value) for name, value in blocks.items()] + [("pd_total_ua", total)]
+
+
 def stab(par, data):
     frequency = data.scale("frequency")
     figures = []
@@ -369,6 +379,7 @@ BENCHES = {
     "coldpd": startup,
     "stab": stab,
     "stabcm": stab,
+    "pdblocks": pdblocks,
     "noise": noise,
     "por": por,
 }
