@@ -81,20 +81,18 @@ The RF balun drives the quad's gates through the tap of its primary, which steps
 
 The TIA outputs sit about 0.21 V above vcm. nMOS sinks, ratioed to the offset sink of the common-mode sense and held at the same drain voltage, take the feedback resistors' DC current, so the quad carries no DC current at rest. The TIA's feedback pole (rsil against a MIM) moves from about 0.9 GHz at slow_hot to 2.4 GHz at fast_cold, and capacitors across the degeneration of both IF pairs hold the band edge at slow_hot. The IF response therefore peaks about 6 dB above its 100 MHz gain near 1.4 GHz at fast_cold (extracted core, the IF response plot below). The IF amplifier and the followers take their currents from a constant-gm loop against rppd, and the TIA and the IF amplifier are fed through long pMOS supply headers that open with the bias.
 
-The IF common-mode loop (gosmix_ifcm) senses both pins through a resistive divider and compares their mean with vifcm in one amplifier whose input pair runs at 1 uA from iref in every state. In operation it sets the follower gate bias. While clamped it drives a 1/6 replica follower and sink, which hold the pins and leave the follower bias net at its active level, so the handover step at clamp release stays under 2 mV. The followers are 180 um wide, so that their gates sit 0.13 V under the supply at 1.08 V and 125 C and leave headroom to the loop's output stage and the precharge source. In power-down a 1.5 uA hold drives the pins through the pin switches.
+The IF common-mode loop (gosmix_ifcm) senses both pins through a resistive divider and compares their mean with vifcm in one amplifier whose input pair runs at 1 uA from iref in every state. In operation it sets the follower gate bias. A clamp follower, a 1/6 replica of a follower and its sink driven from the same bias net, runs whenever the bias is on, and pin switches join it to the pins through a 100 Ohm sense resistor while the clamp is on. The followers are 180 um wide, so that their gates sit 0.13 V under the supply at 1.08 V and 125 C and leave headroom to the loop's output stage and the precharge source. In power-down a 1.5 uA hold drives the pins through the pin switches.
 
 Power-down and wake-up
 ----------------------
 
-PD high resets the sequencer and forces bias_en low, clamp_en high and READY low. A power-on reset (gosmix_por) acts on the same gates while the supply ramps. On release a clock gate opens, a two-flop synchroniser takes the release and bias_en rises. For 48 ns (fast_hot) to 135 ns (slow_cold) after bias_en a precharge window sets the follower bias net from a replica diode, and the loop takes over. The sequencer then raises buf_en and waits for cm_ok, which is high while the clamp current, sensed as the drop across the clamp's header replica, lies within a window meant as plus and minus 80 uA (about -180 to +15 uA at slow_hot as built). Once cm_ok is steady and a minimum overlap has passed, it lowers clamp_en, which turns the follower headers and sinks on, and raises READY a few cycles later. The first wake after a power-on reset also waits for the IF loads to charge. The Sequencer section gives the cycle counts.
+PD high resets the sequencer and forces bias_en and buf_en low, clamp_en high and READY low. A power-on reset (gosmix_por) acts on the same gates while the supply is below its threshold. On release a clock gate opens, a two-flop synchroniser takes the release and bias_en rises. A precharge window of 30 to 70 ns (gosmix_ifpre, timed from the buffer bias) sets the follower bias net from a replica diode while the clamp follower holds the pins, and the loop takes over. The IF amplifier's start (its outputs step from about 0.1 V to their working level) reaches only the follower gates, because the followers' headers and sinks are still off. Six cycles after bias_en the sequencer raises buf_en, and the followers turn on beside the clamp, so the loop settles through them while the clamp still holds the pins. The settle detector (gosmix_cmdet) compares the two ends of the clamp's sense resistor and raises cm_ok while the clamp current lies within a window of about plus and minus 50 uA. After an overlap of at least 14 cycles and three consecutive high samples of cm_ok, the sequencer lowers clamp_en, which only opens the pin switches, and raises READY four cycles later. The clamp then carries almost nothing, so nothing is handed over at release. The first wake after a power-on reset also waits 300 cycles from buf_en while the followers charge the empty loads. The Sequencer section gives the cycle counts.
 
-The largest common-mode excursion between PD release and READY (wake.cm_excursion_mv, no limit) is a spike of 130 to 200 mV at clamp release, a few ns long. It comes from the follower header's turn-on, whose drain step kicks the AC-coupled follower gates. Averaged over one clock period it is about 25 mV. Capacitors of 24 fF from each follower gate to the header's gate cancel part of it, and larger ones cost conversion gain at fast_cold. The wake figures average over one clock period, as the specification's settling bands are read.
+The followers turn on with the follower bias net 40 to 70 mV under its active level at the slow corners, because the precharge replica leaves it low and the clamped loop, which sees only the pins held by 10 nF, moves it slowly. The pins then dip by up to 30 mV, and the active loop removes the dip in about 100 ns (Design failures).
 
-Each wake-up and start-up run first simulates the core alone for 400 ns, held active at the same corner and mismatch sample. Its supply current and IF common mode over the last 100 ns are the settled values, and the settle time is the last time the one-period average of the macro's supply current lies outside 2% of that current or its common mode outside 10 mV. The macro run ends 0.5 us after READY. The reference leaves out the sequencer, whose own current in its last state is near 12 uA at typical, under 0.1% of the supply. In scratch runs at typical with the circuits of commit d649ef7 (the nominal and two mismatch samples), the reference agreed with the last 100 ns of 3.7 us wake-up runs within 20 uV in common mode, and within 0.01% in supply current once a sequencer was added to it.
+Each wake-up and start-up run first simulates a reference: the core alone for 400 ns, held active at the same corner and mismatch sample, with a sequencer beside it that runs into its final state. Its supply current, IF common mode and follower bias net over the last 100 ns are the settled values, and the settle time is the last time the one-period average of the macro's supply current lies outside 2% of that current or its common mode outside 10 mV. The macro run ends 0.5 us after READY. The long runs below show that the reference is the settled state.
 
-After a supply ramp the two 10 nF coupling capacitors start empty. The power-on reset ends 0.27 us after a 1 us ramp at typical, at the end of the ramp at fast_hot and 0.75 us after it at slow_cold. The clamp then charges the loads at about 1.45 mA a pin, because its 16.5 um header saturates near 3 mA. Even a clamp that held the pins at their level from release would leave the 50 Ohm loads to charge the capacitors with a 0.5 us time constant, and cm_ok waits until the charge current falls below 80 uA, about 2.6 us later. A start-up run stops 1.5 us after release when READY has not risen, to hold CI's time, so the start-up rows have no figure in CI.
-
-At the slow corners READY comes before the supply current settles. When cm_ok rises the clamp still carries up to 0.11 mA, an error of the precharge replica (a diode at a lower drain voltage than the clamp follower), and at release the followers, biased like the clamp, carry about five times that error. cm_ok's window spans about -180 to +15 uA of clamp current at slow_hot, so it does not hold this error back. The supply current then recovers in about 130 ns, while READY comes 80 ns after release.
+After a supply ramp the two 10 nF coupling capacitors start empty. The followers charge them through the 50 Ohm loads with a time constant near 0.5 us, and the charge current falls inside 2% of the supply current about 2.2 us after buf_en at slow_cold, so the cold wait of 300 cycles (3 us) covers it.
 
 Power-down current by block at ff, 1.32 V, 125 C, from one transient with PD high and the clock running, on the schematic at commit 6b8cfbc (the total at the final commit is wake.pd_idd_ua in the table below):
 
