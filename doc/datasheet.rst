@@ -92,7 +92,7 @@ The largest common-mode excursion between PD release and READY (wake.cm_excursio
 
 Each wake-up and start-up run first simulates the core alone for 400 ns, held active at the same corner and mismatch sample. Its supply current and IF common mode over the last 100 ns are the settled values, and the settle time is the last time the one-period average of the macro's supply current lies outside 2% of that current or its common mode outside 10 mV. The macro run ends 0.5 us after READY. The reference leaves out the sequencer, whose own current in its last state is near 12 uA at typical, under 0.1% of the supply. In scratch runs at typical with the circuits of commit d649ef7 (the nominal and two mismatch samples), the reference agreed with the last 100 ns of 3.7 us wake-up runs within 20 uV in common mode, and within 0.01% in supply current once a sequencer was added to it.
 
-After a supply ramp the two 10 nF coupling capacitors start empty. The power-on reset ends 0.27 us after a 1 us ramp at typical, at the end of the ramp at fast_hot and 0.75 us after it at slow_cold. The clamp then charges the loads at about 1.45 mA a pin, because its 16.5 um header saturates near 3 mA. Even a clamp that held the pins at their level from release would leave the 50 Ohm loads to charge the capacitors with a 0.5 us time constant, and cm_ok waits until the charge current falls below 80 uA, about 2.6 us later. A start-up run stops 1.5 us after release when READY has not risen, to hold CI's time, so the start-up rows have no figure in CI.
+After a supply ramp the two 10 nF coupling capacitors start empty. The power-on reset ends 0.16 us after a 1 us ramp at typical, 0.07 us after it at fast_hot and 0.59 us after it at slow_cold. The clamp then charges the loads at about 1.45 mA a pin, because its 16.5 um header saturates near 3 mA. Even a clamp that held the pins at their level from release would leave the 50 Ohm loads to charge the capacitors with a 0.5 us time constant, and cm_ok waits until the charge current falls below 80 uA, about 2.6 us later. A start-up run stops 1.5 us after release when READY has not risen, to hold CI's time, so the start-up rows have no figure in CI.
 
 At the slow corners READY comes before the supply current settles. When cm_ok rises the clamp still carries up to 0.11 mA, an error of the precharge replica (a diode at a lower drain voltage than the clamp follower), and at release the followers, biased like the clamp, carry about five times that error. cm_ok's window spans about -180 to +15 uA of clamp current at slow_hot, so it does not hold this error back. The supply current then recovers in about 130 ns, while READY comes 80 ns after release.
 

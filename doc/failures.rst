@@ -225,3 +225,10 @@ Model fit without an operating point on a mismatch sample
 
 Level detector of the power-on reset too soft at fast and hot
    The first level detector drove a long nMOS from the divider tap against an rhigh load into an inverter. That nMOS runs near its zero-temperature-coefficient current density to hold the threshold over temperature, and there its current grows little above the threshold, while the load current grows with the supply. At fast_hot the detector output therefore fell only to 0.29 V at 1.32 V. The inverter then set the threshold (0.95, 1.04 and 1.15 V at fast_hot for three inverter sizes), and its nMOS leaked through the whole settled state. The divider tap now goes to a comparator against the gate voltage of a reference stack fed from rhigh. Once the tap passes the reference, the comparator's output sits at the supply, and no gate is left half on in the settled state. The reference was first simulated as one 1 by 70 um gate (0.07 V of threshold spread over the corners). Split into 10 um gates, the kit's longest, the spread rose to 0.12 V. The stack is now 1 by 30 um in three devices, the comparator's tail returns to the stack's first inner node, and the reference resistor was tuned, which brought the spread of the release level on the 10 ms ramp to 0.09 V (0.85 to 0.94 V).
+
+
+Power-on reset slowed by its own resistors
+   Bringing the power-on reset to 0.3 uA at fast_hot took 4.5 times the divider's rhigh and 2.7 times the reference's. An rhigh's end capacitance grows with its length as its resistance does, so the divider tap then lagged a 1 us ramp by microseconds, and the reference node trailed the tap, which let the comparator trip early. A stack at a third of the former current density (1 by 30 um at a third of the current) moved the release level from 0.54 V at slow_hot to 0.78 V at slow_cold, so the stack keeps the former density at 0.5 by 40 um. A MIM from the supply to the tap now carries it along a ramp, a second one keeps the reference above the tap, and the release delay runs on a copy of the reference current, so it cannot start before the reference is up. The second MIM sits in a narrow window. At 10 by 10 um the reset after a 1 us ramp fell to 1.4 ns at fast_hot, and at 12 by 12 um por covered only 0.69 of the second half of the dip to 0.5 V at slow_cold. Coupling it from por instead of the supply loaded the output and stopped the 100 us ramp at its release (timestep too small at slow_cold and fast_cold), and coupling it through a diode made the reset length swing with temperature (312 ns at slow_cold against 727 ns at fast_hot).
+
+Power-on reset late in a dip at slow_cold and 1.32 V
+   The supply MIM on the reference drags it down when the supply falls, and it recovers through 10 Mohm. With slow devices at -40 C and a 1.32 V supply, por asserts 5.9 us into the dip to 0.5 V, after the bench's hold window opens (dip_held -0.002), where the circuit before it asserted after 3.4 us. The por bench runs the five corners only, and at slow_cold por asserts 5.0 us into the dip. This stays open.
