@@ -96,7 +96,7 @@ After a supply ramp the two 10 nF coupling capacitors start empty. The power-on 
 
 At the slow corners READY comes before the supply current settles. When cm_ok rises the clamp still carries up to 0.11 mA, an error of the precharge replica (a diode at a lower drain voltage than the clamp follower), and at release the followers, biased like the clamp, carry about five times that error. cm_ok's window spans about -180 to +15 uA of clamp current at slow_hot, so it does not hold this error back. The supply current then recovers in about 130 ns, while READY comes 80 ns after release.
 
-Power-down current by block at ff, 1.32 V, 125 C, from one transient with PD high and the clock running, on the schematic at commit 6b8cfbc (the total at the final commit is wake.pd_idd_ua in the table below):
+Power-down current by block at ff, 1.32 V, 125 C, with PD high and the clock running. The core blocks come from one transient of the schematic at commit 6b8cfbc, the power-on reset from its own bench and the sequencer from a transient of its netlist alone (the total at the final commit is wake.pd_idd_ua in the table below):
 
 .. list-table::
    :header-rows: 1
@@ -114,16 +114,16 @@ Power-down current by block at ff, 1.32 V, 125 C, from one transient with PD hig
    * - Bias (reference, constant-gm loop, generators)
      - 1.06
    * - Power-on reset
-     - 0.04
+     - 0.29
    * - Sequencer
-     - 2.64
+     - 2.14
    * - Total
-     - 9.64
+     - 9.40
 
 Sequencer
 ---------
 
-The sequencer is synthesised from rtl/gosmix_seq.sv into sg13g2 cells. The transistor benches simulate that synthesised netlist as transistors (75 cells, 962 transistors, 20 of the cells flip-flops). The routed netlist of the flow below was timed with its parasitics but not simulated in ngspice.
+The sequencer is synthesised from rtl/gosmix_seq.sv into sg13g2 cells. The transistor benches simulate that synthesised netlist as transistors (78 cells, 980 transistors, 20 of the cells flip-flops). The routed netlist of the flow below was timed with its parasitics but not simulated in ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +186,7 @@ The overlap is there because cm_ok can be steady within a few cycles of buf_en, 
 
 After a power-on reset the coupling capacitors of the IF loads are empty. A flag (warm) is cleared asynchronously by por and never by PD. It is set at the edge that ends a cold wait of COLD_CYCLES edges counted from the edge at which buf_en rose, which is edge 409, so the wait must run to its end while awake. While the flag is clear, clamp_en falls only once the cold wait has ended and the cm_ok run is complete, which makes edge 409 the earliest clamp release and edge 413 the earliest READY of a cold start. The cold wait is longer than the overlap and so covers it. A PD during the cold wait leaves the flag clear, and the next wake waits the whole count again. Every wake with the flag set skips the cold wait and waits for the overlap only.
 
-PD and por reset the sequencer asynchronously and force bias_en and buf_en low, clamp_en high and READY low at once through gates at the outputs, for a pulse of any width. Each output is also gated by the one before it, so buf_en is never high without bias_en, clamp_en never falls without buf_en, and READY is never high with the clamp on. A clock gate (sg13g2_lgcp_1) stops every flop in power-down. A second gate stops the state registers in the final state and is open in every other state.
+PD and por reset the sequencer asynchronously and force bias_en and buf_en low, clamp_en high and READY low at once through gates at the outputs, for a pulse of any width. Each output is also gated by the one before it, so buf_en is never high without bias_en, clamp_en never falls without buf_en, and READY is never high with the clamp on. A clock gate (sg13g2_lgcp_1) stops every flop in power-down. An OR ahead of it holds its clock input high in power-down, so only that OR's input sees the free clock (about 0.01 uA at fast_hot). The OR lets go as soon as PD or por is released, which can only lower the gate's clock input, and takes hold only after awake has been low for the delay of a kit delay cell (sg13g2_dlygate4sd3_1), by when the gate's latch holds 0. A PD pulse shorter than that delay never reaches the OR, and a longer one that begins while clk is high holds the gated clock high until clk is low after the release, rather than cutting its pulse short. A second gate stops the state registers in the final state and is open in every other state.
 
 One counter serves the follower delay, the overlap, the cold wait and the hold. It is a 9-bit LFSR, which needs no carry chain and so costs about 120 transistors less than a binary counter. It is held at zero while bias_en is low and runs from bias_en. It stops at the end of the overlap, or at the end of the cold wait while the flag is clear, and stays there until the clamp is released. The end of the wait is then held by the counter's state and needs no flip-flop of its own. From the clamp release the counter runs again from zero and stops at the end of the hold. The follower delay and the cold wait together must fit in its 511 states, and OVERLAP_CYCLES must lie between 1 and COLD_CYCLES. The RTL checks both at elaboration.
 
@@ -240,7 +240,7 @@ rtl/gosmix_seq_tb.sv is its self-checking testbench in Icarus Verilog 13, with t
 
 The RTL testbench has no gate delays, so a PD pulse shorter than the flip-flops' reset pulse width is carried by the gates at the outputs and is not shown by this bench.
 
-flow/seqflow.sh takes the RTL through the stock OpenROAD flow on the kit's platform, repaired at the slow and fast Liberty corners, and routes, fills and extracts the block. OpenROAD then times the routed block with its parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, one corner per session, with a 5% derate. The second clock gate clocks the state registers after the synchronisers, so hold is checked there with the propagated clock, and the worst hold path runs from the cm_ok synchroniser's second flop to the first run register. The seqsim and seqflow figures are in the characteristics table.
+flow/seqflow.sh takes the RTL through the stock OpenROAD flow on the kit's platform, repaired at the slow and fast Liberty corners, and routes, fills and extracts the block. It keeps the input gate's delay cell, which the buffer removal in placement would otherwise take out. OpenROAD then times the routed block with its parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, one corner per session, with a 5% derate. The second clock gate clocks the state registers after the synchronisers, so hold is checked there with the propagated clock, and the worst hold path runs between the two flops of the release synchroniser. The seqsim and seqflow figures are in the characteristics table.
 
 Characteristics
 ---------------

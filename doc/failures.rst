@@ -232,3 +232,12 @@ Power-on reset slowed by its own resistors
 
 Power-on reset late in a dip at slow_cold and 1.32 V
    The supply MIM on the reference drags it down when the supply falls, and it recovers through 10 Mohm. With slow devices at -40 C and a 1.32 V supply, por asserts 5.9 us into the dip to 0.5 V, after the bench's hold window opens (dip_held -0.002), where the circuit before it asserted after 3.4 us. The por bench runs the five corners only, and at slow_cold por asserts 5.0 us into the dip. This stays open.
+
+Runts from an AND ahead of the input clock gate
+   An AND of clk and awake ahead of the sequencer's input clock gate stops the gate's clock buffers in power-down, but awake rising while clk is high raised the gate's clock input while its latch was still open, and PD while clk was high cut the gated pulse short. A transistor sweep of PD edges and pulses across the clock cycle at typical gave 32 gated pulses that were shorter than 4 ns or began up to 3.3 ns after a clock edge, the shortest 0.2 ns wide. The gate now has an OR ahead of it that holds its clock input high in power-down and takes hold only after a delay cell, and the same sweep gives no pulse shorter than 5.0 ns and no edge away from the clock's at the five corners.
+
+Set-reset latch in the sequencer's clock path
+   A latch of kit NOR gates, set only while clk was low, was tried in place of the input clock gate. OpenROAD's clock tree builder followed the clock into the latch's loop. It ran out of memory with the latch cleared from the gated clock and stopped on signal 11 with the latch cleared from clk, also with set_sense -stop_propagation on the latch's clock inputs.
+
+Delay cell removed in placement
+   The buffer removal in global placement took out the input gate's delay cell and tied both inputs of its NOR to awake. set_dont_touch on the cell stopped the resizer with RSZ-3006, so flow/pre_floorplan.tcl marks the cell's output net instead.

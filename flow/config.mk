@@ -15,6 +15,7 @@ export CORE_UTILIZATION = 20
 export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(flow_dir)/tracks.tcl
 export FASTROUTE_TCL = $(flow_dir)/fastroute.tcl
+export PRE_FLOORPLAN_TCL = $(flow_dir)/pre_floorplan.tcl
 
 # corners, from the kit's Liberty, which is newer than the platform's copy
 kit_liberty := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib

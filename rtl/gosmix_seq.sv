@@ -42,6 +42,9 @@ module gosmix_seq #(
   endfunction
 
   logic awake;
+  logic awake_late;
+  logic wake_block;
+  logic wake_clk;
   logic [1:0] release_sync;
   logic [1:0] cm_sync;
   logic [RUN_BITS-1:0] cm_run;
@@ -66,11 +69,35 @@ module gosmix_seq #(
 
   // clock gates
   // The input gate stops every flop in power-down, because a free clock there
-  // costs over 20 uA at fast and hot. A release close to a clock edge only
-  // moves the first synchroniser edge by one cycle.
+  // costs over 20 uA at fast and hot. An OR ahead of it holds its clock input
+  // high in power-down, because the gate's own clock buffers draw 1.5 uA from
+  // a free clock there. The OR lets go as soon as awake rises, which can only
+  // lower the clock input, and takes hold only once awake has been low for a
+  // delay cell's time, by when the gate's latch has taken 0. A PD pulse
+  // shorter than that delay never reaches the OR, and a longer one that
+  // begins while clk is high keeps the gated clock high instead of cutting it
+  // short. A release close to a clock edge only moves the first synchroniser
+  // edge by one cycle.
+  sg13g2_dlygate4sd3_1 wake_delay (
+    .X(awake_late),
+    .A(awake)
+  );
+
+  sg13g2_nor2_1 wake_hold (
+    .Y(wake_block),
+    .A(awake),
+    .B(awake_late)
+  );
+
+  sg13g2_or2_1 wake_pregate (
+    .X(wake_clk),
+    .A(clk),
+    .B(wake_block)
+  );
+
   sg13g2_lgcp_1 wake_gate (
     .GCLK(sync_clk),
-    .CLK(clk),
+    .CLK(wake_clk),
     .GATE(awake)
   );
 
