@@ -257,7 +257,7 @@ Clamp hand-over of the second circuit against the two schemes of the plan
         - not settled in 600 ns (+0.43 mA)
         - 168.3 ns (+0.12 mA at 600 ns)
 
-   Without a clamp the IF amplifier's start (its outputs step from 0.1 V to about 1 V in power-down to bias-on) reaches the pins through the follower gates, and the loads recharge for microseconds. The overlap was built. A third order, which let the pins float on their loads after the precharge window while the loop servoed the clamp follower's own output, settled the follower bias net within 2 to 3 mV when left alone, but the servo overshot by 30 mV at slow_hot and took about 250 ns, and with the followers on at 165 ns it settled at 237, 419 and 228 ns.
+   Without a clamp the IF amplifier's start (its outputs step from about 0.1 V in power-down to above 0.7 V) reaches the pins through the follower gates, and the loads recharge for microseconds. The overlap was built. A third order, which let the pins float on their loads after the precharge window while the loop servoed the clamp follower's own output, settled the follower bias net within 2 to 3 mV when left alone, but the servo overshot by 30 mV at slow_hot and took about 250 ns, and with the followers on at 165 ns it settled at 237, 419 and 228 ns.
 
 Precharge of the follower bias net off by 40 to 70 mV at the slow corners
    With the followers on beside the clamp, the pins dip by about 30 mV at slow_hot when the followers come on, because the follower bias net then sits 55 to 70 mV under its active level. The precharge replica diode leaves the net about 40 mV low at slow_hot and 25 mV low at slow_cold by the end of its window, the output stage's takeover at the end of the window kicks it another 25 to 35 mV down, and the clamped loop, whose only error signal is the pins held by 10 nF, recovers it over some hundred nanoseconds. The active loop then removes the dip with a time constant near 45 ns, and the charge it leaves on the loads keeps about 0.1 mA in the supply for a microsecond. Cut-down runs of the clamped phase (followers off), read 60 ns after bias_en, recorded three remedies: a five times wider precharge switch with the precharge mirror twice as wide (-65 against -69 mV at slow_hot), a narrower replica diode (7 and 6 um against 8.7 um: -55 and -36 mV at slow_hot, +16 and +62 mV at fast_hot), and the second stage's balance replica from 14 to 26 um (the kick moves between slow_hot and fast_hot). Every variant kept a spread of 80 to 100 mV between slow_hot and fast_hot, so none was adopted. Whole-macro wake runs with the followers on beside the clamp put the follower bias net at release 7.0 mV from its settled level at slow_hot (1.4 mV at typ, 1.7 mV at fast_hot) and the supply current at READY 0.12 mA from its settled value at slow_hot and 0.20 mA at fast_hot, where the pins also sit 2.7 mV low in power-down.
@@ -270,3 +270,18 @@ Clamp follower switched off at the release
 
 Wake runs stopped at nodes iref and clk
    With gear and reltol 1e-3 a wake run at fast_cold stopped at 245 ns, a clock edge inside the overlap, with 'timestep too small' at node iref, with either of two detector stand-ins and with either sparse solver. With trapezoidal integration that run went through, but the slow_cold run rang from point to point after bias_en (the supply current alternated in sign between time points) and stopped at 133 ns at node clk. With reltol 1e-4 both ran through under either method, and gear with reltol 1e-4 is now the wake decks' setting, at about twice the CPU time. The circuit node behind the stops was not found. The whole-macro decks also use KLU, because the default sparse solver took three times as long per iteration on the 962-transistor sequencer at slow_cold (30.6 against 9.3 s for 60 ns of the sequencer alone) and fell back to gmin stepping for its operating point.
+
+Power-on reset slowed by its own resistors
+   Bringing the power-on reset to 0.3 uA at fast_hot took 4.5 times the divider's rhigh and 2.7 times the reference's. An rhigh's end capacitance grows with its length as its resistance does, so the divider tap then lagged a 1 us ramp by microseconds, and the reference node trailed the tap, which let the comparator trip early. A stack at a third of the former current density (1 by 30 um at a third of the current) moved the release level from 0.54 V at slow_hot to 0.78 V at slow_cold, so the stack keeps the former density at 0.5 by 40 um. A MIM from the supply to the tap now carries it along a ramp, a second one keeps the reference above the tap, and the release delay runs on a copy of the reference current, so it cannot start before the reference is up. The second MIM sits in a narrow window. At 10 by 10 um the reset after a 1 us ramp fell to 1.4 ns at fast_hot, and at 12 by 12 um por covered only 0.69 of the second half of the dip to 0.5 V at slow_cold. Coupling it from por instead of the supply loaded the output and stopped the 100 us ramp at its release (timestep too small at slow_cold and fast_cold), and coupling it through a diode made the reset length swing with temperature (312 ns at slow_cold against 727 ns at fast_hot).
+
+Power-on reset late in a dip at slow_cold and 1.32 V
+   The supply MIM on the reference drags it down when the supply falls, and it recovers through 10 Mohm. With slow devices at -40 C and a 1.32 V supply, por asserts 5.9 us into the dip to 0.5 V, after the bench's hold window opens (dip_held -0.002), where the circuit before it asserted after 3.4 us. The por bench runs the five corners only, and at slow_cold por asserts 5.0 us into the dip. This stays open.
+
+Runts from an AND ahead of the input clock gate
+   An AND of clk and awake ahead of the sequencer's input clock gate stops the gate's clock buffers in power-down, but awake rising while clk is high raised the gate's clock input while its latch was still open, and PD while clk was high cut the gated pulse short. A transistor sweep of PD edges and pulses across the clock cycle at typical gave 32 gated pulses that were shorter than 4 ns or began up to 3.3 ns after a clock edge, the shortest 0.2 ns wide. The gate now has an OR ahead of it that holds its clock input high in power-down and takes hold only after a delay cell, and the same sweep gives no pulse shorter than 5.0 ns and no edge away from the clock's at the five corners.
+
+Set-reset latch in the sequencer's clock path
+   A latch of kit NOR gates, set only while clk was low, was tried in place of the input clock gate. OpenROAD's clock tree builder followed the clock into the latch's loop. It ran out of memory with the latch cleared from the gated clock and stopped on signal 11 with the latch cleared from clk, also with set_sense -stop_propagation on the latch's clock inputs.
+
+Delay cell removed in placement
+   The buffer removal in global placement took out the input gate's delay cell and tied both inputs of its NOR to awake. set_dont_touch on the cell stopped the resizer with RSZ-3006, so flow/pre_floorplan.tcl marks the cell's output net instead.
