@@ -4,11 +4,10 @@ gosmix start-up with power-down low through a 1 us supply ramp
 .include spice/gosmix.spice
 .include bench/environment.spice
 .include bench/startup_setup.spice
-* reltol 1e-3 is enough for settling to 2% and 10 mV and halves the run time. gear stopped
-* fast_hot runs at clock edges with 'timestep too small' at node pd; trap ran those through,
-* but a slow_hot run still stopped there in ci
-* klu: the default sparse solver took three times as long per iteration on the sequencer at slow_cold
-.option reltol=1e-3 klu
+* gear with reltol 1e-4: with 1e-3, trapezoidal runs stopped at clock edges with 'timestep too
+* small' at nodes pd and iref, and gear ones at node iref. klu: the default sparse solver took three
+* times as long per iteration on the sequencer at slow_cold
+.option method=gear reltol=1e-4 klu
 
 * power-down never asserted; the power-on reset holds the sequencer
 vpd pd_src 0 0

@@ -2,8 +2,8 @@
 
 module gosmix_seq_tb;
 
-  localparam int BUF_CYCLES = 6;
-  localparam int OVERLAP_CYCLES = 14;
+  localparam int BUF_CYCLES = 8;
+  localparam int OVERLAP_CYCLES = 12;
   localparam int OK_CYCLES = 3;
   localparam int COLD_CYCLES = 300;
   localparam int HOLD_CYCLES = 4;

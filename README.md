@@ -8,7 +8,8 @@ gosmix is a 28 GHz receive downconverter hard macro on IHP SG13G2. A single-ende
                      +-------[quad]--sp,sn--[tia]-------+
   lo --[balun, full]-|lop,lon-+   gosmix_quadtia (drawn)|--tp,tn--||--[if amp]--||--[followers]--ifp,ifn
             vcm (lo centre tap)                                                        |
-  ifp, ifn --[ifcm]-- clamp while clamp_en, follower bias after it, cm_ok              |
+  ifp, ifn --[ifcm]-- clamp while clamp_en, follower bias, [ifpre] precharge window   |
+  clamp sense --[cmdet]-- cm_ok                                                        |
   iref --[bias]-- vg, vcm, vifcm, bias currents, supply headers      [por]-- por
   clk, pd, por, cm_ok --[seq]-- bias_en, buf_en, clamp_en, ready
 ```
@@ -23,13 +24,13 @@ The tests, which `.ci/run` calls after building:
 
     make test
 
-`.ci/run` builds everything, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make crossings` runs the shortest benches at the corner crossings outside CI and writes the document Corner crossings. Three more targets run outside CI on the Verilog-A model, fitted by the model bench: `make flatness` (gain against IF at every corner), `make eye` (a BPSK eye at typical) and `make yield` (conversion gain over the 100 mismatch samples at 1.08 V, -40 and 125 C). Each writes its record into doc/ with the commit it ran on.
+`.ci/run` builds everything, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make crossings` runs the shortest benches at the corner crossings outside CI and writes the document Corner crossings. Three more targets run outside CI on the Verilog-A model, fitted by the model bench: `make flatness` (gain against IF at every corner), `make eye` (a BPSK eye at typical) and `make yield` (conversion gain over the 100 mismatch samples at 1.08 V, -40 and 125 C). Each writes its record into doc/ with the commit it ran on. `make settled` runs a wake-up and a start-up at every corner until 3.5 us after READY and compares their last 100 ns with the reference core that the whole-macro benches take their settled values from (doc/settled.rst, with its commit). bench/long.toml also holds pdblocks, the power-down current by block.
 
 ## Sign-off
 
 The project needs the `signoff` command of the machine image. It judges the benches, the corners and the limits of the specification, and its last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which lists the rows not yet met and the parts of the specification not yet built.
 
-There are two configurations. signoff/gosmix_quadtia.toml (kind analog) holds the drawn core alone: DRC in the kit's KLayout deck, LVS, capacitance extraction and its transimpedance row. signoff/gosmix.toml (kind models) holds every row of the specification. Because gosmix_quadtia has its layout key there, every bench that carries a signal through the quad and the TIA (conv, iip3, ifbw, stab, stabcm, noise and mismatch) simulates the extracted core with the rest as schematic, although signoff's table labels those figures schematic. The whole-macro transients (wake, rewake, startup and coldpd) hold the sequencer as transistors under the 100 MHz clock, which costs about 0.2 CPU-seconds per simulated nanosecond. They run the core's schematic, through bench/macro.py with gosmix_quadtia left out of their cell list, so that no run exceeds 20 CPU-minutes. The model bench fits the Verilog-A model from block simulations at each corner and compares its conversion gain with the transistors'. The sequencer's logic is judged by seqsim (its self-checking testbench in Icarus) and seqflow (the stock OpenROAD flow and timing of the routed block), which run once, without corners. The datasheet describes each.
+There are two configurations. signoff/gosmix_quadtia.toml (kind analog) holds the drawn core alone: DRC in the kit's KLayout deck, LVS, capacitance extraction and its transimpedance row. signoff/gosmix.toml (kind models) holds every row of the specification. Because gosmix_quadtia has its layout key there, every bench that carries a signal through the quad and the TIA (conv, iip3, ifbw, stab, stabcm, noise and mismatch) simulates the extracted core with the rest as schematic, although signoff's table labels those figures schematic. The whole-macro transients (wake, rewake, startup and coldpd) hold the sequencer as transistors under the 100 MHz clock. They run the core's schematic, through bench/macro.py with gosmix_quadtia left out of their cell list, with KLU, and each bench's time limit is 30 minutes. The power-on reset (por) and the settle detector (cmdet) have benches of their own, the detector's over 100 mismatch samples. The model bench fits the Verilog-A model from block simulations at each corner and compares its conversion gain with the transistors'. The sequencer's logic is judged by seqsim (its self-checking testbench in Icarus) and seqflow (the stock OpenROAD flow and timing of the routed block), which run once, without corners. The datasheet describes each.
 
 ## Results
 
