@@ -13,7 +13,7 @@ gosmix start-up with power-down low through a 1 us supply ramp
 vpd pd_src 0 0
 
 * the run ends 0.5 us after ready rises, or 6.5 us after the ramp without ready; the
-* sequencer's cold wait of 400 cycles lets the followers charge the empty loads first
+* sequencer's cold wait of 250 cycles lets the followers charge the empty loads first
 .control
 stop when v(ready) > 0.5
 stop when time > 7.5u

@@ -13,7 +13,7 @@ gosmix start-up after a 1 us supply ramp with power-down held
 vpd pd_src 0 pwl(0 0 1u {vdd} 1000.1n 0)
 
 * the run ends 0.5 us after ready rises, or 6.5 us after the ramp without ready; the
-* sequencer's cold wait of 400 cycles lets the followers charge the empty loads first
+* sequencer's cold wait of 250 cycles lets the followers charge the empty loads first
 .control
 stop when v(ready) > 0.5
 stop when time > 7.5u

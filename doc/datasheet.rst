@@ -86,13 +86,13 @@ The IF common-mode loop (gosmix_ifcm) senses both pins through a resistive divid
 Power-down and wake-up
 ----------------------
 
-PD high resets the sequencer and forces bias_en and buf_en low, clamp_en high and READY low. A power-on reset (gosmix_por) acts on the same gates while the supply is below its threshold. On release a clock gate opens, a two-flop synchroniser takes the release and bias_en rises. A precharge window of 30 to 70 ns (gosmix_ifpre, timed from the buffer bias) sets the follower bias net from a replica diode while the clamp follower holds the pins, and the loop takes over. The IF amplifier's start (its outputs step from about 0.1 V to their working level) reaches only the follower gates, because the followers' headers and sinks are still off. Six cycles after bias_en the sequencer raises buf_en, and the followers turn on beside the clamp, so the loop settles through them while the clamp still holds the pins. The settle detector (gosmix_cmdet) compares the two ends of the clamp's sense resistor and raises cm_ok while the clamp current lies within a window of about plus and minus 50 uA. After an overlap of at least 14 cycles and three consecutive high samples of cm_ok, the sequencer lowers clamp_en, which only opens the pin switches, and raises READY four cycles later. The clamp then carries almost nothing, so nothing is handed over at release. The first wake after a power-on reset also waits 300 cycles from buf_en while the followers charge the empty loads. The Sequencer section gives the cycle counts.
+PD high resets the sequencer and forces bias_en and buf_en low, clamp_en high and READY low. A power-on reset (gosmix_por) acts on the same gates while the supply is below its threshold. On release a clock gate opens, a two-flop synchroniser takes the release and bias_en rises. A precharge window of 30 to 70 ns (gosmix_ifpre, timed from the buffer bias) sets the follower bias net from a replica diode while the clamp follower holds the pins, and the loop takes over. The IF amplifier's start (its outputs step from about 0.1 V to their working level) reaches only the follower gates, because the followers' headers and sinks are still off. Six cycles after bias_en the sequencer raises buf_en, and the followers turn on beside the clamp, so the loop settles through them while the clamp still holds the pins. The settle detector (gosmix_cmdet) compares the two ends of the clamp's sense resistor and raises cm_ok while the clamp current lies within a window of about plus and minus 50 uA. After an overlap of at least 14 cycles and three consecutive high samples of cm_ok, the sequencer lowers clamp_en, which only opens the pin switches, and raises READY four cycles later. The clamp then carries almost nothing, so nothing is handed over at release. The first wake after a power-on reset also waits 250 cycles from buf_en while the followers charge the empty loads. The Sequencer section gives the cycle counts.
 
 The followers turn on with the follower bias net 40 to 70 mV under its active level at the slow corners, because the precharge replica leaves it low and the clamped loop, which sees only the pins held by 10 nF, moves it slowly. The pins then dip by up to 30 mV, and the active loop removes the dip in about 100 ns (Design failures).
 
 Each wake-up and start-up run first simulates a reference: the core alone for 400 ns, held active at the same corner and mismatch sample, with a sequencer beside it that runs into its final state. Its supply current, IF common mode and follower bias net over the last 100 ns are the settled values, and the settle time is the last time the one-period average of the macro's supply current lies outside 2% of that current or its common mode outside 10 mV. The macro run ends 0.5 us after READY. The long runs below show that the reference is the settled state.
 
-After a supply ramp the two 10 nF coupling capacitors start empty. The power-on reset ends 0.16 us after a 1 us ramp at typical, 0.07 us after it at fast_hot and 0.59 us after it at slow_cold. The followers charge them through the 50 Ohm loads with a time constant near 0.5 us, and the charge current falls inside 2% of the supply current about 2.2 us after buf_en at slow_cold, so the cold wait of 300 cycles (3 us) covers it.
+After a supply ramp the two 10 nF coupling capacitors start empty. The power-on reset ends 0.16 us after a 1 us ramp at typical, 0.07 us after it at fast_hot and 0.59 us after it at slow_cold. The followers charge them through the 50 Ohm loads with a time constant near 0.5 us, and the charge current falls inside 2% of the supply current about 2.2 us after buf_en at slow_cold, so the cold wait of 250 cycles (2.5 us) covers it.
 
 Power-down current by block at ff, 1.32 V, 125 C, with PD high and the clock running. The core blocks come from one transient of the schematic at commit 6b8cfbc, the power-on reset from its own bench and the sequencer from a transient of its netlist alone (the total at the final commit is wake.pd_idd_ua in the table below):
 
@@ -163,26 +163,26 @@ The core of this macro takes no buf_en yet, so buf_en ends on its 20 fF wire loa
      - Default
      - Meaning
    * - BUF_CYCLES
-     - 6
+     - 8
      - clock edges from bias_en to buf_en
    * - OVERLAP_CYCLES
-     - 14
+     - 12
      - clock edges from buf_en to the earliest clamp release
    * - OK_CYCLES
      - 3
      - consecutive high samples of the synchronised cm_ok that release the clamp
    * - COLD_CYCLES
-     - 400
+     - 250
      - cold wait after a power-on reset, in clock edges from buf_en
    * - HOLD_CYCLES
      - 4
      - clock edges from the clamp release to READY
 
-Edges are counted from the release of PD and por, the first rising clock edge after it being edge 1. A two-flop synchroniser takes the release, and bias_en rises at edge 3. buf_en rises BUF_CYCLES edges later (edge 9), while clamp_en stays high, so the followers are on beside the clamp before it lets go. cm_ok passes its own two-flop synchroniser. From the first edge with buf_en high, the sequencer counts the edges at which the synchronised cm_ok is high, and any low sample restarts the run. clamp_en falls at the first edge that completes a run of OK_CYCLES and lies at least OVERLAP_CYCLES edges after the edge at which buf_en rose (edge 23). READY is registered from the final state and rises HOLD_CYCLES edges after clamp_en falls. With cm_ok already high when buf_en rises, clamp_en falls at edge 23 and READY rises at edge 27.
+Edges are counted from the release of PD and por, the first rising clock edge after it being edge 1. A two-flop synchroniser takes the release, and bias_en rises at edge 3. buf_en rises BUF_CYCLES edges later (edge 11), while clamp_en stays high, so the followers are on beside the clamp before it lets go. cm_ok passes its own two-flop synchroniser. From the first edge with buf_en high, the sequencer counts the edges at which the synchronised cm_ok is high, and any low sample restarts the run. clamp_en falls at the first edge that completes a run of OK_CYCLES and lies at least OVERLAP_CYCLES edges after the edge at which buf_en rose (edge 23). READY is registered from the final state and rises HOLD_CYCLES edges after clamp_en falls. With cm_ok already high when buf_en rises, clamp_en falls at edge 23 and READY rises at edge 27.
 
-The overlap is there because cm_ok can be steady within a few cycles of buf_en, while in transistor simulations at the slow corners the IF common mode and the supply current needed about 140 ns to settle once the followers were on beside the clamp. At 100 MHz the default of 14 edges covers that time.
+The overlap is there because cm_ok can be steady within a few cycles of buf_en, while in transistor simulations at the slow corners the IF common mode and the supply current needed about 140 ns to settle once the followers were on beside the clamp. At 100 MHz the default of 12 edges covers that time, and buf_en comes 8 edges after bias_en so that the followers start after the precharge window at slow_cold.
 
-After a power-on reset the coupling capacitors of the IF loads are empty. A flag (warm) is cleared asynchronously by por and never by PD. It is set at the edge that ends a cold wait of COLD_CYCLES edges counted from the edge at which buf_en rose, which is edge 409, so the wait must run to its end while awake. While the flag is clear, clamp_en falls only once the cold wait has ended and the cm_ok run is complete, which makes edge 409 the earliest clamp release and edge 413 the earliest READY of a cold start. The cold wait is longer than the overlap and so covers it. A PD during the cold wait leaves the flag clear, and the next wake waits the whole count again. Every wake with the flag set skips the cold wait and waits for the overlap only.
+After a power-on reset the coupling capacitors of the IF loads are empty. A flag (warm) is cleared asynchronously by por and never by PD. It is set at the edge that ends a cold wait of COLD_CYCLES edges counted from the edge at which buf_en rose, which is edge 261, so the wait must run to its end while awake. While the flag is clear, clamp_en falls only once the cold wait has ended and the cm_ok run is complete, which makes edge 261 the earliest clamp release and edge 265 the earliest READY of a cold start. The cold wait is longer than the overlap and so covers it. A PD during the cold wait leaves the flag clear, and the next wake waits the whole count again. Every wake with the flag set skips the cold wait and waits for the overlap only.
 
 PD and por reset the sequencer asynchronously and force bias_en and buf_en low, clamp_en high and READY low at once through gates at the outputs, for a pulse of any width. Each output is also gated by the one before it, so buf_en is never high without bias_en, clamp_en never falls without buf_en, and READY is never high with the clamp on. A clock gate (sg13g2_lgcp_1) stops every flop in power-down. An OR ahead of it holds its clock input high in power-down, so only that OR's input sees the free clock (about 0.01 uA at fast_hot). The OR lets go as soon as PD or por is released, which can only lower the gate's clock input, and takes hold only after awake has been low for the delay of a kit delay cell (sg13g2_dlygate4sd3_1), by when the gate's latch holds 0. A PD pulse shorter than that delay never reaches the OR, and a longer one that begins while clk is high holds the gated clock high until clk is low after the release, rather than cutting its pulse short. A second gate stops the state registers in the final state and is open in every other state.
 
@@ -196,7 +196,7 @@ rtl/gosmix_seq_tb.sv is its self-checking testbench in Icarus Verilog 13, with t
    * - Case
      - Stimulus
    * - power-on reset with PD low
-     - por high from time zero with PD low and cm_ok unknown until the supply is up, then released (clamp release at edge 409, READY at edge 413)
+     - por high from time zero with PD low and cm_ok unknown until the supply is up, then released (clamp release at edge 261, READY at edge 265)
    * - wake from steady power-down, cm_ok before buf_en
      - 500 ns of PD, cm_ok 23 ns after bias_en (clamp release at edge 23, the end of the overlap)
    * - wake from steady power-down, cm_ok after buf_en
@@ -210,11 +210,11 @@ rtl/gosmix_seq_tb.sv is its self-checking testbench in Icarus Verilog 13, with t
    * - cm_ok chatters in runs shorter than OK_CYCLES
      - cm_ok 101101100111, one level a cycle, the first seen by the run at edge 23 (clamp release at edge 34)
    * - cm_ok high before buf_en, dropping in the run
-     - cm_ok high from edge 5 and low for one cycle two samples into the run, which is complete again at edge 15 (clamp release at edge 23)
+     - cm_ok high from edge 7 and low for one cycle two samples into the run, which is complete again at edge 17 (clamp release at edge 23)
    * - cm_ok steady from buf_en
      - cm_ok high from just after the edge at which buf_en rises (clamp release at edge 23)
    * - cm_ok steady only after the overlap end
-     - cm_ok high from edge 5, with the synchronised cm_ok low at edge 23 only (clamp release at edge 26)
+     - cm_ok high from edge 7, with the synchronised cm_ok low at edge 23 only (clamp release at edge 26)
    * - cm_ok slow to fall
      - cm_ok falls 30 ns after bias_en, across a 4 ns pulse
    * - cm_ok never comes
@@ -228,11 +228,11 @@ rtl/gosmix_seq_tb.sv is its self-checking testbench in Icarus Verilog 13, with t
    * - PD during the cold wait
      - 203 ns of PD 200 edges after buf_en, then the whole cold wait again
    * - PD in the last cycle of the cold wait
-     - PD 1.3 ns before edge 409, then the whole cold wait again
+     - PD 1.3 ns before edge 261, then the whole cold wait again
    * - PD after the cold wait, before cm_ok
-     - PD 0.5 ns after edge 409 with cm_ok low, then a wake without the cold wait (clamp release at edge 23)
+     - PD 0.5 ns after edge 261 with cm_ok low, then a wake without the cold wait (clamp release at edge 23)
    * - cm_ok drops as the cold wait ends
-     - the synchronised cm_ok low at edge 408 only (clamp release at edge 411)
+     - the synchronised cm_ok low at edge 260 only (clamp release at edge 263)
    * - cm_ok long after the cold wait
      - cm_ok 9.4 us after bias_en, more than one counter period after the end of the cold wait
 

@@ -214,7 +214,7 @@ The plan was reviewed twice by reading and hand calculation before transistors w
    * - 29
      - The start-up rows had no figure: each run stopped 1.5 us after release while the loads needed about 2.6 us to charge, and solver stops at nodes pd and iref went untraced.
      - serious
-     - After a power-on reset the sequencer waits 400 cycles from buf_en, during which the followers charge the loads, and the start-up runs last until READY plus 0.5 us. CI may take 75 minutes, and each bench's time limit is set to 30 minutes. The whole-macro decks use KLU, and the wake decks gear with reltol 1e-4 (Design failures).
+     - After a power-on reset the sequencer waits 250 cycles from buf_en, during which the followers charge the loads, and the start-up runs last until READY plus 0.5 us. CI may take 75 minutes, and each bench's time limit is set to 30 minutes. The whole-macro decks use KLU, and the wake decks gear with reltol 1e-4 (Design failures).
      - startup.ready_margin_ns and startup.idd_dev_pct at every corner, coldpd rows
      - RESULT29
    * - 30

@@ -48,19 +48,29 @@ def if_response(spec, label):
 
 
 def wake(spec, label):
-    folder = spec / "wake" / "typ"
-    data = read_dat(folder / "wake.dat")
-    time = data.scale("time") * 1e9
-    figure, axes = plt.subplots(3, 1, figsize=(6, 5), sharex=True)
-    axes[0].plot(time, data.real("idd") * 1e3)
-    axes[0].set_ylabel("idd (mA)")
-    axes[1].plot(time, data.real("cmv") * 1e3)
-    axes[1].set_ylabel("IF cm (mV)")
-    axes[2].plot(time, data.real("ready"))
-    axes[2].set_ylabel("ready (V)")
-    axes[2].set_xlabel("time (ns)")
-    axes[2].set_xlim(0, 1000)
-    axes[0].set_title(f"wake-up at typical, schematic core, {label}", fontsize=9)
+    figure, axes = plt.subplots(4, 1, figsize=(6, 7), sharex=True)
+    for corner in CORNERS:
+        folder = spec / "wake" / corner
+        if not (folder / "wake.dat").exists():
+            continue
+        par = read_par(folder / "wake.par")
+        data = read_dat(folder / "wake.dat")
+        time = data.scale("time") * 1e9 - par.number("t_release_ns")
+        axes[0].plot(time, (data.real("idd") - par.number("idd_ref_a")) * 1e3, linewidth=0.8, label=corner)
+        axes[1].plot(time, (data.real("cmv") - par.number("cmv_ref_v")) * 1e3, linewidth=0.8)
+        axes[2].plot(time, (data.real("fcm") - par.number("fcm_ref_v")) * 1e3, linewidth=0.8)
+        axes[3].plot(time, data.real("ready") / par.number("vdd"), linewidth=0.8)
+    axes[0].set_ylabel("idd - settled (mA)")
+    axes[0].set_ylim(-1, 1)
+    axes[1].set_ylabel("IF cm - settled (mV)")
+    axes[1].set_ylim(-30, 30)
+    axes[2].set_ylabel("bias net - settled (mV)")
+    axes[2].set_ylim(-60, 60)
+    axes[3].set_ylabel("READY / vdd")
+    axes[3].set_xlabel("time after PD release (ns)")
+    axes[3].set_xlim(-20, 600)
+    axes[0].set_title(f"wake-up, schematic core, {label}", fontsize=9)
+    axes[0].legend(fontsize=7, ncol=5)
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -69,7 +79,8 @@ def wake(spec, label):
 
 def main():
     spec, label = Path(sys.argv[1]), sys.argv[2]
-    if_response(spec, label)
+    if (spec / "ifbw").exists():
+        if_response(spec, label)
     wake(spec, label)
 
 

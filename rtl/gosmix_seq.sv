@@ -2,7 +2,7 @@ module gosmix_seq #(
   parameter int BUF_CYCLES = 8,
   parameter int OVERLAP_CYCLES = 12,
   parameter int OK_CYCLES = 3,
-  parameter int COLD_CYCLES = 300,
+  parameter int COLD_CYCLES = 250,
   parameter int HOLD_CYCLES = 4
 ) (
   input  logic clk,

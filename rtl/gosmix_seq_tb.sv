@@ -5,7 +5,7 @@ module gosmix_seq_tb;
   localparam int BUF_CYCLES = 8;
   localparam int OVERLAP_CYCLES = 12;
   localparam int OK_CYCLES = 3;
-  localparam int COLD_CYCLES = 300;
+  localparam int COLD_CYCLES = 250;
   localparam int HOLD_CYCLES = 4;
   localparam realtime PERIOD = 10.0;
 
