@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-BENCHES = ["conv", "iip3", "ifbw", "wake", "rewake", "startup", "coldpd", "stab", "stabcm", "noise"]
+BENCHES = ["conv", "iip3", "ifbw", "wake", "rewake", "startup", "coldpd", "stab", "stabcm", "noise", "cmdet"]
 
 sys.path.insert(0, str(ROOT / "bench"))
 spec = importlib.util.spec_from_file_location("post", ROOT / "bench" / "post.py")

@@ -246,6 +246,62 @@ def noise(par, data):
     return [("nf_db", 10 * math.log10(factor) if factor > 0 else -math.inf)]
 
 
+def _window_edges(difference, flag, level, label):
+    """Rising and falling crossing of the flag over an ascending difference, which must be
+    low at both ends of the sweep and cross exactly twice."""
+    high = flag > level
+    if high[0] or high[-1]:
+        raise MeasureError(f"{label}: cm_ok is high at an end of the sweep, so the window is not inside it")
+    changes = np.flatnonzero(high[1:] != high[:-1])
+    if not len(changes):
+        raise MeasureError(f"{label}: cm_ok never rises, the window does not open")
+    if len(changes) != 2:
+        raise MeasureError(f"{label}: cm_ok crosses vdd/2 {len(changes)} times, not twice")
+    edges = []
+    for k in changes:
+        share = (level - flag[k]) / (flag[k + 1] - flag[k])
+        edges.append(difference[k] + share * (difference[k + 1] - difference[k]))
+    return edges
+
+
+def cmdet(par, data):
+    """Window of the cm_ok detector. Each column ok_up_CM holds the flag as a - b rises through
+    the scale, and ok_down_CM as a - b falls, written against -(a - b). The edges reported are
+    the outermost of all sweeps and the width the narrowest, so a hysteresis counts against both."""
+    vdd = par.positive("vdd")
+    scale = data.scale("diff")
+    sweeps = {}
+    for name in data.names("ok_"):
+        parts = name.split("_")
+        if len(parts) != 3 or parts[1] not in ("up", "down"):
+            raise MeasureError(f"column {name} is not ok_up_CM or ok_down_CM")
+        sweeps.setdefault(parts[2], {})[parts[1]] = data.real(name)
+    if not sweeps:
+        raise MeasureError("no ok_ columns")
+
+    lowers, uppers, widths, hysteresis = [], [], [], 0.0
+    for common_mode, pair in sorted(sweeps.items()):
+        if set(pair) != {"up", "down"}:
+            raise MeasureError(f"common mode {common_mode} lacks a sweep in each direction")
+        up = _window_edges(scale, pair["up"], vdd / 2, f"ok_up_{common_mode}")
+        down = _window_edges(-scale[::-1], pair["down"][::-1], vdd / 2, f"ok_down_{common_mode}")
+        lowers += [up[0], down[0]]
+        uppers += [up[1], down[1]]
+        widths += [up[1] - up[0], down[1] - down[0]]
+        hysteresis = max(hysteresis, abs(up[0] - down[0]), abs(up[1] - down[1]))
+
+    lower, upper = min(lowers), max(uppers)
+    return [
+        ("lower_mv", lower * 1e3),
+        ("upper_mv", upper * 1e3),
+        ("width_mv", min(widths) * 1e3),
+        ("centre_mv", (lower + upper) / 2 * 1e3),
+        ("hysteresis_mv", hysteresis * 1e3),
+        ("on_idd_ua", np.interp(0.0, scale, data.real("idd")) * 1e6),
+        ("off_idd_na", par.number("off_idd_a") * 1e9),
+    ]
+
+
 BENCHES = {
     "conv": conv,
     "iip3": iip3,
@@ -257,4 +313,5 @@ BENCHES = {
     "stab": stab,
     "stabcm": stab,
     "noise": noise,
+    "cmdet": cmdet,
 }
