@@ -25,6 +25,7 @@ SOURCES = {
     "rewake": "schematic",
     "startup": "schematic",
     "coldpd": "schematic",
+    "cmdet": "schematic",
     "model": "model",
     "seqsim": "RTL",
     "seqflow": "routed",
