@@ -155,6 +155,121 @@ The RTL testbench has no gate delays, so a PD pulse shorter than the flip-flops'
 
 flow/seqflow.sh takes the RTL through the stock OpenROAD flow on the kit's platform, repaired at the slow and fast Liberty corners, and routes, fills and extracts the block. OpenROAD then times the routed block with its parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, one corner per session, with a 5% derate. The second clock gate clocks the state registers after the synchronisers, so hold is checked there with the propagated clock, and the worst hold path runs from the synchroniser's second flop to the bias register. The seqsim and seqflow figures are in the characteristics table.
 
+Settle detector
+---------------
+
+gosmix_cmdet is a window comparator on the difference of two analog nodes. It is built for the wake-up sequencer, which waits for cm_ok before the IF followers take over, and it is not yet placed in the macro. cm_ok is high while a - b lies inside a window of about plus and minus 5 mV and low outside it. With en low, cm_ok is low, every internal node is held and the cell draws leakage only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - a, b
+     - in
+     - compared nodes, common mode 0.28 to 0.55 V
+   * - ib
+     - in
+     - gate of the IF buffer's bias diode (4/0.26 um nMOS), mirrored only
+   * - en
+     - in
+     - enable, asserted high
+   * - cm_ok
+     - out
+     - high while a - b is inside the window, CMOS levels
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+
+Each edge is a comparator of its own. A pMOS pair of 12/6 um with its bulk on the tail node drives a 2/32 um nMOS mirror, a small second stage compares the pair's two drains, and an output stage restores CMOS levels. The second stage switches where the two drains are equal, so each edge is taken with the pair's drains at one voltage. The upper comparator sees a less I R against b, and the lower one a plus I R, where I is 0.2 uA and R an rppd of 26.5 kOhm. The half-width of the window is therefore I R, and the two resistors' length sets it. A pMOS sources the current into the lower resistor and a matched nMOS sink draws it out of the upper one, so a carries only the difference of the two currents. The input pairs load a and b with their gates.
+
+The cell's unit current of 0.36 uA is mirrored from ib by sixteen 0.3/0.4 um nMOS in series. From -40 to 125 C this stack keeps its ratio to the 0.26 um diode within 3%, where a single long device drifts by 37%. The window therefore follows ib and the rppd sheet resistance. In the testbench ib is a fixed 100 uA, while in the macro it comes from the constant-gm loop and carries that loop's variation. The cell draws about 3.2 uA from vdd at typical.
+
+While en is low, the pMOS bias line is pulled to vdd so that every pMOS mirror is off, the comparators' internal nodes are held low and both output stages are held high, so cm_ok cannot rise on enable before both comparators have decided.
+
+The testbench cmdet (bench/cmdet.sp) drives a and b from ideal sources at common modes of 0.32 and 0.45 V and feeds ib with 100 uA into a 4/0.26 um nMOS diode. It sweeps a - b from -20 to +20 mV in 0.1 mV steps, upwards and downwards at each common mode, and takes each edge where cm_ok crosses vdd/2. cmdet.lower_mv and cmdet.upper_mv are the outermost edges of the four sweeps, and cmdet.width_mv is the narrowest of their windows, so a hysteresis counts against both. A sweep in which cm_ok never rises, is high at either end or crosses vdd/2 more than twice fails the bench. The supply current with en low is the mean of the second half of a 200 ns transient. A run takes about 3.5 s.
+
+Nominal window at the five corners, from signoff sim runs of commit 1e7b6c2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lower edge (mV)
+     - Upper edge (mV)
+     - Narrowest window (mV)
+     - Supply, en high (uA)
+     - Supply, en low (nA)
+   * - typ
+     - -5.05
+     - 5.05
+     - 10.0
+     - 3.21
+     - 0.06
+   * - slow_cold
+     - -4.35
+     - 4.35
+     - 8.6
+     - 2.59
+     - 0.01
+   * - slow_hot
+     - -4.55
+     - 4.55
+     - 9.0
+     - 2.73
+     - 1.05
+   * - fast_hot
+     - -5.35
+     - 5.35
+     - 10.5
+     - 3.69
+     - 9.36
+   * - fast_cold
+     - -6.05
+     - 6.05
+     - 12.0
+     - 3.96
+     - 0.12
+
+Edges over 100 mismatch samples at 1.08 V, from the same runs. The rows of the specification take the typical process, and the slow process with wcs resistors is shown beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, temperature
+     - Lower edge, mean and sigma (mV)
+     - Lower edge, range (mV)
+     - Upper edge, mean and sigma (mV)
+     - Upper edge, range (mV)
+     - Narrowest window (mV)
+   * - tt, -40 C
+     - -5.13, 0.67
+     - -6.65 to -3.85
+     - 5.05, 0.65
+     - 3.65 to 6.65
+     - 8.0
+   * - tt, 125 C
+     - -4.92, 0.64
+     - -6.55 to -3.75
+     - 4.86, 0.61
+     - 3.55 to 6.25
+     - 7.9
+   * - ss, -40 C
+     - -4.37, 0.66
+     - -5.85 to -3.15
+     - 4.27, 0.64
+     - 2.95 to 5.75
+     - 6.6
+   * - ss, 125 C
+     - -4.53, 0.64
+     - -6.15 to -3.35
+     - 4.47, 0.60
+     - 3.15 to 5.95
+     - 7.0
+
+The flag is slow. In scratch transients of commit 1e7b6c2 at common mode 0.32 V, a step of a - b from zero to 10 mV beyond either edge, or back after 0.3 to 0.6 us, moved cm_ok 50 to 330 ns later over the five corners. After en rises with a - b at zero, cm_ok rises 0.72 us (fast_cold) to 1.29 us (slow_hot) later, because the 0.7 uA tails charge the pairs' tail nodes and wells and the loads' gates. With a - b outside the window cm_ok stays low throughout, and it falls within 1 ns of en.
+
 Characteristics
 ---------------
 
