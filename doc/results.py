@@ -26,6 +26,7 @@ SOURCES = {
     "startup": "schematic",
     "coldpd": "schematic",
     "por": "schematic",
+    "cmdet": "schematic",
     "model": "model",
     "seqsim": "RTL",
     "seqflow": "routed",
