@@ -366,6 +366,9 @@ def por(par, data):
         ("dip_held_frac", dip_held),
         ("dip_release_ns", (released - back) * 1e9),
         ("idd_ua", idd * 1e6),
+    ]
+
+
 def _window_edges(difference, flag, level, label):
     """Rising and falling crossing of the flag over an ascending difference, which must be
     low at both ends of the sweep and cross exactly twice."""
