@@ -94,7 +94,7 @@ Each wake-up and start-up run first simulates a reference: the core alone for 40
 
 After a supply ramp the two 10 nF coupling capacitors start empty. The power-on reset ends 0.16 us after a 1 us ramp at typical, 0.07 us after it at fast_hot and 0.59 us after it at slow_cold. The followers charge them through the 50 Ohm loads with a time constant near 0.5 us, and the charge current falls inside 2% of the supply current about 2.2 us after buf_en at slow_cold, so the cold wait of 250 cycles (2.5 us) covers it.
 
-Power-down current by block at ff, 1.32 V, 125 C, with PD high and the clock running. The core blocks come from one transient of the schematic at commit 6b8cfbc, the power-on reset from its own bench and the sequencer from a transient of its netlist alone (the total at the final commit is wake.pd_idd_ua in the table below):
+Power-down current by block at ff, 1.32 V, 125 C, with PD high and the clock running, from the pdblocks deck of bench/long.toml (each block on its own supply, the macro's wiring) on commit 415fac4, with an ideal stand-in for the settle detector, whose own off current (cmdet.off_idd_na) is 9.4 nA at fast_hot. The total at each commit is wake.pd_idd_ua:
 
 .. list-table::
    :header-rows: 1
@@ -106,17 +106,21 @@ Power-down current by block at ff, 1.32 V, 125 C, with PD high and the clock run
    * - IF amplifier, through its header
      - 0.70
    * - IF buffers
-     - 0.23
+     - 0.27
    * - IF common-mode loop
-     - 4.04
+     - 3.71
+   * - Precharge timing
+     - 0.12
    * - Bias (reference, constant-gm loop, generators)
      - 1.06
    * - Power-on reset
      - 0.29
    * - Sequencer
-     - 2.14
+     - 2.30
    * - Total
-     - 9.40
+     - 9.39
+
+The aim of 8 uA is not reached. Of the loop's 3.71 uA, the hold source takes 1.9 uA, about 1.1 uA of which the follower sinks leak off the pins, and the amplifier's tail and reference branch take 1.7 uA.
 
 Sequencer
 ---------
