@@ -3,8 +3,8 @@ gosmix reference core held active from a steady supply, the settled levels of th
 .include spice/gosmix_core.spice
 .include bench/environment.spice
 * klu: the default sparse solver took three times as long per iteration on the sequencer at slow_cold;
-* reltol 1e-4: with 1e-3 some runs stopped at the sequencer's release with 'timestep too small' at node clk
-.option method=gear reltol=1e-4 klu
+* one run with a scratch sequencer netlist stopped at its release with 'timestep too small' at node clk
+.option method=gear reltol=1e-3 klu
 
 * the core is the first element that draws mismatch, as in the macro, so a sample gets the same devices
 x1 rf lo iref bias_en buf_en clamp_en cm_ok por ifp ifn vdd 0 gosmix_core

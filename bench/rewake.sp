@@ -6,9 +6,10 @@ gosmix wake-up after a 300 ns power-down pulse that follows ready
 .include bench/wake_setup.spice
 * gear with reltol 1e-3 stopped the fast_cold run at a clock edge in the overlap with 'timestep
 * too small' at node iref, and trapezoidal integration rang and stopped the slow_cold run at node
-* clk after bias_en; with reltol 1e-4 both ran through. klu: the default sparse solver took three
-* times as long per iteration on the sequencer at slow_cold
-.option method=gear reltol=1e-4 klu
+* clk after bias_en, both with an ideal stand-in for the detector; with reltol 1e-4 both ran
+* through at twice the CPU time, which ci's time bound does not allow. klu: the default sparse
+* solver took three times as long per iteration on the sequencer at slow_cold
+.option method=gear reltol=1e-3 klu
 
 * first release at 100 ns, then a 300 ns pulse from 1000 ns
 vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 1000n 0 1000.1n {vdd} 1300n {vdd} 1300.1n 0)

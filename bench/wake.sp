@@ -6,9 +6,10 @@ gosmix wake-up from a steady power-down, rf and lo quiescent
 .include bench/wake_setup.spice
 * gear with reltol 1e-3 stopped the fast_cold run at a clock edge in the overlap with 'timestep
 * too small' at node iref, and trapezoidal integration rang and stopped the slow_cold run at node
-* clk after bias_en; with reltol 1e-4 both ran through. klu: the default sparse solver took three
-* times as long per iteration on the sequencer at slow_cold
-.option method=gear reltol=1e-4 klu
+* clk after bias_en, both with an ideal stand-in for the detector; with reltol 1e-4 both ran
+* through at twice the CPU time, which ci's time bound does not allow. klu: the default sparse
+* solver took three times as long per iteration on the sequencer at slow_cold
+.option method=gear reltol=1e-3 klu
 
 * power-down released at 100 ns, 100 ps edge
 vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)

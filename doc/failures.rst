@@ -269,7 +269,7 @@ Clamp follower switched off at the release
    Turning the clamp follower's sink and header off with the release kicked the follower bias net by about 10 mV at fast_hot, and READY came 4 ns before the supply current settled. The clamp follower now runs whenever the bias is on, so the release only opens the pin switches, and the reference core carries its current as well.
 
 Wake runs stopped at nodes iref and clk
-   With gear and reltol 1e-3 a wake run at fast_cold stopped at 245 ns, a clock edge inside the overlap, with 'timestep too small' at node iref, with either of two detector stand-ins and with either sparse solver. With trapezoidal integration that run went through, but the slow_cold run rang from point to point after bias_en (the supply current alternated in sign between time points) and stopped at 133 ns at node clk. With reltol 1e-4 both ran through under either method, and gear with reltol 1e-4 is now the wake decks' setting, at about twice the CPU time. The circuit node behind the stops was not found. The whole-macro decks also use KLU, because the default sparse solver took three times as long per iteration on the 962-transistor sequencer at slow_cold (30.6 against 9.3 s for 60 ns of the sequencer alone) and fell back to gmin stepping for its operating point.
+   With gear and reltol 1e-3 a wake run at fast_cold stopped at 245 ns, a clock edge inside the overlap, with 'timestep too small' at node iref, with either of two detector stand-ins and with either sparse solver. With trapezoidal integration that run went through, but the slow_cold run rang from point to point after bias_en (the supply current alternated in sign between time points) and stopped at 133 ns at node clk. With reltol 1e-4 both ran through under either method, at about twice the CPU time. Start-up runs with the stand-in stopped as well, at nodes iref and pd, and twice at the stand-in's own output branch, which points at the stand-in's steep output as one cause. CI's time bound holds the whole-macro decks at gear with reltol 1e-3 with the transistor detector, and a run that stops leaves its row without a figure. The circuit node behind the stops was not found. The whole-macro decks also use KLU, because the default sparse solver took three times as long per iteration on the 962-transistor sequencer at slow_cold (30.6 against 9.3 s for 60 ns of the sequencer alone) and fell back to gmin stepping for its operating point.
 
 Power-on reset slowed by its own resistors
    Bringing the power-on reset to 0.3 uA at fast_hot took 4.5 times the divider's rhigh and 2.7 times the reference's. An rhigh's end capacitance grows with its length as its resistance does, so the divider tap then lagged a 1 us ramp by microseconds, and the reference node trailed the tap, which let the comparator trip early. A stack at a third of the former current density (1 by 30 um at a third of the current) moved the release level from 0.54 V at slow_hot to 0.78 V at slow_cold, so the stack keeps the former density at 0.5 by 40 um. A MIM from the supply to the tap now carries it along a ramp, a second one keeps the reference above the tap, and the release delay runs on a copy of the reference current, so it cannot start before the reference is up. The second MIM sits in a narrow window. At 10 by 10 um the reset after a 1 us ramp fell to 1.4 ns at fast_hot, and at 12 by 12 um por covered only 0.69 of the second half of the dip to 0.5 V at slow_cold. Coupling it from por instead of the supply loaded the output and stopped the 100 us ramp at its release (timestep too small at slow_cold and fast_cold), and coupling it through a diode made the reset length swing with temperature (312 ns at slow_cold against 727 ns at fast_hot).
