@@ -285,6 +285,3 @@ Set-reset latch in the sequencer's clock path
 
 Delay cell removed in placement
    The buffer removal in global placement took out the input gate's delay cell and tied both inputs of its NOR to awake. set_dont_touch on the cell stopped the resizer with RSZ-3006, so flow/pre_floorplan.tcl marks the cell's output net instead.
-
-PD released on a clock edge
-   The bench clock falls at every multiple of 10 ns, and every whole-macro deck released PD on such an edge (20, 100, 1000 and 1300 ns). Since the sequencer's input clock gate has an OR of clk and the delay-cell-held awake ahead of it, the release and the clock edge switch that OR together. The reference stopped at its release (20.6 ns at typ, 35 ns at slow_cold) with 'timestep too small' at node clk under gear with reltol 1e-3, in the clean-clone CI run of 2cfe7ab. The same typ reference with its release at 22.5 ns ran through. The decks now release PD 2.5 ns after a clock edge. The fast_cold wake run of that CI run stopped at 985 ns at node iref, which this does not explain.
