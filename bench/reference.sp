@@ -24,9 +24,7 @@ xloadn ifn ln if_load
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rclk clk_src clk 50
 cpad_clk clk 0 150f
-* the release lies between clock edges: a release on the clock's falling edge stopped this run at
-* node clk with 'timestep too small' at typ and slow_cold
-vpd pd 0 pwl(0 {vdd} 22.5n {vdd} 22.6n 0)
+vpd pd 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 xpor_off por_ref vdd 0 sg13g2_tielo
 xcm_ok cm_ok_ref vdd 0 sg13g2_tiehi
 xseq clk pd por_ref cm_ok_ref bias_ref buf_ref clamp_ref ready_ref vdd 0 gosmix_seq

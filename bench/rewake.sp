@@ -11,8 +11,8 @@ gosmix wake-up after a 300 ns power-down pulse that follows ready
 * solver took three times as long per iteration on the sequencer at slow_cold
 .option method=gear reltol=1e-3 klu
 
-* first release at 102.5 ns, then a 300 ns pulse from 1002.5 ns, between clock edges
-vpd pd_src 0 pwl(0 {vdd} 102.5n {vdd} 102.6n 0 1002.5n 0 1002.6n {vdd} 1302.5n {vdd} 1302.6n 0)
+* first release at 100 ns, then a 300 ns pulse from 1000 ns
+vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 1000n 0 1000.1n {vdd} 1300n {vdd} 1300.1n 0)
 
 * the run ends 0.5 us after ready rises again, or 2.5 us after the second release without it
 .control
@@ -38,7 +38,7 @@ let buf = v(x1.buf_en)
 set wr_singlescale
 set wr_vecnames
 wrdata rewake.dat idd cmv ready clamp fcm buf
-echo "t_release_ns = 1302.5" > rewake.par
+echo "t_release_ns = 1300" > rewake.par
 echo "t_clk_ns = 10" >> rewake.par
 let vsupply = mean(v(vdd))
 echo "vdd = $&vsupply" >> rewake.par

@@ -10,8 +10,8 @@ gosmix start-up after a 1 us supply ramp with power-down held
 * slow_cold
 .option method=gear reltol=1e-3 klu
 
-* power-down held through the ramp, released 2.5 ns after its end, between clock edges
-vpd pd_src 0 pwl(0 0 1u {vdd} 1002.5n {vdd} 1002.6n 0)
+* power-down held through the ramp, released at its end
+vpd pd_src 0 pwl(0 0 1u {vdd} 1000.1n 0)
 
 * the run ends 0.5 us after ready rises, or 6.5 us after the ramp without ready; the
 * sequencer's cold wait of 250 cycles lets the followers charge the empty loads first
@@ -32,7 +32,7 @@ let ready = v(ready)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat idd cmv ready
-echo "t_release_ns = 1002.5" > startup.par
+echo "t_release_ns = 1000" > startup.par
 echo "t_clk_ns = 10" >> startup.par
 let vsupply = vecmax(v(vdd))
 echo "vdd = $&vsupply" >> startup.par

@@ -11,8 +11,8 @@ gosmix wake-up from a steady power-down, rf and lo quiescent
 * solver took three times as long per iteration on the sequencer at slow_cold
 .option method=gear reltol=1e-3 klu
 
-* power-down released at 102.5 ns, between clock edges, 100 ps edge
-vpd pd_src 0 pwl(0 {vdd} 102.5n {vdd} 102.6n 0)
+* power-down released at 100 ns, 100 ps edge
+vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 
 * the run ends 0.5 us after ready rises, or 2.5 us after release without ready
 .control
@@ -35,7 +35,7 @@ let buf = v(x1.buf_en)
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat idd cmv ready clamp fcm buf
-echo "t_release_ns = 102.5" > wake.par
+echo "t_release_ns = 100" > wake.par
 echo "t_clk_ns = 10" >> wake.par
 let vsupply = mean(v(vdd))
 echo "vdd = $&vsupply" >> wake.par
