@@ -285,3 +285,6 @@ Set-reset latch in the sequencer's clock path
 
 Delay cell removed in placement
    The buffer removal in global placement took out the input gate's delay cell and tied both inputs of its NOR to awake. set_dont_touch on the cell stopped the resizer with RSZ-3006, so flow/pre_floorplan.tcl marks the cell's output net instead.
+
+Whole-macro runs stopped in the clean-clone CI run of 2cfe7ab
+   With gear, reltol 1e-3 and KLU, the reference of every whole-macro bench stopped at typ (20.6 ns) and slow_cold (35 ns) with 'timestep too small' at node clk, every start-up run stopped between 1.7 and 2.0 us at nodes pd, clk and iref, and the fast_cold wake run at 985 ns at node iref. The bench clock falls at every multiple of 10 ns, and the reference released PD on such an edge, where the release and the clock switch the OR ahead of the sequencer's input clock gate together. The typ reference of that run, with its release moved to 22.5 ns, ran through in a scratch run. The start-up stops lie near clock edges after the power-on reset's release. Reltol 1e-4 ran the wake decks through at every corner with an ideal stand-in for the detector, at twice the CPU time. Neither change was run through CI, so the rows stay pending.
