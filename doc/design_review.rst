@@ -216,7 +216,7 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - serious
      - After a power-on reset the sequencer waits 250 cycles from buf_en, during which the followers charge the loads, and the start-up runs last until READY plus 0.5 us. CI may take 75 minutes, and each bench's time limit is set to 30 minutes. The whole-macro decks use KLU, and the wake decks gear with reltol 1e-4 (Design failures).
      - startup.ready_margin_ns and startup.idd_dev_pct at every corner, coldpd rows
-     - the decks and the cold wait are built; figures in the clean-clone CI run named in the closing record of this work
+     - no: every start-up and cold-start run stopped with 'timestep too small' in the clean-clone CI run of 2cfe7ab, at nodes clk, pd and iref near clock edges (Design failures)
    * - 30
      - The settled values came from a core without the sequencer, checked once at typical on an older commit.
      - moderate
