@@ -15,7 +15,7 @@ from gosmeas.figures import reference_levels
 from gosmeas.files import read_dat
 from gosmeas.settle import settled
 from gosmeas.waves import rising_crossing
-from gosmeas.spice import ROOT, deck_text, simulate
+from gosmeas.spice import ROOT, deck_text, sample_header, simulate
 
 BENCHES = ("wake", "rewake", "startup", "coldpd", "wake_long", "startup_long")
 # runs that go on 3.5 us after READY, outside CI, to show that the reference is the settled state
@@ -73,11 +73,23 @@ def long_figures(folder, bench, current, common_mode):
     ]
 
 
+def arguments(argv):
+    """The bench and, with --sample N, the mismatch sample that a nominal corner's run takes."""
+    usage = f"usage: macro.py {'|'.join(BENCHES)} [--sample N]"
+    if len(argv) not in (1, 3) or argv[0] not in BENCHES:
+        raise MeasureError(usage)
+    if len(argv) == 1:
+        return argv[0], None
+    if argv[1] != "--sample" or not argv[2].isdigit() or int(argv[2]) < 1:
+        raise MeasureError(usage)
+    return argv[0], int(argv[2])
+
+
 def main(argv):
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        raise MeasureError(f"usage: macro.py {'|'.join(BENCHES)}")
-    bench = argv[0]
+    bench, sample = arguments(argv)
     folder, header, netlist = inputs()
+    if sample is not None:
+        header = sample_header(header, sample)
     if "subckt gosmix_quadtia" in netlist.lower():
         raise MeasureError("the netlist holds gosmix_quadtia, which the decks include as schematic")
 

@@ -25,6 +25,8 @@ SOURCES = {
     "rewake": "schematic",
     "startup": "schematic",
     "coldpd": "schematic",
+    "startup_mismatch": "schematic",
+    "overlap": "schematic",
     "por": "schematic",
     "cmdet": "schematic",
     "model": "model",

@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import mismatch  # noqa: E402
 from gosmeas import MeasureError  # noqa: E402
-from gosmeas.spice import nominal_header  # noqa: E402
+from gosmeas.spice import nominal_header, sample_header  # noqa: E402
 
 HEADER = """* typ temp=-40 vdd=1.08 sample 2
 .lib /kit/cornerMOSlv.lib mos_tt_mismatch
@@ -81,3 +81,35 @@ def test_deck_inlines_its_includes():
     assert ".subckt if_load" in text
     assert ".include" not in text.lower()
     assert text.count("*quad ") == 2
+
+
+NOMINAL = """* slow_cold
+.lib /kit/cornerMOSlv.lib mos_ss
+.lib /kit/cornerRES.lib res_wcs
+.lib /kit/cornerCAP.lib cap_wcs
+.lib /kit/cornerDIO.lib dio_ss
+.option seed=1
+.temp -40
+"""
+
+
+def test_sample_header_takes_the_mismatch_sections_and_seed():
+    text = sample_header(NOMINAL, 10)
+    assert ".lib /kit/cornerMOSlv.lib mos_ss_mismatch\n" in text
+    assert ".lib /kit/cornerRES.lib res_wcs_mismatch\n" in text
+    assert ".lib /kit/cornerCAP.lib cap_wcs_mismatch\n" in text
+    assert ".lib /kit/cornerDIO.lib dio_ss\n" in text
+    assert ".option seed=10\n" in text and "seed=1\n" not in text
+    assert nominal_header(text).replace("seed=10", "seed=1") == NOMINAL
+
+
+def test_sample_header_refuses_a_sample():
+    with pytest.raises(MeasureError, match="already"):
+        sample_header(HEADER, 3)
+
+
+@pytest.mark.parametrize("text", [NOMINAL.replace(".option seed=1\n", ""), NOMINAL + ".option seed=4\n",
+                                  "* no sections\n.option seed=1\n"])
+def test_sample_header_needs_sections_and_one_seed(text):
+    with pytest.raises(MeasureError):
+        sample_header(text, 3)

@@ -20,6 +20,26 @@ def nominal_header(header):
     return text
 
 
+def sample_header(header, seed):
+    """The same corner as mismatch sample SEED: the kit's *_mismatch sections for the devices and
+    passives (the diodes have none) and that seed, as signoff writes a sample's header."""
+    if "_mismatch" in header:
+        raise MeasureError("the header is already a mismatch sample")
+    lines, sections, seeds = [], 0, 0
+    for line in header.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".lib" and re.match(r"(mos|res|cap|hbt)_", fields[-1]):
+            line = f"{line.rstrip()}_mismatch"
+            sections += 1
+        elif re.match(r"\.option\s+seed\s*=", line, re.I):
+            line = f".option seed={seed}"
+            seeds += 1
+        lines.append(line)
+    if not sections or seeds != 1:
+        raise MeasureError("the header has no device sections or no single seed")
+    return "\n".join(lines) + "\n"
+
+
 def inline(lines):
     """Deck lines with each .include of a project file replaced by its text, nested includes too."""
     out = []
