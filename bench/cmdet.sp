@@ -6,9 +6,15 @@ gosmix cm_ok detector alone, window edges from dc sweeps of a - b both ways at t
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 
-* the buffer's bias diode at its typical 100 ua
-iib 0 ib 100u
-xdiode ib ib 0 0 sg13_lv_nmos w=4u l=0.26u ng=1 m=1
+* the macro's bias cell on the 50 ua reference, on a supply of its own so that i(vdd) is the
+* detector's; each current output goes into its load's diode
+vdd_bias vdd_bias 0 {vdd}
+iref 0 iref 50u
+cpad_iref iref 0 150f
+xbias iref vdd_bias vg vcm vcm gm gm vifcm ib_tia ib_if ib_buf vdd_tia vdd_if vdd_bias 0 gosmix_bias
+xload_tia ib_tia ib_tia vdd_bias vdd_bias sg13_lv_pmos w=16u l=0.26u ng=4 m=1
+xload_if ib_if ib_if 0 0 sg13_lv_nmos w=4u l=0.26u ng=1 m=1
+xload_buf ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=0.26u ng=1 m=1
 
 * a - b = sense * v(d), split evenly about the common mode
 vcm cm 0 {cm}
@@ -16,7 +22,7 @@ vd d 0 0
 ea a cm d 0 {0.5*sense}
 eb b cm d 0 {-0.5*sense}
 
-x1 a b ib en cm_ok vdd 0 gosmix_cmdet
+x1 a b iref en cm_ok vdd 0 gosmix_cmdet
 
 * sense = -1 sweeps the difference downwards, so the falling edges of a hysteresis are seen
 .control

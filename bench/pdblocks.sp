@@ -14,7 +14,7 @@ vifamp vdd_if if_in 0
 xbuf ap an ifp ifn buf_en fcm ib_buf v_buf 0 gosmix_buf
 xifpre bias_en clamp_en ppd bias_b pw pwb pwd cs pwb2 clamp_on v_pre 0 gosmix_ifpre
 xifcm ifp ifn vifcm iref ib_buf bias_en clamp_en fcm sns sns vclamp vsw bias_b pw pwb pwd cs pwb2 ppd v_ifcm 0 gosmix_ifcm
-xcmdet vsw vclamp ib_buf clamp_on cm_ok v_det 0 gosmix_cmdet
+xcmdet vsw vclamp iref clamp_on cm_ok v_det 0 gosmix_cmdet
 xbias iref bias_en vg vcm vcm gm gm vifcm ib_tia ib_if ib_buf vdd_tia vdd_if v_bias 0 gosmix_bias
 xpor por v_por 0 gosmix_por
 xseq clk pd por cm_ok bias_en buf_en clamp_en ready v_seq 0 gosmix_seq

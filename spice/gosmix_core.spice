@@ -24,7 +24,7 @@ xifamp tp tn ap an ib_if vdd_if vss gosmix_ifamp
 xbuf ap an ifp ifn buf_en fcmi ib_buf vdd vss gosmix_buf
 xifpre bias_en clamp_en ppd bias_b pw pwb pwd cs pwb2 clamp_on vdd vss gosmix_ifpre
 xifcm ifp ifn vifcm iref ib_buf bias_en clamp_en fcmo sns sns vclamp vsw bias_b pw pwb pwd cs pwb2 ppd vdd vss gosmix_ifcm
-xcmdet vsw vclamp ib_buf clamp_on cm_ok vdd vss gosmix_cmdet
+xcmdet vsw vclamp iref clamp_on cm_ok vdd vss gosmix_cmdet
 xbias iref bias_en vg vcm vcmi gmo gmi vifcm ib_tia ib_if ib_buf vdd_tia vdd_if vdd vss gosmix_bias
 xpor por vdd vss gosmix_por
 xwiretp tp vss cparasitic c=10f

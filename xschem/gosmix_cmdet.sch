@@ -6,7 +6,7 @@ S {}
 E {}
 C {ipin.sym} 40 -40 0 0 {name=p1 lab=a}
 C {ipin.sym} 40 -70 0 0 {name=p2 lab=b}
-C {ipin.sym} 40 -100 0 0 {name=p3 lab=ib}
+C {ipin.sym} 40 -100 0 0 {name=p3 lab=iref}
 C {ipin.sym} 40 -130 0 0 {name=p4 lab=en}
 C {opin.sym} 40 -160 0 0 {name=p5 lab=cm_ok}
 C {iopin.sym} 40 -190 0 0 {name=p6 lab=vdd}
@@ -24,101 +24,47 @@ C {lab_pin.sym} 580 -200 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -200 0 0 {name=MIN w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {en inverter; a 0.13 um nmos leaks less than a longer one at 125 c} 590 -160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 -230 0 1 {name=l9 lab=pb}
-C {lab_pin.sym} 800 -200 0 0 {name=l10 lab=ib}
+C {lab_pin.sym} 800 -200 0 0 {name=l10 lab=iref}
 C {lab_pin.sym} 840 -170 0 1 {name=l11 lab=nb1}
 C {lab_pin.sym} 840 -200 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -200 0 0 {name=MB0 w=0.3u l=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ib mirror, sixteen 0.3/0.4 um in series for 0.36 ua: the ratio to the 0.26 um diode holds within 3% from -40 to 125 c, where one long device drifts 37%} 850 -160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -200 0 0 {name=MB0 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror of the 50 ua reference diode, seven 1/2 um in series for 0.37 ua; within 6% over the corners and -40 to 125 c, where four 0.3/1 um move by a factor of two} 850 -160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1100 -230 0 1 {name=l13 lab=nb1}
-C {lab_pin.sym} 1060 -200 0 0 {name=l14 lab=ib}
+C {lab_pin.sym} 1060 -200 0 0 {name=l14 lab=iref}
 C {lab_pin.sym} 1100 -170 0 1 {name=l15 lab=nb2}
 C {lab_pin.sym} 1100 -200 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -200 0 0 {name=MB1 w=0.3u l=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ib mirror stack} 1110 -160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -200 0 0 {name=MB1 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror stack} 1110 -160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1360 -230 0 1 {name=l17 lab=nb2}
-C {lab_pin.sym} 1320 -200 0 0 {name=l18 lab=ib}
+C {lab_pin.sym} 1320 -200 0 0 {name=l18 lab=iref}
 C {lab_pin.sym} 1360 -170 0 1 {name=l19 lab=nb3}
 C {lab_pin.sym} 1360 -200 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -200 0 0 {name=MB2 w=0.3u l=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ib mirror stack} 1370 -160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -200 0 0 {name=MB2 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror stack} 1370 -160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -450 0 1 {name=l21 lab=nb3}
-C {lab_pin.sym} 280 -420 0 0 {name=l22 lab=ib}
+C {lab_pin.sym} 280 -420 0 0 {name=l22 lab=iref}
 C {lab_pin.sym} 320 -390 0 1 {name=l23 lab=nb4}
 C {lab_pin.sym} 320 -420 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -420 0 0 {name=MB3 w=0.3u l=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ib mirror stack} 330 -380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -420 0 0 {name=MB3 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror stack} 330 -380 0 0 0.15 0.15 {}
 C {lab_pin.sym} 580 -450 0 1 {name=l25 lab=nb4}
-C {lab_pin.sym} 540 -420 0 0 {name=l26 lab=ib}
+C {lab_pin.sym} 540 -420 0 0 {name=l26 lab=iref}
 C {lab_pin.sym} 580 -390 0 1 {name=l27 lab=nb5}
 C {lab_pin.sym} 580 -420 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -420 0 0 {name=MB4 w=0.3u l=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ib mirror stack} 590 -380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -420 0 0 {name=MB4 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror stack} 590 -380 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 -450 0 1 {name=l29 lab=nb5}
-C {lab_pin.sym} 800 -420 0 0 {name=l30 lab=ib}
+C {lab_pin.sym} 800 -420 0 0 {name=l30 lab=iref}
 C {lab_pin.sym} 840 -390 0 1 {name=l31 lab=nb6}
 C {lab_pin.sym} 840 -420 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -420 0 0 {name=MB5 w=0.3u l=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ib mirror stack} 850 -380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -420 0 0 {name=MB5 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror stack} 850 -380 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1100 -450 0 1 {name=l33 lab=nb6}
-C {lab_pin.sym} 1060 -420 0 0 {name=l34 lab=ib}
-C {lab_pin.sym} 1100 -390 0 1 {name=l35 lab=nb7}
+C {lab_pin.sym} 1060 -420 0 0 {name=l34 lab=iref}
+C {lab_pin.sym} 1100 -390 0 1 {name=l35 lab=nbs}
 C {lab_pin.sym} 1100 -420 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -420 0 0 {name=MB6 w=0.3u l=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ib mirror stack} 1110 -380 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -450 0 1 {name=l37 lab=nb7}
-C {lab_pin.sym} 1320 -420 0 0 {name=l38 lab=ib}
-C {lab_pin.sym} 1360 -390 0 1 {name=l39 lab=nb8}
-C {lab_pin.sym} 1360 -420 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -420 0 0 {name=MB7 w=0.3u l=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ib mirror stack} 1370 -380 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -670 0 1 {name=l41 lab=nb8}
-C {lab_pin.sym} 280 -640 0 0 {name=l42 lab=ib}
-C {lab_pin.sym} 320 -610 0 1 {name=l43 lab=nb9}
-C {lab_pin.sym} 320 -640 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -640 0 0 {name=MB8 w=0.3u l=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ib mirror stack} 330 -600 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -670 0 1 {name=l45 lab=nb9}
-C {lab_pin.sym} 540 -640 0 0 {name=l46 lab=ib}
-C {lab_pin.sym} 580 -610 0 1 {name=l47 lab=nb10}
-C {lab_pin.sym} 580 -640 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -640 0 0 {name=MB9 w=0.3u l=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ib mirror stack} 590 -600 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -670 0 1 {name=l49 lab=nb10}
-C {lab_pin.sym} 800 -640 0 0 {name=l50 lab=ib}
-C {lab_pin.sym} 840 -610 0 1 {name=l51 lab=nb11}
-C {lab_pin.sym} 840 -640 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -640 0 0 {name=MB10 w=0.3u l=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ib mirror stack} 850 -600 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -670 0 1 {name=l53 lab=nb11}
-C {lab_pin.sym} 1060 -640 0 0 {name=l54 lab=ib}
-C {lab_pin.sym} 1100 -610 0 1 {name=l55 lab=nb12}
-C {lab_pin.sym} 1100 -640 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -640 0 0 {name=MB11 w=0.3u l=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ib mirror stack} 1110 -600 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -670 0 1 {name=l57 lab=nb12}
-C {lab_pin.sym} 1320 -640 0 0 {name=l58 lab=ib}
-C {lab_pin.sym} 1360 -610 0 1 {name=l59 lab=nb13}
-C {lab_pin.sym} 1360 -640 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -640 0 0 {name=MB12 w=0.3u l=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ib mirror stack} 1370 -600 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -890 0 1 {name=l61 lab=nb13}
-C {lab_pin.sym} 280 -860 0 0 {name=l62 lab=ib}
-C {lab_pin.sym} 320 -830 0 1 {name=l63 lab=nb14}
-C {lab_pin.sym} 320 -860 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -860 0 0 {name=MB13 w=0.3u l=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ib mirror stack} 330 -820 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 -890 0 1 {name=l65 lab=nb14}
-C {lab_pin.sym} 540 -860 0 0 {name=l66 lab=ib}
-C {lab_pin.sym} 580 -830 0 1 {name=l67 lab=nb15}
-C {lab_pin.sym} 580 -860 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -860 0 0 {name=MB14 w=0.3u l=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ib mirror stack} 590 -820 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -890 0 1 {name=l69 lab=nb15}
-C {lab_pin.sym} 800 -860 0 0 {name=l70 lab=ib}
-C {lab_pin.sym} 840 -830 0 1 {name=l71 lab=nbs}
-C {lab_pin.sym} 840 -860 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -860 0 0 {name=MB15 w=0.3u l=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ib mirror stack} 850 -820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -420 0 0 {name=MB6 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror stack} 1110 -380 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1100 -890 0 1 {name=l73 lab=nbs}
 C {lab_pin.sym} 1060 -860 0 0 {name=l74 lab=en}
 C {lab_pin.sym} 1100 -830 0 1 {name=l75 lab=vss}

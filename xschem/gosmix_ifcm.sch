@@ -237,14 +237,14 @@ C {lab_pin.sym} 320 -3090 0 1 {name=l137 lab=vclamp}
 C {lab_pin.sym} 280 -3060 0 0 {name=l138 lab=ib}
 C {lab_pin.sym} 320 -3030 0 1 {name=l139 lab=csx}
 C {lab_pin.sym} 320 -3060 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -3060 0 0 {name=MCS w=33.6u l=0.26u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamp sink, 1/6 replica of an if sink} 330 -3020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -3060 0 0 {name=MCS w=34.4u l=0.26u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp sink, 3% over a sixth of an if sink, which centres the settled clamp current in the detector window at every corner} 330 -3020 0 0 0.15 0.15 {}
 C {lab_pin.sym} 580 -3090 0 1 {name=l141 lab=csx}
 C {lab_pin.sym} 540 -3060 0 0 {name=l142 lab=cs}
 C {lab_pin.sym} 580 -3030 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 580 -3060 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3060 0 0 {name=MCS2 w=33.6u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamp sink foot, 1/6 of an if sink foot} 590 -3020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -3060 0 0 {name=MCS2 w=34.4u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp sink foot, same width as the clamp sink} 590 -3020 0 0 0.15 0.15 {}
 C {lab_pin.sym} 300 -4410 0 1 {name=l145 lab=o1}
 C {lab_pin.sym} 300 -4350 0 1 {name=l146 lab=cmo}
 C {sg13g2_pr/cap_cmim.sym} 300 -4380 0 0 {name=CC w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
