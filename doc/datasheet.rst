@@ -247,7 +247,7 @@ flow/seqflow.sh takes the RTL through the stock OpenROAD flow on the kit's platf
 Settle detector
 ---------------
 
-gosmix_cmdet is a window comparator on the difference of two analog nodes. It is built for the wake-up sequencer, which waits for cm_ok before the IF followers take over, and it is not yet placed in the macro. cm_ok is high while a - b lies inside a window of about plus and minus 5 mV and low outside it. With en low, cm_ok is low, every internal node is held and the cell draws leakage only.
+gosmix_cmdet is a window comparator on the difference of two analog nodes. It sits in gosmix_ifchain on the two ends of the clamp's sense resistor (vsw and vclamp), enabled by the precharge cell. cm_ok is high while a - b lies inside a window of about plus and minus 5 mV and low outside it. With en low, cm_ok is low, every internal node is held and the cell draws leakage only.
 
 .. list-table::
    :header-rows: 1
@@ -258,9 +258,9 @@ gosmix_cmdet is a window comparator on the difference of two analog nodes. It is
    * - a, b
      - in
      - compared nodes, common mode 0.28 to 0.55 V
-   * - ib
+   * - iref
      - in
-     - gate of the IF buffer's bias diode (4/0.26 um nMOS), mirrored only
+     - gate of the reference diode (10/1 um nMOS at the 50 uA reference), mirrored only
    * - en
      - in
      - enable, asserted high
@@ -273,13 +273,13 @@ gosmix_cmdet is a window comparator on the difference of two analog nodes. It is
 
 Each edge is a comparator of its own. A pMOS pair of 12/6 um with its bulk on the tail node drives a 2/32 um nMOS mirror, a small second stage compares the pair's two drains, and an output stage restores CMOS levels. The second stage switches where the two drains are equal, so each edge is taken with the pair's drains at one voltage. The upper comparator sees a less I R against b, and the lower one a plus I R, where I is 0.2 uA and R an rppd of 26.5 kOhm. The half-width of the window is therefore I R, and the two resistors' length sets it. A pMOS sources the current into the lower resistor and a matched nMOS sink draws it out of the upper one, so a carries only the difference of the two currents. The input pairs load a and b with their gates.
 
-The cell's unit current of 0.36 uA is mirrored from ib by sixteen 0.3/0.4 um nMOS in series. From -40 to 125 C this stack keeps its ratio to the 0.26 um diode within 3%, where a single long device drifts by 37%. The window therefore follows ib and the rppd sheet resistance. In the testbench ib is a fixed 100 uA, while in the macro it comes from the constant-gm loop and carries that loop's variation. The cell draws about 3.2 uA from vdd at typical.
+The cell's unit current of about 0.37 uA is mirrored from the reference diode by seven 1/2 um nMOS in series, and stays within 6% of that over the five corners and from -40 to 125 C at 1.08 V. A stack of four 0.3/1 um devices moved by a factor of two over the same range. The half-width therefore follows only the rppd sheet resistance, as the clamp's 100 Ohm rppd sense resistor does, so the window holds about plus and minus 50 uA of clamp current at every corner. The cell draws about 3.2 uA from vdd at typical.
 
 While en is low, the pMOS bias line is pulled to vdd so that every pMOS mirror is off, the comparators' internal nodes are held low and both output stages are held high, so cm_ok cannot rise on enable before both comparators have decided.
 
-The testbench cmdet (bench/cmdet.sp) drives a and b from ideal sources at common modes of 0.32 and 0.45 V and feeds ib with 100 uA into a 4/0.26 um nMOS diode. It sweeps a - b from -20 to +20 mV in 0.1 mV steps, upwards and downwards at each common mode, and takes each edge where cm_ok crosses vdd/2. cmdet.lower_mv and cmdet.upper_mv are the outermost edges of the four sweeps, and cmdet.width_mv is the narrowest of their windows, so a hysteresis counts against both. A sweep in which cm_ok never rises, is high at either end or crosses vdd/2 more than twice fails the bench. The supply current with en low is the mean of the second half of a 200 ns transient. A run takes about 3.5 s.
+The testbench cmdet (bench/cmdet.sp) drives a and b from ideal sources at common modes of 0.32 and 0.45 V and takes iref from the macro's bias cell on the 50 uA reference, as in the macro. It sweeps a - b from -20 to +20 mV in 0.1 mV steps, upwards and downwards at each common mode, and takes each edge where cm_ok crosses vdd/2. cmdet.lower_mv and cmdet.upper_mv are the outermost edges of the four sweeps, and cmdet.width_mv is the narrowest of their windows, so a hysteresis counts against both. A sweep in which cm_ok never rises, is high at either end or crosses vdd/2 more than twice fails the bench. The supply current with en low is the mean of the second half of a 200 ns transient. A run takes about 3.5 s.
 
-Nominal window at the five corners, from signoff sim runs of commit 1e7b6c2:
+Nominal window at the five corners, with the macro's bias cell on the 50 uA reference, from signoff sim runs of commit 20b4731:
 
 .. list-table::
    :header-rows: 1
@@ -294,34 +294,34 @@ Nominal window at the five corners, from signoff sim runs of commit 1e7b6c2:
      - -5.05
      - 5.05
      - 10.0
-     - 3.21
+     - 3.19
      - 0.06
    * - slow_cold
-     - -4.35
-     - 4.35
-     - 8.6
-     - 2.59
+     - -4.95
+     - 4.85
+     - 9.7
+     - 2.90
      - 0.01
    * - slow_hot
-     - -4.55
-     - 4.55
-     - 9.0
-     - 2.73
+     - -5.25
+     - 5.15
+     - 10.3
+     - 3.11
      - 1.05
    * - fast_hot
-     - -5.35
-     - 5.35
-     - 10.5
-     - 3.69
-     - 9.36
+     - -4.95
+     - 4.95
+     - 9.7
+     - 3.45
+     - 9.30
    * - fast_cold
-     - -6.05
-     - 6.05
-     - 12.0
-     - 3.96
+     - -5.15
+     - 5.15
+     - 10.2
+     - 3.38
      - 0.12
 
-Edges over 100 mismatch samples at 1.08 V, from the same runs. The rows of the specification take the typical process, and the slow process with wcs resistors is shown beside it.
+Edges over 100 mismatch samples at 1.08 V, from the same runs, each sample with its own bias cell. The rows of the specification take the typical process, and the slow process with wcs resistors is shown beside it.
 
 .. list-table::
    :header-rows: 1
@@ -333,29 +333,31 @@ Edges over 100 mismatch samples at 1.08 V, from the same runs. The rows of the s
      - Upper edge, range (mV)
      - Narrowest window (mV)
    * - tt, -40 C
-     - -5.13, 0.67
-     - -6.65 to -3.85
-     - 5.05, 0.65
-     - 3.65 to 6.65
-     - 8.0
+     - -4.94, 0.60
+     - -6.25 to -3.35
+     - 4.86, 0.58
+     - 3.35 to 6.05
+     - 7.3
    * - tt, 125 C
-     - -4.92, 0.64
-     - -6.55 to -3.75
-     - 4.86, 0.61
-     - 3.55 to 6.25
-     - 7.9
+     - -5.04, 0.58
+     - -6.35 to -3.47
+     - 4.94, 0.53
+     - 3.55 to 6.15
+     - 7.6
    * - ss, -40 C
-     - -4.37, 0.66
-     - -5.85 to -3.15
-     - 4.27, 0.64
-     - 2.95 to 5.75
-     - 6.6
+     - -4.91, 0.60
+     - -6.25 to -3.35
+     - 4.81, 0.58
+     - 3.25 to 5.95
+     - 7.3
    * - ss, 125 C
-     - -4.53, 0.64
-     - -6.15 to -3.35
-     - 4.47, 0.60
-     - 3.15 to 5.95
-     - 7.0
+     - -5.20, 0.58
+     - -6.55 to -3.65
+     - 5.11, 0.54
+     - 3.75 to 6.25
+     - 8.0
+
+In the macro the window must contain the clamp current to which the loop settles once the followers are on beside the clamp. The overlap bench (bench/overlap.sp) holds the core with bias_en, buf_en and clamp_en high, the macro's bias and detector, the IF loads and RF and LO quiet, and takes its operating point. The clamp sense (vsw less vclamp) lies between -0.35 mV (slow_cold) and +0.74 mV (fast_hot) at the five corners. Over 100 mismatch samples at 1.08 V it lies between -2.87 and +3.05 mV with typical devices and between -2.87 and +2.93 mV with slow devices and wcs passives, at -40 and 125 C, and cm_ok is high on every sample (signoff sim runs of commit 20b4731).
 
 The flag is slow. In scratch transients of commit 1e7b6c2 at common mode 0.32 V, a step of a - b from zero to 10 mV beyond either edge, or back after 0.3 to 0.6 us, moved cm_ok 50 to 330 ns later over the five corners. After en rises with a - b at zero, cm_ok rises 0.72 us (fast_cold) to 1.29 us (slow_hot) later, because the 0.7 uA tails charge the pairs' tail nodes and wells and the loads' gates. With a - b outside the window cm_ok stays low throughout, and it falls within 1 ns of en.
 

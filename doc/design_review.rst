@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation before transistors were drawn. The table keeps each finding with the case that fails, its severity, the fix built into the first circuit (or the reason for none), and the run that covers it. The last column says whether that run meets its limit in the sign-off run named in the README. Numbers 1 to 16 come from the first review, R1 to R5 from the review of the first circuit, 17 to 23 from the review of the revised plan, 24 and 25 from runs of the revised circuit that break the plan's budgets, and 26 to 30 from the review of the second circuit.
+The plan was reviewed twice by reading and hand calculation before transistors were drawn. The table keeps each finding with the case that fails, its severity, the fix built into the first circuit (or the reason for none), and the run that covers it. The last column says whether that run meets its limit in the sign-off run named in the README. Numbers 1 to 16 come from the first review, R1 to R5 from the review of the first circuit, 17 to 23 from the review of the revised plan, 24 and 25 from runs of the revised circuit that break the plan's budgets, 26 to 30 from the review of the second circuit, and 31 from runs of the third circuit over mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -223,4 +223,9 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - The reference runs a sequencer beside the core into its final state. A long wake and a long start-up run at every corner (make settled) compare the reference with the last 100 ns of runs that end 3.5 us after READY.
      - the datasheet's record of the long runs
      - not yet: the make target is built, and its runs did not finish within this work
-
+   * - 31
+     - cm_ok stayed low in the overlap state on 21 of 100 slow_cold samples: its window, mirrored from the buffer bias, shrank.
+     - serious
+     - Window mirrored from the reference diode, clamp sink resized to centre the settled current.
+     - overlap rows (own rows)
+     - yes

@@ -288,3 +288,7 @@ Delay cell removed in placement
 
 Whole-macro runs stopped in the clean-clone CI run of 2cfe7ab
    With gear, reltol 1e-3 and KLU, the reference of every whole-macro bench stopped at typ (20.6 ns) and slow_cold (35 ns) with 'timestep too small' at node clk, every start-up run stopped between 1.7 and 2.0 us at nodes pd, clk and iref, and the fast_cold wake run at 985 ns at node iref. The bench clock falls at every multiple of 10 ns, and the reference released PD on such an edge, where the release and the clock switch the OR ahead of the sequencer's input clock gate together. The typ reference of that run, with its release moved to 22.5 ns, ran through in a scratch run. The start-up stops lie near clock edges after the power-on reset's release. Reltol 1e-4 ran the wake decks through at every corner with an ideal stand-in for the detector, at twice the CPU time. Neither change was run through CI, so the rows stay pending.
+
+Settle detector window narrowed by the buffer bias
+   The detector took its unit current from the IF buffer's bias diode, which the constant-gm loop runs below the 100 uA of the detector's own bench, most of all at the cold corners, so its window in the macro was narrower than the bench showed, while the settled clamp sense of the nominal core sat near -1 mV. In the overlap bench cm_ok stayed low on 21 of 100 samples at slow_cold and on 5 of 100 at tt, 1.08 V, -40 C (none at 125 C), whose clamp sense lay at -1.3 to -3.6 mV. The detector now mirrors the 50 uA reference diode through seven 1/2 um devices in series, which holds its window at -4.95 to -5.25 and +4.85 to +5.15 mV over the five corners. That alone left one sample of slow_cold low (sample 44, clamp sense -3.60 mV), because the clamp sink at a sixth of an IF sink left the settled clamp current 7 to 11 uA on the sourcing side at every corner. At 34.4 um the clamp sink centres it (-0.35 to +0.74 mV at the five corners), and cm_ok is high on all 300 samples of the two overlap rows.
+
