@@ -86,7 +86,7 @@ The IF common-mode loop (gosmix_ifcm) senses both pins through a resistive divid
 Power-down and wake-up
 ----------------------
 
-PD high resets the sequencer and forces bias_en and buf_en low, clamp_en high and READY low. A power-on reset (gosmix_por) acts on the same gates while the supply is below its threshold. On release a clock gate opens, a two-flop synchroniser takes the release and bias_en rises. A precharge window of 30 to 70 ns (gosmix_ifpre, timed from the buffer bias) sets the follower bias net from a replica diode while the clamp follower holds the pins, and the loop takes over. The IF amplifier's start (its outputs step from about 0.1 V to their working level) reaches only the follower gates, because the followers' headers and sinks are still off. Six cycles after bias_en the sequencer raises buf_en, and the followers turn on beside the clamp, so the loop settles through them while the clamp still holds the pins. The settle detector (gosmix_cmdet) compares the two ends of the clamp's sense resistor and raises cm_ok while the clamp current lies within a window of about plus and minus 50 uA. After an overlap of at least 14 cycles and three consecutive high samples of cm_ok, the sequencer lowers clamp_en, which only opens the pin switches, and raises READY four cycles later. The clamp then carries almost nothing, so nothing is handed over at release. The first wake after a power-on reset also waits 250 cycles from buf_en while the followers charge the empty loads. The Sequencer section gives the cycle counts.
+PD high resets the sequencer and forces bias_en and buf_en low, clamp_en high and READY low. A power-on reset (gosmix_por) acts on the same gates while the supply is below its threshold. On release a clock gate opens, a two-flop synchroniser takes the release and bias_en rises. A precharge window of 30 to 70 ns (gosmix_ifpre, timed from the buffer bias) sets the follower bias net from a replica diode while the clamp follower holds the pins, and the loop takes over. The IF amplifier's start (its outputs step from about 0.1 V to their working level) reaches only the follower gates, because the followers' headers and sinks are still off. Eight cycles after bias_en the sequencer raises buf_en, and the followers turn on beside the clamp, so the loop settles through them while the clamp still holds the pins. The settle detector (gosmix_cmdet) compares the two ends of the clamp's sense resistor and raises cm_ok while the clamp current lies within a window of about plus and minus 50 uA. After an overlap of at least 12 cycles and three consecutive high samples of cm_ok, the sequencer lowers clamp_en, which only opens the pin switches, and raises READY four cycles later. The clamp then carries almost nothing, so nothing is handed over at release. The first wake after a power-on reset also waits 250 cycles from buf_en while the followers charge the empty loads. The Sequencer section gives the cycle counts.
 
 The followers turn on with the follower bias net 40 to 70 mV under its active level at the slow corners, because the precharge replica leaves it low and the clamped loop, which sees only the pins held by 10 nF, moves it slowly. The pins then dip by up to 30 mV, and the active loop removes the dip in about 100 ns (Design failures).
 
@@ -144,7 +144,7 @@ The sequencer is synthesised from rtl/gosmix_seq.sv into sg13g2 cells. The trans
      - power-on reset from gosmix_por, asserted high, asynchronous
    * - cm_ok
      - in
-     - clamp current within its window, from gosmix_ifcm, asynchronous
+     - clamp current within its window, from gosmix_cmdet, asynchronous
    * - bias_en
      - out
      - bias and supply headers on
@@ -157,8 +157,6 @@ The sequencer is synthesised from rtl/gosmix_seq.sv into sg13g2 cells. The trans
    * - ready
      - out
      - READY
-
-The core of this macro takes no buf_en yet, so buf_en ends on its 20 fF wire load.
 
 .. list-table::
    :header-rows: 1
@@ -364,7 +362,7 @@ The flag is slow. In scratch transients of commit 1e7b6c2 at common mode 0.32 V,
 Characteristics
 ---------------
 
-The figures below come from the sign-off run named in the table's comment. Rows marked own row are the design's own. An empty cell is a corner where the row is not run or where the run gave no value. The rows that miss their limit stand in signoff/pending with their reasons. Where the bandwidth bench finds no -3 dB point inside its sweep, its figure is the sweep's end (3.0 GHz), flagged by bw_limited.
+The figures below come from the sign-off run named in the table's comment. Rows marked own row are the design's own. An empty cell is a corner where the row is not run or where the run gave no value. The rows that miss their limit stand in signoff/pending with their reasons. The IF bandwidth is the frequency at which the gain falls 3 dB under its value at 100 MHz, with RF tones swept against the fixed LO through the RF balun. Where the bandwidth bench finds no -3 dB point inside its sweep, its figure is the sweep's end (3.0 GHz), flagged by bw_limited.
 
 .. results begin
 .. Generated by doc/results.py from the sign-off run of .ci/run on a clean clone of commit 1df80e8.

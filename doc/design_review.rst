@@ -196,7 +196,7 @@ The plan was reviewed twice by reading and hand calculation before transistors w
    * - 26
      - The clamp hands over the follower bias, not the pin level. At slow_hot the clamp still carried -0.11 mA when cm_ok rose, and at release the 180 um followers, switched on at the bias the 30 um clamp follower needed, took about six times that current: the pins dipped 13 mV and READY came 50 ns before the supply current settled.
      - serious
-     - The followers now turn on beside the clamp (buf_en, 6 cycles after bias_en), the loop settles through them during an overlap of at least 14 cycles, and the clamp follower runs whenever the bias is on, so the release only opens the pin switches. The overlap, the no-clamp order and a replica servo were compared in short wake runs first (Design failures). The follower bias net at release and the supply current at READY are rows of the design's own.
+     - The followers now turn on beside the clamp (buf_en, 8 cycles after bias_en), the loop settles through them during an overlap of at least 12 cycles, and the clamp follower runs whenever the bias is on, so the release only opens the pin switches. The overlap, the no-clamp order and a replica servo were compared in short wake runs first (Design failures). The follower bias net at release and the supply current at READY are rows of the design's own.
      - wake.ready_ns and wake.ready_margin_ns at every corner, handover_bias and handover_supply (own rows), handover_mismatch and wake_time_mismatch (own rows)
      - partly. With an ideal stand-in for the detector (signoff sim runs of 157ec56), READY came at 265.6 to 266.4 ns and 66 to 147 ns after the settle point at every corner, while the follower bias net at release (2.2 to 7.9 mV) and the supply current at READY (0.07 to 0.16 mA) missed their rows at most corners. The detector in this commit responds too slowly for the wake-up time (row 27)
    * - 27
