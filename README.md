@@ -30,7 +30,7 @@ The tests, which `.ci/run` calls after building:
 
 The project needs the `signoff` command of the machine image. It judges the benches, the corners and the limits of the specification, and its last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which lists the rows not yet met and the parts of the specification not yet built.
 
-There are two configurations. signoff/gosmix_quadtia.toml (kind analog) holds the drawn core alone: DRC in the kit's KLayout deck, LVS, capacitance extraction and its transimpedance row. signoff/gosmix.toml (kind models) holds every row of the specification. Because gosmix_quadtia has its layout key there, every bench that carries a signal through the quad and the TIA (conv, iip3, ifbw, stab, stabcm, noise and mismatch) simulates the extracted core with the rest as schematic, although signoff's table labels those figures schematic. The whole-macro transients (wake, rewake, startup and coldpd) hold the sequencer as transistors under the 100 MHz clock. They run the core's schematic, through bench/macro.py with gosmix_quadtia left out of their cell list, with KLU, and each bench's time limit is 30 minutes. The power-on reset (por) and the settle detector (cmdet) have benches of their own, the detector's over 100 mismatch samples. The overlap bench holds the core with the bias, the followers and the clamp on and checks cm_ok at its operating point over 100 mismatch samples at 1.08 V, -40 and 125 C and at slow_cold, and startup_mismatch runs one whole-macro cold start on mismatch sample 44 of slow_cold. The model bench fits the Verilog-A model from block simulations at each corner and compares its conversion gain with the transistors'. The sequencer's logic is judged by seqsim (its self-checking testbench in Icarus) and seqflow (the stock OpenROAD flow and timing of the routed block), which run once, without corners. The datasheet describes each.
+There are three configurations. signoff/gosmix_quadtia.toml (kind analog) holds the drawn core alone: DRC in the kit's KLayout deck, LVS, capacitance extraction and its transimpedance row. signoff/gosmix.toml (kind models) holds every row of the specification. Because gosmix_quadtia has its layout key there, every bench that carries a signal through the quad and the TIA (conv, iip3, ifbw, stab, stabcm, noise and mismatch) simulates the extracted core with the rest as schematic, although signoff's table labels those figures schematic. The whole-macro transients (wake, rewake, startup and coldpd) hold the sequencer as transistors under the 100 MHz clock. They run the core's schematic, through bench/macro.py with gosmix_quadtia left out of their cell list, with KLU, and each bench's time limit is 30 minutes. The power-on reset (por) and the settle detector (cmdet) have benches of their own, the detector's over 100 mismatch samples. The overlap bench holds the core with the bias, the followers and the clamp on and checks cm_ok at its operating point over 100 mismatch samples at 1.08 V, -40 and 125 C and at slow_cold, and startup_mismatch runs one whole-macro cold start on mismatch sample 44 of slow_cold. The model bench fits the Verilog-A model from block simulations at each corner and compares its conversion gain with the transistors'. The sequencer's logic is judged by seqsim (its self-checking testbench in Icarus) and seqflow (the stock OpenROAD flow and timing of the routed block), which run once, without corners. The datasheet describes each. signoff/gosmix_crossings.toml (kind models) runs the power-on reset's bench at the twelve crossings of tt, ss and ff devices with wcs and bcs passives at 1.08 V, -40 and 125 C, and one whole-macro start-up with slow devices and bcs passives at 1.08 V and -40 C.
 
 ## Results
 
