@@ -23,16 +23,27 @@ CROSSINGS = [
     ("fast_wcs_hot", "ff", 1.32, 125, "wcs", "fast devices, slow passives, hot, high supply"),
     ("fast_wcs_cold_low", "ff", 1.08, -40, "wcs", "fast devices, slow passives, cold, low supply"),
     ("fast_wcs_hot_low", "ff", 1.08, 125, "wcs", "fast devices, slow passives, hot, low supply"),
+    ("fast_cold_low", "ff", 1.08, -40, "bcs", "fast devices and passives, cold, low supply"),
+    ("typ_wcs_cold_low", "tt", 1.08, -40, "wcs", "typical devices, slow passives, cold, low supply"),
+    ("typ_wcs_hot_low", "tt", 1.08, 125, "wcs", "typical devices, slow passives, hot, low supply"),
+    ("typ_bcs_cold_low", "tt", 1.08, -40, "bcs", "typical devices, fast passives, cold, low supply"),
+    ("typ_bcs_hot_low", "tt", 1.08, 125, "bcs", "typical devices, fast passives, hot, low supply"),
 ]
+SIGNAL = ["fast_hot_low", "slow_bcs_cold", "slow_bcs_hot", "slow_bcs_cold_high", "slow_bcs_hot_high",
+          "fast_wcs_cold", "fast_wcs_hot", "fast_wcs_cold_low", "fast_wcs_hot_low"]
+LOW_SUPPLY = [name for name, _, vdd, *_ in CROSSINGS if vdd == 1.08]
 
-# the signal path's shortest benches at every crossing; stability at the extremes of loop gain,
-# the wake-up bench where leakage and headroom bind together (fast and hot at low supply)
+# the signal path's shortest benches at the crossings of devices and passives; stability at the
+# extremes of loop gain; the wake-up bench where leakage and headroom bind together (fast and hot
+# at low supply); the power-on reset at every crossing of the lowest supply, where its release
+# level must stay under the supply
 PLAN = {
-    "conv": [name for name, *_ in CROSSINGS],
-    "ifbw": [name for name, *_ in CROSSINGS],
+    "conv": SIGNAL,
+    "ifbw": SIGNAL,
     "stab": ["fast_hot_low", "slow_bcs_cold", "fast_wcs_cold", "slow_bcs_hot_high"],
     "stabcm": ["fast_hot_low", "slow_bcs_cold", "fast_wcs_cold", "slow_bcs_hot_high"],
     "wake": ["fast_hot_low"],
+    "por": LOW_SUPPLY,
 }
 
 

@@ -292,3 +292,6 @@ Whole-macro runs stopped in the clean-clone CI run of 2cfe7ab
 Settle detector window narrowed by the buffer bias
    The detector took its unit current from the IF buffer's bias diode, which the constant-gm loop runs below the 100 uA of the detector's own bench, most of all at the cold corners, so its window in the macro was narrower than the bench showed, while the settled clamp sense of the nominal core sat near -1 mV. In the overlap bench cm_ok stayed low on 21 of 100 samples at slow_cold and on 5 of 100 at tt, 1.08 V, -40 C (none at 125 C), whose clamp sense lay at -1.3 to -3.6 mV. The detector now mirrors the 50 uA reference diode through seven 1/2 um devices in series, which holds its window at -4.95 to -5.25 and +4.85 to +5.15 mV over the five corners. That alone left one sample of slow_cold low (sample 44, clamp sense -3.60 mV), because the clamp sink at a sixth of an IF sink left the settled clamp current 7 to 11 uA on the sourcing side at every corner. At 34.4 um the clamp sink centres it (-0.35 to +0.74 mV at the five corners), and cm_ok is high on all 300 samples of the two overlap rows.
 
+Start-up runs stopped at clock edges
+   With the detector on the reference bias, the start-up run of sample 44 at slow_cold stopped with 'timestep too small' at 2.006 us, about 1 ns after a rising clock edge, where the gated clock reaches the state flops. Typical start-up runs with two of the changes below stopped at 2.095 and 2.105 us, each on a rising edge of the bench clock. The node that ngspice names (iref, pd or clk) is one of the first nodes that the decks declare, and at the stop none of them moves. In the stopped runs several inner nodes of the sequencer's NAND and NOR stacks sit 0.2 to 0.4 V outside the rails, held only by leakage. Scratch runs of the same decks tried, one change at a time: no KLU (same stop, 2.5 times the CPU), gmin 1e-11 (stop at 0.71 us), vntol 1e-5 with abstol 1e-10 (1.84 us), itl4 100 (same stop), device bypass off (same stop), a largest step of 0.5 ns (2.016 us), rshunt 1e12 (2.056 us), gear of order 1 (0.63 us), a buffer (sg13g2_buf_4) after each clock gate (2.095 us at typ, 1.105 us at fast_cold), the bench clock 0.5 ns later (1.73 and 1.84 us), and a bench clock with tanh edges (the references stopped at 29 and 79 ns). trtol 1 and reltol 1e-4 passed the first stop, but a whole start-up run with either exceeded the bench's 30 minutes, and with trtol 1 the typical run stopped again at 2.105 us. None of these changes was kept, and the start-up rows stay without a figure where their runs stop.
+
