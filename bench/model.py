@@ -29,10 +29,17 @@ class Arguments(argparse.ArgumentParser):
 
 
 def block(folder, header, netlist, name, extra=""):
-    simulate(deck_text(BENCH / f"{name}.sp", header + extra, netlist), folder, name)
-    # ngspice falls back to a transient operating point without failing the run
-    if "Transient op started" in (folder / f"{name}.log").read_text():
-        raise MeasureError(f"no operating point in {name}, see {name}.log")
+    deck = deck_text(BENCH / f"{name}.sp", header + extra, netlist)
+    log = name
+    simulate(deck, folder, log)
+    # ngspice falls back to a transient operating point without failing the run; before that
+    # is taken as a failure, a deck that began with the direct iteration seeks its operating
+    # point once more from gmin stepping alone (its own log, name_gmin.log)
+    if "Transient op started" in (folder / f"{log}.log").read_text() and "reltol=1e-4\n" in deck:
+        log = f"{name}_gmin"
+        simulate(deck.replace("reltol=1e-4\n", "reltol=1e-4 noopiter\n", 1), folder, log)
+    if "Transient op started" in (folder / f"{log}.log").read_text():
+        raise MeasureError(f"no operating point in {name}, see {log}.log")
     return read_par(folder / f"{name}.par"), read_dat(folder / f"{name}.dat")
 
 
