@@ -31,19 +31,17 @@ CROSSINGS = [
 ]
 SIGNAL = ["fast_hot_low", "slow_bcs_cold", "slow_bcs_hot", "slow_bcs_cold_high", "slow_bcs_hot_high",
           "fast_wcs_cold", "fast_wcs_hot", "fast_wcs_cold_low", "fast_wcs_hot_low"]
-LOW_SUPPLY = [name for name, _, vdd, *_ in CROSSINGS if vdd == 1.08]
 
 # the signal path's shortest benches at the crossings of devices and passives; stability at the
 # extremes of loop gain; the wake-up bench where leakage and headroom bind together (fast and hot
-# at low supply); the power-on reset at every crossing of the lowest supply, where its release
-# level must stay under the supply
+# at low supply); the power-on reset at every crossing, its release level under the lowest supply
 PLAN = {
     "conv": SIGNAL,
     "ifbw": SIGNAL,
     "stab": ["fast_hot_low", "slow_bcs_cold", "fast_wcs_cold", "slow_bcs_hot_high"],
     "stabcm": ["fast_hot_low", "slow_bcs_cold", "fast_wcs_cold", "slow_bcs_hot_high"],
     "wake": ["fast_hot_low"],
-    "por": LOW_SUPPLY,
+    "por": [name for name, *_ in CROSSINGS],
 }
 
 

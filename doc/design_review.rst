@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation before transistors were drawn. The table keeps each finding with the case that fails, its severity, the fix built into the first circuit (or the reason for none), and the run that covers it. The last column says whether that run meets its limit in the sign-off run named in the README. Numbers 1 to 16 come from the first review, R1 to R5 from the review of the first circuit, 17 to 23 from the review of the revised plan, 24 and 25 from runs of the revised circuit that break the plan's budgets, 26 to 30 from the review of the second circuit, and 31 from runs of the third circuit over mismatch.
+The plan was reviewed twice by reading and hand calculation before transistors were drawn. The table keeps each finding with the case that fails, its severity, the fix built into the first circuit (or the reason for none), and the run that covers it. The last column says whether that run meets its limit in the sign-off run named in the README. Numbers 1 to 16 come from the first review, R1 to R5 from the review of the first circuit, 17 to 23 from the review of the revised plan, 24 and 25 from runs of the revised circuit that break the plan's budgets, 26 to 30 from the review of the second circuit, 31 from runs of the third circuit over mismatch, and 32 from its runs at the corner crossings.
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +210,7 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - serious
      - gosmix_por is a level detector with hysteresis (a divider against a reference stack, a comparator, an RC as its least pulse width), released near 0.9 V, under 1 uA. The sequencer's bench has a power-on case with PD low.
      - por rows (own rows) at every corner, seqsim's power-on case
-     - yes at the five corners (release 0.86 to 0.97 V, at most 0.3 uA); one crossing (slow devices at 1.32 V) asserts late in the dip
+     - yes at the five corners and the twelve crossings at 1.08 V (release 0.88 to 0.97 V, at most 0.51 uA), with the reference of row 32
    * - 29
      - The start-up rows had no figure: each run stopped 1.5 us after release while the loads needed about 2.6 us to charge, and solver stops at nodes pd and iref went untraced.
      - serious
@@ -228,4 +228,10 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - serious
      - Window mirrored from the reference diode, clamp sink resized to centre the settled current.
      - overlap rows (own rows)
+     - yes
+   * - 32
+     - At 1.08 V the reset never released with slow devices and bcs passives, because its reference followed the resistor corner.
+     - serious
+     - A junction reference (an HBT's base-emitter voltage) with a comparator on a flat loop current.
+     - por rows at twelve crossings (own configuration)
      - yes

@@ -297,7 +297,7 @@ Start-up runs stopped at clock edges
 
 
 Power-on reset held by a reference that followed the resistor corner
-   The reset compared a divider tap (0.424 of the supply in reset) with the top of a stack of long nMOS diodes fed from the supply through rhigh. That reference rose with the current of a low-resistance (bcs) rhigh and with the threshold of slow devices, so at 1.08 V the reset never released with slow devices and bcs passives at -40 and 125 C, nor with typical devices and bcs passives at 125 C, and it released at 0.67 to 0.75 V with fast devices and wcs passives. A detector referenced to an nMOS threshold alone moved about 105 mV each way with process. A junction reference (an HBT's base-emitter voltage, a quarter of it from a ladder of equal pMOS diodes, plus the offset of a 100 to 1 input pair) put the DC release at 0.87 to 0.90 V everywhere, but fed from rhigh its comparator had 5 to 10 nA at -40 C, so the 100 us ramps released over 1.0 V, the 100 us fall asserted late at 8 of 15 corners and a dip at ss, -40 C was missed. A loop that sets its current from the base-emitter voltage less an nMOS gate voltage across rhigh gives 22 to 34 nA at every corner and met every row except one: at ff, bcs, 125 C the reset let go for 100 ns at 0.55 V on the 1 us ramp, because the inverter after the comparator read a comparator output at half the supply as a release. That inverter is now skewed towards its pull-down. The vertical pnp (pnpMPA) in place of the HBT released at 1.01 to 1.08 V, and every way of lowering that (a larger tap, a smaller input ratio, a fifth ladder diode) let the reset go at 0.57 to 0.61 V on the 10 ms ramp at ss, -40 C, where the loop is not yet running. Single runs of the HBT and pnp versions stopped with 'timestep too small' as the reset switched, mostly at one corner of fifteen, and shuffling the device order of the netlist moved such stops to other corners. The run at fast_cold stopped every time at the same point of the slow fall, as the skewed inverter switched, until 3 by 3 um of MIM on its output softened the edge. Capacitance on the comparator output instead held the reset through the dip at ss, -40 C.
+   The reset compared a divider tap (0.424 of the supply in reset) with the top of a stack of long nMOS diodes fed from the supply through rhigh. That reference rose with the current of a low-resistance (bcs) rhigh and with the threshold of slow devices, so at 1.08 V the reset never released with slow devices and bcs passives at -40 and 125 C, nor with typical devices and bcs passives at 125 C, and it released at 0.67 to 0.75 V with fast devices and wcs passives. A detector referenced to an nMOS threshold alone moved about 105 mV each way with process. A junction reference (an HBT's base-emitter voltage, a quarter of it from a ladder of equal pMOS diodes, plus the offset of a 100 to 1 input pair) put the DC release at 0.87 to 0.90 V everywhere, but fed from rhigh its comparator had 5 to 10 nA at -40 C, so the 100 us ramps released over 1.0 V, the 100 us fall asserted late at 8 of 15 corners and a dip at ss, -40 C was missed. A loop that sets its current from the base-emitter voltage less an nMOS gate voltage across rhigh gives 13 to 37 nA, the most at -40 C, and met every row except one: at ff, bcs, 125 C the reset let go for 100 ns at 0.55 V on the 1 us ramp, because the inverter after the comparator read a comparator output at half the supply as a release. That inverter is now skewed towards its pull-down. The vertical pnp (pnpMPA) in place of the HBT released at 1.01 to 1.08 V, and every way of lowering that (a larger tap, a smaller input ratio, a fifth ladder diode) let the reset go at 0.57 to 0.61 V on the 10 ms ramp at ss, -40 C, where the loop is not yet running. Single runs of the HBT and pnp versions stopped with 'timestep too small' as the reset switched, mostly at one corner of fifteen, and shuffling the device order of the netlist moved such stops to other corners. The run at fast_cold stopped every time at the same point of the slow fall, as the skewed inverter switched, until 3 by 3 um of MIM on its output softened the edge. Capacitance on the comparator output instead held the reset through the dip at ss, -40 C.
 
 Model fit without an operating point under a planted fault
    With the first IF stage's loads typed 1.4 um long (the planted fault of the IF amplifier), the RF block of the model fit at slow_cold found no operating point by Newton, gmin or source stepping, and ngspice fell back to a transient operating point, which the model bench refuses. The fault run then gave no figure, and the fault counted as not caught in the clean-clone CI run of 191bf09. A block whose deck starts with the direct Newton attempt now tries once more from gmin stepping alone (noopiter), which converged on that case and gave -1.29 dB against the row's 3 dB.

@@ -39,7 +39,7 @@ T {vbe sets the release level. thermal node on vss, because the 4-terminal model
 C {lab_pin.sym} 560 -450 0 1 {name=l18 lab=b}
 C {lab_pin.sym} 560 -390 0 1 {name=l19 lab=d}
 C {sg13g2_pr/rhigh.sym} 560 -420 0 0 {name=R2 body=vss w=0.5u l=4000u b=0 m=1 model=rhigh spiceprefix=X}
-T {loop current (vbe less vgs of nd)/r2, 22 to 34 na over the corners, so the cold corners keep their speed} 590 -380 0 0 0.15 0.15 {}
+T {loop current (vbe less vgs of nd)/r2, 13 to 37 na, the most at -40 c, so the cold corners keep their speed} 590 -380 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 -450 0 1 {name=l20 lab=d}
 C {lab_pin.sym} 800 -420 0 0 {name=l21 lab=d}
 C {lab_pin.sym} 840 -390 0 1 {name=l22 lab=vss}
