@@ -86,15 +86,15 @@ The IF common-mode loop (gosmix_ifcm) senses both pins through a resistive divid
 Power-down and wake-up
 ----------------------
 
-PD high resets the sequencer and forces bias_en and buf_en low, clamp_en high and READY low. A power-on reset (gosmix_por) acts on the same gates while the supply is below its release level. It compares a divider tap with a quarter of an HBT's base-emitter voltage plus the offset of a 100 to 1 pMOS input pair, which rises with temperature as the base-emitter voltage falls. Its bias loop sets the base-emitter voltage less an nMOS gate voltage across rhigh (13 to 37 nA over the corners and crossings), so the resistor corner moves the level only through the logarithm of that current. The document Corner crossings holds its figures at the crossings of devices and passives. On release a clock gate opens, a two-flop synchroniser takes the release and bias_en rises. A precharge window of 30 to 70 ns (gosmix_ifpre, timed from the buffer bias) sets the follower bias net from a replica diode while the clamp follower holds the pins, and the loop takes over. The IF amplifier's start (its outputs step from about 0.1 V to their working level) reaches only the follower gates, because the followers' headers and sinks are still off. Eight cycles after bias_en the sequencer raises buf_en, and the followers turn on beside the clamp, so the loop settles through them while the clamp still holds the pins. The settle detector (gosmix_cmdet) compares the two ends of the clamp's sense resistor and raises cm_ok while the clamp current lies within a window of about plus and minus 50 uA. After an overlap of at least 12 cycles and three consecutive high samples of cm_ok, the sequencer lowers clamp_en, which only opens the pin switches, and raises READY four cycles later. The clamp then carries almost nothing, so nothing is handed over at release. The first wake after a power-on reset also waits 250 cycles from buf_en while the followers charge the empty loads. The Sequencer section gives the cycle counts.
+PD high resets the sequencer and forces bias_en and buf_en low, clamp_en high and READY low. A power-on reset (gosmix_por) acts on the same gates while the supply is below its threshold. On release a clock gate opens, a two-flop synchroniser takes the release and bias_en rises. A precharge window of 30 to 70 ns (gosmix_ifpre, timed from the buffer bias) sets the follower bias net from a replica diode while the clamp follower holds the pins, and the loop takes over. The IF amplifier's start (its outputs step from about 0.1 V to their working level) reaches only the follower gates, because the followers' headers and sinks are still off. Eight cycles after bias_en the sequencer raises buf_en, and the followers turn on beside the clamp, so the loop settles through them while the clamp still holds the pins. The settle detector (gosmix_cmdet) compares the two ends of the clamp's sense resistor and raises cm_ok while the clamp current lies within a window of about plus and minus 50 uA. After an overlap of at least 12 cycles and three consecutive high samples of cm_ok, the sequencer lowers clamp_en, which only opens the pin switches, and raises READY four cycles later. The clamp then carries almost nothing, so nothing is handed over at release. The first wake after a power-on reset also waits 250 cycles from buf_en while the followers charge the empty loads. The Sequencer section gives the cycle counts.
 
 The followers turn on with the follower bias net 40 to 70 mV under its active level at the slow corners, because the precharge replica leaves it low and the clamped loop, which sees only the pins held by 10 nF, moves it slowly. The pins then dip by up to 30 mV, and the active loop removes the dip in about 100 ns (Design failures).
 
 Each wake-up and start-up run first simulates a reference: the core alone for 400 ns, held active at the same corner and mismatch sample, with a sequencer beside it that runs into its final state. Its supply current, IF common mode and follower bias net over the last 100 ns are the settled values, and the settle time is the last time the one-period average of the macro's supply current lies outside 2% of that current or its common mode outside 10 mV. The macro run ends 0.5 us after READY. The long runs below show that the reference is the settled state.
 
-After a supply ramp the two 10 nF coupling capacitors start empty. The power-on reset ends 0.44 us after a 1 us ramp passes its release level at typical, 0.46 us after it at fast_hot and 0.80 us after it at slow_cold (por bench, signoff sim on commit 432afd8). The followers charge them through the 50 Ohm loads with a time constant near 0.5 us, and the charge current falls inside 2% of the supply current about 2.2 us after buf_en at slow_cold, so the cold wait of 250 cycles (2.5 us) covers it.
+After a supply ramp the two 10 nF coupling capacitors start empty. The power-on reset ends 0.16 us after a 1 us ramp at typical, 0.07 us after it at fast_hot and 0.59 us after it at slow_cold. The followers charge them through the 50 Ohm loads with a time constant near 0.5 us, and the charge current falls inside 2% of the supply current about 2.2 us after buf_en at slow_cold, so the cold wait of 250 cycles (2.5 us) covers it.
 
-Power-down current by block at ff, 1.32 V, 125 C, with PD high and the clock running, from the pdblocks deck of bench/long.toml (each block on its own supply, the macro's wiring), signoff sim on commit 432afd8. The total at each commit is wake.pd_idd_ua:
+Power-down current by block at ff, 1.32 V, 125 C, with PD high and the clock running, from the pdblocks deck of bench/long.toml (each block on its own supply, the macro's wiring), signoff sim on commit b4bb949. The total at each commit is wake.pd_idd_ua:
 
 .. list-table::
    :header-rows: 1
@@ -116,11 +116,11 @@ Power-down current by block at ff, 1.32 V, 125 C, with PD high and the clock run
    * - Bias (reference, constant-gm loop, generators)
      - 1.06
    * - Power-on reset
-     - 0.45
+     - 0.29
    * - Sequencer
-     - 2.17
+     - 2.16
    * - Total
-     - 9.43
+     - 9.26
 
 The aim of 8 uA is not reached. Of the loop's 3.71 uA, the hold source takes 1.9 uA, about 1.1 uA of which the follower sinks leak off the pins, and the amplifier's tail and reference branch take 1.7 uA.
 

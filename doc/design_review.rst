@@ -210,7 +210,7 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - serious
      - gosmix_por is a level detector with hysteresis (a divider against a reference stack, a comparator, an RC as its least pulse width), released near 0.9 V, under 1 uA. The sequencer's bench has a power-on case with PD low.
      - por rows (own rows) at every corner, seqsim's power-on case
-     - yes at the five corners and the twelve crossings at 1.08 V (release 0.88 to 0.97 V, at most 0.51 uA), with the reference of row 32
+     - yes at the five corners (release 0.86 to 0.97 V, at most 0.3 uA); not at six of the ten crossings at 1.08 V beyond the five corners (row 32)
    * - 29
      - The start-up rows had no figure: each run stopped 1.5 us after release while the loads needed about 2.6 us to charge, and solver stops at nodes pd and iref went untraced.
      - serious
@@ -230,8 +230,8 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - overlap rows (own rows)
      - yes
    * - 32
-     - At 1.08 V the reset never released with slow devices and bcs passives, because its reference followed the resistor corner.
+     - At 1.08 V the reset fails where the resistor corner crosses the device corner (no release with slow devices and bcs passives).
      - serious
-     - A junction reference (an HBT's base-emitter voltage) with a comparator on a flat loop current.
-     - por rows at twelve crossings (own configuration)
-     - yes
+     - None yet: a junction-referenced reset broke the core's operating point on mismatch samples.
+     - por rows, twelve crossings
+     - no

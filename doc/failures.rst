@@ -296,8 +296,8 @@ Start-up runs stopped at clock edges
    With the detector on the reference bias, the start-up run of sample 44 at slow_cold stopped with 'timestep too small' at 2.006 us, about 1 ns after a rising clock edge, where the gated clock reaches the state flops. Typical start-up runs with two of the changes below stopped at 2.095 and 2.105 us, each on a rising edge of the bench clock. The node that ngspice names (iref, pd or clk) is one of the first nodes that the decks declare, and at the stop none of them moves. In the stopped runs several inner nodes of the sequencer's NAND and NOR stacks sit 0.2 to 0.4 V outside the rails, held only by leakage. Scratch runs of the same decks tried, one change at a time: no KLU (same stop, 2.5 times the CPU), gmin 1e-11 (stop at 0.71 us), vntol 1e-5 with abstol 1e-10 (1.84 us), itl4 100 (same stop), device bypass off (same stop), a largest step of 0.5 ns (2.016 us), rshunt 1e12 (2.056 us), gear of order 1 (0.63 us), a buffer (sg13g2_buf_4) after each clock gate (2.095 us at typ, 1.105 us at fast_cold), the bench clock 0.5 ns later (1.73 and 1.84 us), and a bench clock with tanh edges (the references stopped at 29 and 79 ns). trtol 1 and reltol 1e-4 passed the first stop, but a whole start-up run with either exceeded the bench's 30 minutes, and with trtol 1 the typical run stopped again at 2.105 us. None of these changes was kept, and the start-up rows stay without a figure where their runs stop.
 
 
-Power-on reset held by a reference that followed the resistor corner
-   The reset compared a divider tap (0.424 of the supply in reset) with the top of a stack of long nMOS diodes fed from the supply through rhigh. That reference rose with the current of a low-resistance (bcs) rhigh and with the threshold of slow devices, so at 1.08 V the reset never released with slow devices and bcs passives at -40 and 125 C, nor with typical devices and bcs passives at 125 C, and it released at 0.67 to 0.75 V with fast devices and wcs passives. A detector referenced to an nMOS threshold alone moved about 105 mV each way with process. A junction reference (an HBT's base-emitter voltage, a quarter of it from a ladder of equal pMOS diodes, plus the offset of a 100 to 1 input pair) put the DC release at 0.87 to 0.90 V everywhere, but fed from rhigh its comparator had 5 to 10 nA at -40 C, so the 100 us ramps released over 1.0 V, the 100 us fall asserted late at 8 of 15 corners and a dip at ss, -40 C was missed. A loop that sets its current from the base-emitter voltage less an nMOS gate voltage across rhigh gives 13 to 37 nA, the most at -40 C, and met every row except one: at ff, bcs, 125 C the reset let go for 100 ns at 0.55 V on the 1 us ramp, because the inverter after the comparator read a comparator output at half the supply as a release. That inverter is now skewed towards its pull-down. The vertical pnp (pnpMPA) in place of the HBT released at 1.01 to 1.08 V, and every way of lowering that (a larger tap, a smaller input ratio, a fifth ladder diode) let the reset go at 0.57 to 0.61 V on the 10 ms ramp at ss, -40 C, where the loop is not yet running. Single runs of the HBT and pnp versions stopped with 'timestep too small' as the reset switched, mostly at one corner of fifteen, and shuffling the device order of the netlist moved such stops to other corners. The run at fast_cold stopped every time at the same point of the slow fall, as the skewed inverter switched, until 3 by 3 um of MIM on its output softened the edge. Capacitance on the comparator output instead held the reset through the dip at ss, -40 C.
+Power-on reset with a reference that follows the resistor corner
+   The reset compared a divider tap (0.424 of the supply in reset) with the top of a stack of long nMOS diodes fed from the supply through rhigh. That reference rose with the current of a low-resistance (bcs) rhigh and with the threshold of slow devices, so at 1.08 V the reset never released with slow devices and bcs passives at -40 and 125 C, nor with typical devices and bcs passives at 125 C, and it released at 0.67 to 0.75 V with fast devices and wcs passives. A detector referenced to an nMOS threshold alone moved about 105 mV each way with process. A junction reference (an HBT's base-emitter voltage, a quarter of it from a ladder of equal pMOS diodes, plus the offset of a 100 to 1 input pair) put the DC release at 0.87 to 0.90 V everywhere, but fed from rhigh its comparator had 5 to 10 nA at -40 C, so the 100 us ramps released over 1.0 V, the 100 us fall asserted late at 8 of 15 corners and a dip at ss, -40 C was missed. A loop that sets its current from the base-emitter voltage less an nMOS gate voltage across rhigh gives 13 to 37 nA, the most at -40 C, and met every row except one: at ff, bcs, 125 C the reset let go for 100 ns at 0.55 V on the 1 us ramp, because the inverter after the comparator read a comparator output at half the supply as a release. Skewing that inverter towards its pull-down removed the glitch. The vertical pnp (pnpMPA) in place of the HBT released at 1.01 to 1.08 V, and every way of lowering that (a larger tap, a smaller input ratio, a fifth ladder diode) let the reset go at 0.57 to 0.61 V on the 10 ms ramp at ss, -40 C, where the loop is not yet running. Single runs of the HBT and pnp versions stopped with 'timestep too small' as the reset switched, mostly at one corner of fifteen, and shuffling the device order of the netlist moved such stops to other corners. The run at fast_cold stopped every time at the same point of the slow fall, as the skewed inverter switched, until 3 by 3 um of MIM on its output softened the edge. Capacitance on the comparator output instead held the reset through the dip at ss, -40 C. That reset met every por row at the five corners and the fourteen crossings (signoff sim runs of 432afd8). In the core, though, the operating point of the mismatch decks failed on 7 of 100 samples at tt, 1.08 V, -40 C and the overlap bench lost two samples (clean-clone CI run of 5683d9d), after gmin stepping, source stepping and the transient fallback. The reset alone needed the transient fallback on 23 of 100 such samples, and on none without its dip detector, whose peak-hold well node floats at DC. A junction and 8000 um of rhigh from the supply to that node made the reset alone converge on all 200 samples at -40 and 125 C, but the mismatch decks still failed on 5 of 100 samples at -40 C, and nodesets or the direct Newton attempt rescued only some of them. The former reset stays in place, and its crossing rows stay open.
 
 Model fit without an operating point under a planted fault
    With the first IF stage's loads typed 1.4 um long (the planted fault of the IF amplifier), the RF block of the model fit at slow_cold found no operating point by Newton, gmin or source stepping, and ngspice fell back to a transient operating point, which the model bench refuses. The fault run then gave no figure, and the fault counted as not caught in the clean-clone CI run of 191bf09. A block whose deck starts with the direct Newton attempt now tries once more from gmin stepping alone (noopiter), which converged on that case and gave -1.29 dB against the row's 3 dB.
