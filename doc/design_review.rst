@@ -198,13 +198,13 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - serious
      - The followers now turn on beside the clamp (buf_en, 8 cycles after bias_en), the loop settles through them during an overlap of at least 12 cycles, and the clamp follower runs whenever the bias is on, so the release only opens the pin switches. The overlap, the no-clamp order and a replica servo were compared in short wake runs first (Design failures). The follower bias net at release and the supply current at READY are rows of the design's own.
      - wake.ready_ns and wake.ready_margin_ns at every corner, handover_bias and handover_supply (own rows), handover_mismatch and wake_time_mismatch (own rows)
-     - partly. With an ideal stand-in for the detector (signoff sim runs of 157ec56), READY came at 265.6 to 266.4 ns and 66 to 147 ns after the settle point at every corner, while the follower bias net at release (2.2 to 7.9 mV) and the supply current at READY (0.07 to 0.16 mA) missed their rows at most corners. The detector in this commit responds too slowly for the wake-up time (row 27)
+     - partly. Where the wake runs of the sign-off run finished, the follower bias net at release (0.07 to 0.28 mV) and the supply current at READY (0.05 to 0.08 mA) met their rows, because READY waits for the slow settle detector (row 27). With an ideal stand-in for the detector (signoff sim runs of 157ec56) READY came at 265.6 to 266.4 ns, while both missed their rows at most corners
    * - 27
      - cm_ok's window (about -180 to +15 uA of clamp current at slow_hot) was as narrow as the mismatch spread of its edges (0.15 to 0.2 mA each), its thresholds sat at unmatched drain voltages, and the sequencer acted on one synchronised sample. Twelve wake samples at slow_hot put READY 256 to 686 ns after release.
      - serious
      - The detector is a cell of its own (gosmix_cmdet), a window comparator on the drop of a 100 Ohm resistor that carries the clamp current, with each edge set by a level shift of a mirrored current through rppd and taken at matched drain voltages. Its window over 100 mismatch samples at 1.08 V, -40 and 125 C is a row of the design's own, and the sequencer releases the clamp only after three consecutive high samples.
      - cmdet rows (own rows, 100 samples), seqsim cases with a chattering cm_ok, handover_mismatch and wake_time_mismatch (own rows)
-     - the window: yes on 100 samples at typ and the slow corners (edge sigma about 0.65 mV, edges within -6.7 and +6.7 mV). The detector's response (50 to 330 ns) and enable time (0.7 to 1.3 us) are too slow for a 300 ns wake-up, so READY waits for it
+     - the window: yes on 100 samples at 1.08 V, -40 and 125 C (edges within -6.35 and +6.15 mV). The detector's response (50 to 330 ns) and enable time (0.7 to 1.3 us) are too slow for a 300 ns wake-up, so READY waits for it
    * - 28
      - The power-on reset was an RC that trails a slow supply ramp by millivolts and never asserts, so with PD low the flops could come up in any state and raise READY within 8 cycles.
      - serious
@@ -216,7 +216,7 @@ The plan was reviewed twice by reading and hand calculation before transistors w
      - serious
      - After a power-on reset the sequencer waits 250 cycles from buf_en, during which the followers charge the loads, and the start-up runs last until READY plus 0.5 us. CI may take 75 minutes, and each bench's time limit is set to 30 minutes. The whole-macro decks use KLU, and the wake decks gear with reltol 1e-4 (Design failures).
      - startup.ready_margin_ns and startup.idd_dev_pct at every corner, coldpd rows
-     - no: every start-up and cold-start run stopped with 'timestep too small' in the clean-clone CI run of 2cfe7ab, at nodes clk, pd and iref near clock edges (Design failures)
+     - no: every start-up and cold-start run stopped with 'timestep too small' in the sign-off run, at nodes clk, pd and iref near clock edges (Design failures)
    * - 30
      - The settled values came from a core without the sequencer, checked once at typical on an older commit.
      - moderate

@@ -1,6 +1,9 @@
 """Writes the results tables of README.md and doc/datasheet.rst from a sign-off run's values.csv.
 
     python3 doc/results.py RUN/spec/values.csv --run "the sign-off run of .ci/run on a clean clone of commit X"
+
+signoff lists no value for a row once one of its runs gives none. Such a row's cells come from
+the figures that the bench printed in the runs of that sign-off run that did finish.
 """
 
 import argparse
@@ -68,6 +71,24 @@ def read_values(path):
     return values
 
 
+def printed_values(spec, config):
+    """Figures printed by the command benches in each run folder under spec (RUN/spec), for the
+    rows that values.csv leaves out."""
+    found = {}
+    for row, _ in rows(config):
+        bench, figure = row["figure"].split(".", 1)
+        for log in sorted((spec / bench).glob("*/command.log")):
+            folder = log.parent.name
+            if ("_sample_" in folder) != bool(row.get("samples")):
+                continue
+            where = folder.replace("_sample_", " sample ")
+            for line in log.read_text().splitlines():
+                name, _, value = line.partition(" = ")
+                if name.strip() == figure:
+                    found.setdefault(row["name"], []).append((where, float(value)))
+    return found
+
+
 def worst(row, found):
     pick = max if "max" in row else min
     return pick(found, key=lambda item: item[1])
@@ -131,7 +152,10 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run that made the values, as the documents name it")
     parser.add_argument("--config", default="signoff/gosmix.toml")
     arguments = parser.parse_args(argv)
-    corner_rows, sample_rows = tables(read_values(arguments.values), arguments.config)
+    values = read_values(arguments.values)
+    for name, found in printed_values(arguments.values.parent, arguments.config).items():
+        values.setdefault(name, found)
+    corner_rows, sample_rows = tables(values, arguments.config)
     replace(ROOT / "README.md", "md", markdown(corner_rows, sample_rows), arguments.run)
     replace(ROOT / "doc" / "datasheet.rst", "rst", rst(corner_rows, sample_rows), arguments.run)
     return 0

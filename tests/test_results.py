@@ -67,3 +67,17 @@ def test_whole_macro_rows_are_schematic(tmp_path):
 def test_unknown_bench_fails():
     with pytest.raises(SystemExit):
         results.source({"name": "x", "figure": "nobench.gain_db"})
+
+
+def test_printed_figures_fill_rows_without_values(tmp_path):
+    for folder, ready in (("fast_hot", "1145.6"), ("slow_hot_sample_1", "1326.4")):
+        run = tmp_path / "wake" / folder
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(f"ready_ns = {ready}\nready_margin_ns = 10\n")
+    (tmp_path / "wake" / "typ").mkdir()
+    (tmp_path / "wake" / "typ" / "command.log").write_text("macro: ngspice failed on reference\n")
+    found = results.printed_values(tmp_path, "signoff/gosmix.toml")
+    assert found["wake_time"] == [("fast_hot", 1145.6)]
+    assert found["wake_time_mismatch"] == [("slow_hot sample 1", 1326.4)]
+    corner_rows, _ = results.tables(found, "signoff/gosmix.toml")
+    assert cells(corner_rows, "Wake-up, PD release")[3:] == ["", "", "", "1.15e+03", ""]
