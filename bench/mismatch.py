@@ -6,7 +6,7 @@ import re
 from gosmeas import MeasureError
 from gosmeas.command import inputs, run
 from gosmeas.probes import expand
-from gosmeas.spice import ROOT, deck_text, nominal_header, simulate
+from gosmeas.spice import ROOT, deck_text, nominal_header, simulate_op
 
 DECK = ROOT / "bench" / "mismatch.sp"
 FIGURE = re.compile(r"^(offset_v|zt_ohm|tia_offset_v|quad_id_\d+) = (\S+)$")
@@ -44,8 +44,8 @@ def main(argv):
     if argv:
         raise MeasureError(f"takes no arguments, got {' '.join(argv)}")
     folder, header, netlist = inputs()
-    sample = simulate(expand(deck_text(DECK, header, netlist)), folder, "sample")
-    nominal = simulate(expand(deck_text(DECK, nominal_header(header), netlist)), folder, "nominal")
+    sample = simulate_op(expand(deck_text(DECK, header, netlist)), folder, "sample")
+    nominal = simulate_op(expand(deck_text(DECK, nominal_header(header), netlist)), folder, "nominal")
     for name, value in figures(parse(sample), parse(nominal)).items():
         print(f"{name} = {value:.6g}")
 

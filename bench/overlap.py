@@ -7,7 +7,7 @@ others by gmin stepping alone, so a run that fails is repeated once with the oth
 
 from gosmeas import MeasureError
 from gosmeas.command import inputs, run
-from gosmeas.spice import ROOT, deck_text, simulate
+from gosmeas.spice import ROOT, deck_text, simulate_op
 
 DECK = ROOT / "bench" / "overlap.sp"
 FIGURES = ("cm_ok_frac", "clamp_sense_mv")
@@ -35,10 +35,7 @@ def main(argv):
     if "subckt gosmix_quadtia" in netlist.lower():
         raise MeasureError("the netlist holds gosmix_quadtia, which the deck includes as schematic")
     deck = deck_text(DECK, header, netlist)
-    try:
-        output = simulate(deck, folder, "overlap")
-    except MeasureError:
-        output = simulate(deck.replace("reltol=1e-4\n", "reltol=1e-4 noopiter\n", 1), folder, "overlap_gmin")
+    output = simulate_op(deck, folder, "overlap")
     for name, value in parse(output).items():
         print(f"{name} = {value:.6g}")
 

@@ -77,3 +77,23 @@ def simulate(text, folder, name):
     if result.returncode != 0 or stopped or "error" in result.stderr.lower():
         raise MeasureError(f"ngspice failed on {name}, see {name}.log")
     return result.stdout
+
+
+def simulate_op(text, folder, name):
+    """simulate, and once more with the other start for the operating point if that run fails.
+
+    A deck that began with the direct iteration tries gmin stepping alone (name_gmin.log),
+    and one that began with gmin stepping (noopiter) tries the direct iteration (name_direct.log).
+    """
+    try:
+        return simulate(text, folder, name)
+    except MeasureError:
+        if "reltol=1e-4 noopiter\n" in text:
+            other, log = text.replace("reltol=1e-4 noopiter\n", "reltol=1e-4\n", 1), f"{name}_direct"
+        elif "reltol=1e-4\n" in text:
+            other, log = text.replace("reltol=1e-4\n", "reltol=1e-4 noopiter\n", 1), f"{name}_gmin"
+        else:
+            raise
+    # mismatch samples of the whole core at -40 C can miss the operating point from one
+    # start and find it from the other
+    return simulate(other, folder, log)
