@@ -86,15 +86,15 @@ The IF common-mode loop (gosmix_ifcm) senses both pins through a resistive divid
 Power-down and wake-up
 ----------------------
 
-PD high resets the sequencer and forces bias_en and buf_en low, clamp_en high and READY low. A power-on reset (gosmix_por) acts on the same gates while the supply is below its threshold. On release a clock gate opens, a two-flop synchroniser takes the release and bias_en rises. A precharge window of 30 to 70 ns (gosmix_ifpre, timed from the buffer bias) sets the follower bias net from a replica diode while the clamp follower holds the pins, and the loop takes over. The IF amplifier's start (its outputs step from about 0.1 V to their working level) reaches only the follower gates, because the followers' headers and sinks are still off. Eight cycles after bias_en the sequencer raises buf_en, and the followers turn on beside the clamp, so the loop settles through them while the clamp still holds the pins. The settle detector (gosmix_cmdet) compares the two ends of the clamp's sense resistor and raises cm_ok while the clamp current lies within a window of about plus and minus 50 uA. After an overlap of at least 12 cycles and three consecutive high samples of cm_ok, the sequencer lowers clamp_en, which only opens the pin switches, and raises READY four cycles later. The clamp then carries almost nothing, so nothing is handed over at release. The first wake after a power-on reset also waits 250 cycles from buf_en while the followers charge the empty loads. The Sequencer section gives the cycle counts.
+PD high resets the sequencer and forces bias_en and buf_en low, clamp_en high and READY low. A power-on reset (gosmix_por) acts on the same gates while the supply is below its threshold. That threshold is set where a tap at 0.330 of the supply passes a quarter of a substrate pnp's base-emitter voltage plus the offset of a 50 to 1 pMOS pair, so it follows neither the resistor corner nor the MOS threshold. On release a clock gate opens, a two-flop synchroniser takes the release and bias_en rises. A precharge window of 30 to 70 ns (gosmix_ifpre, timed from the buffer bias) sets the follower bias net from a replica diode while the clamp follower holds the pins, and the loop takes over. The IF amplifier's start (its outputs step from about 0.1 V to their working level) reaches only the follower gates, because the followers' headers and sinks are still off. Eight cycles after bias_en the sequencer raises buf_en, and the followers turn on beside the clamp, so the loop settles through them while the clamp still holds the pins. The settle detector (gosmix_cmdet) compares the two ends of the clamp's sense resistor and raises cm_ok while the clamp current lies within a window of about plus and minus 50 uA. After an overlap of at least 12 cycles and three consecutive high samples of cm_ok, the sequencer lowers clamp_en, which only opens the pin switches, and raises READY four cycles later. The clamp then carries almost nothing, so nothing is handed over at release. The first wake after a power-on reset also waits 250 cycles from buf_en while the followers charge the empty loads. The Sequencer section gives the cycle counts.
 
 The followers turn on with the follower bias net 40 to 70 mV under its active level at the slow corners, because the precharge replica leaves it low and the clamped loop, which sees only the pins held by 10 nF, moves it slowly. The pins then dip by up to 30 mV, and the active loop removes the dip in about 100 ns (Design failures).
 
 Each wake-up and start-up run first simulates a reference: the core alone for 400 ns, held active at the same corner and mismatch sample, with a sequencer beside it that runs into its final state. Its supply current, IF common mode and follower bias net over the last 100 ns are the settled values, and the settle time is the last time the one-period average of the macro's supply current lies outside 2% of that current or its common mode outside 10 mV. The macro run ends 0.5 us after READY. The long runs below show that the reference is the settled state.
 
-After a supply ramp the two 10 nF coupling capacitors start empty. The power-on reset ends 0.16 us after a 1 us ramp at typical, 0.07 us after it at fast_hot and 0.59 us after it at slow_cold. The followers charge them through the 50 Ohm loads with a time constant near 0.5 us, and the charge current falls inside 2% of the supply current about 2.2 us after buf_en at slow_cold, so the cold wait of 250 cycles (2.5 us) covers it.
+After a supply ramp the two 10 nF coupling capacitors start empty. The power-on reset ends 0.14 us after a 1 us ramp at typical, 0.11 us after it at fast_hot and 0.48 us after it at slow_cold (por bench, clean-clone CI run of 094c499). The followers charge them through the 50 Ohm loads with a time constant near 0.5 us, and the charge current falls inside 2% of the supply current about 2.2 us after buf_en at slow_cold, so the cold wait of 250 cycles (2.5 us) covers it.
 
-Power-down current by block at ff, 1.32 V, 125 C, with PD high and the clock running, from the pdblocks deck of bench/long.toml (each block on its own supply, the macro's wiring), signoff sim on commit b4bb949. The total at each commit is wake.pd_idd_ua:
+Power-down current by block at ff, 1.32 V, 125 C, with PD high and the clock running, from the pdblocks deck of bench/long.toml (each block on its own supply, the macro's wiring), signoff sim on commit 094c499. The total at each commit is wake.pd_idd_ua:
 
 .. list-table::
    :header-rows: 1
@@ -116,13 +116,13 @@ Power-down current by block at ff, 1.32 V, 125 C, with PD high and the clock run
    * - Bias (reference, constant-gm loop, generators)
      - 1.06
    * - Power-on reset
-     - 0.29
+     - 0.72
    * - Sequencer
-     - 2.16
+     - 2.17
    * - Total
-     - 9.26
+     - 9.70
 
-The aim of 8 uA is not reached. Of the loop's 3.71 uA, the hold source takes 1.9 uA, about 1.1 uA of which the follower sinks leak off the pins, and the amplifier's tail and reference branch take 1.7 uA.
+The aim of 8 uA is not reached. The power-on reset draws most at fast_hot, 0.08 uA of it in its start-up sense. Of the loop's 3.71 uA, the hold source takes 1.9 uA, about 1.1 uA of which the follower sinks leak off the pins, and the amplifier's tail and reference branch take 1.7 uA.
 
 Sequencer
 ---------
@@ -364,10 +364,10 @@ The flag is slow. In scratch transients of commit 1e7b6c2 at common mode 0.32 V,
 Characteristics
 ---------------
 
-The figures below come from the sign-off run named in the table's comment. Rows marked own row are the design's own. An empty cell is a corner where the row is not run or where the run gave no value. In that run the whole-macro reference stopped with 'timestep too small' at typ, so the wake, rewake, start-up and cold power-down benches gave no value there, the wake run stopped at slow_cold and on the second mismatch sample of slow_hot, and every start-up run stopped (Design failures). Where a bench stopped at some corners, signoff lists no value for its rows, and their other cells are the figures the bench printed in the runs that finished. The wake-up misses 300 ns at every corner with a figure, because READY waits for the settle detector. The rows that miss their limit stand in signoff/pending with their reasons. The IF bandwidth is the frequency at which the gain falls 3 dB under its value at 100 MHz, with RF tones swept against the fixed LO through the RF balun. Where the bandwidth bench finds no -3 dB point inside its sweep, its figure is the sweep's end (3.0 GHz), flagged by bw_limited.
+The figures below come from the sign-off run named in the table's comment. Rows marked own row are the design's own. An empty cell is a corner where the row is not run or where the run gave no value. In that run the whole-macro reference stopped with 'timestep too small' at typ, so the wake, rewake, start-up and cold power-down benches gave no value there, the wake run stopped at slow_cold, the reference of the first mismatch sample of slow_hot stopped, and the start-up runs stopped at every corner but slow_hot (Design failures). Where a bench stopped at some corners, signoff lists no value for its rows, and their other cells are the figures the bench printed in the runs that finished. The wake-up misses 300 ns at every corner with a figure, because READY waits for the settle detector. The rows that miss their limit stand in signoff/pending with their reasons. The IF bandwidth is the frequency at which the gain falls 3 dB under its value at 100 MHz, with RF tones swept against the fixed LO through the RF balun. Where the bandwidth bench finds no -3 dB point inside its sweep, its figure is the sweep's end (3.0 GHz), flagged by bw_limited.
 
 .. results begin
-.. Generated by doc/results.py from the sign-off run of .ci/run on a clean clone of commit d2cce34.
+.. Generated by doc/results.py from the sign-off run of .ci/run on a clean clone of commit 094c499.
 
 .. list-table::
    :header-rows: 1
@@ -418,7 +418,7 @@ The figures below come from the sign-off run named in the table's comment. Rows 
      - -7.43
      - -8.3
      - -6.39
-     - -6.03
+     - -6.02
      - -4.26
    * - Wake-up, PD release to READY, RF and LO quiescent (ns)
      - at most 300
@@ -441,9 +441,9 @@ The figures below come from the sign-off run named in the table's comment. Rows 
      - schematic
      -
      -
-     - 4.12
-     - 9.28
-     - 4.57
+     - 4.28
+     - 9.71
+     - 5.02
    * - IF common mode in power-down against its active value (mV)
      - at most 50
      - schematic
@@ -489,7 +489,7 @@ The figures below come from the sign-off run named in the table's comment. Rows 
      - schematic
      -
      -
-     -
+     - 547
      -
      -
    * - Settled supply current after a supply ramp and PD release against an active reference core, so no loop is stuck (%)
@@ -497,7 +497,7 @@ The figures below come from the sign-off run named in the table's comment. Rows 
      - schematic
      -
      -
-     -
+     - 0.19
      -
      -
    * - Verilog-A model against transistors on conversion gain, parameters from block simulations at the same corner (dB)
@@ -687,43 +687,43 @@ The figures below come from the sign-off run named in the table's comment. Rows 
    * - Reset held while the supply lies between 0.4 and 0.8 V on the 1 us, 100 us and 10 ms ramps and the slow fall, as por over the supply (own row)
      - at least 0.9
      - schematic
-     - 0.988
-     - 0.936
-     - 0.993
-     - 0.998
+     - 0.992
+     - 0.939
+     - 0.995
+     - 0.997
      - 0.993
    * - Lowest supply at which por is released on the 100 us and 10 ms ramps (own row) (V)
      - at least 0.8
      - schematic
      - 0.888
-     - 0.959
-     - 0.935
-     - 0.941
-     - 0.855
+     - 0.887
+     - 0.864
+     - 0.865
+     - 0.909
    * - Highest supply at which por is released on the 100 us and 10 ms ramps, below the lowest operating supply of 1.08 V (own row) (V)
      - at most 1
      - schematic
-     - 0.904
-     - 0.966
-     - 0.942
-     - 0.962
-     - 0.878
+     - 0.914
+     - 0.907
+     - 0.896
+     - 0.902
+     - 0.933
    * - Release level less the assert level on the slow fall, so a supply at 1.08 V never asserts por again (own row) (mV)
      - at least 20
      - schematic
-     - 30.5
-     - 28.5
-     - 36.7
-     - 38.2
-     - 27.7
+     - 33.9
+     - 34.2
+     - 33.1
+     - 30
+     - 34.1
    * - Reset length after a 1 us ramp passes the release level (own row) (ns)
      - at least 200
      - schematic
-     - 423
-     - 703
-     - 525
-     - 356
-     - 364
+     - 401
+     - 654
+     - 538
+     - 455
+     - 305
    * - Reset held over the second half of a 10 us dip of the supply to 0.5 V, as por over the supply (own row)
      - at least 0.9
      - schematic
@@ -735,19 +735,19 @@ The figures below come from the sign-off run named in the table's comment. Rows 
    * - Reset length after the supply comes back from the dip and passes the release level (own row) (ns)
      - at least 200 and at most 5000
      - schematic
-     - 619
-     - 1.13e+03
-     - 1.08e+03
-     - 514
-     - 450
+     - 554
+     - 547
+     - 717
+     - 560
+     - 349
    * - Settled supply current of the power-on reset (own row) (uA)
      - at most 1
      - schematic
-     - 0.143
-     - 0.0761
-     - 0.117
-     - 0.295
-     - 0.206
+     - 0.425
+     - 0.284
+     - 0.28
+     - 0.723
+     - 0.649
    * - Settle detector's supply current with en low and ib biased (own row) (nA)
      - at most 50
      - schematic
@@ -791,11 +791,11 @@ The figures below come from the sign-off run named in the table's comment. Rows 
    * - READY after settle on mismatch samples, at the corner of the slowest settling (own row) (ns)
      - at least 0 at slow_hot
      - schematic
-     - 1 values, worst 1.13e+03 at slow_hot sample 1
+     - 1 values, worst 1.12e+03 at slow_hot sample 2
    * - Wake-up on mismatch samples, at the corner of the slowest settling (own row) (ns)
      - at most 300 at slow_hot
      - schematic
-     - 1 values, worst 1.33e+03 at slow_hot sample 1
+     - 1 values, worst 1.31e+03 at slow_hot sample 2
    * - TIA output offset (tp less tn), RF and LO quiet, 100 mismatch samples at 1.08 V, -40 and 125 C (own row) (mV)
      - at most 40
      - extracted

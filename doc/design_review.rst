@@ -232,6 +232,6 @@ The plan was reviewed twice by reading and hand calculation before transistors w
    * - 32
      - At 1.08 V the reset fails where the resistor corner crosses the device corner (no release with slow devices and bcs passives).
      - serious
-     - None yet: a junction-referenced reset broke the core's operating point on mismatch samples.
+     - Reference from a quarter of a substrate pnp's base-emitter voltage plus a 50 to 1 pair offset, with a loop start-up. Mismatch and overlap benches retry a failed operating point.
      - por rows, twelve crossings
-     - no
+     - yes

@@ -91,7 +91,7 @@ C {lab_pin.sym} 540 -860 0 0 {name=l49 lab=b}
 C {lab_pin.sym} 580 -830 0 1 {name=l50 lab=su0}
 C {lab_pin.sym} 580 -860 0 1 {name=l51 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -860 0 0 {name=MSP0 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {start-up sense, three long devices in series so the branch draws little at 125 c} 590 -820 0 0 0.15 0.15 {}
+T {start-up sense, three long devices in series hold the branch to 0.08 ua at fast_hot} 590 -820 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 -890 0 1 {name=l52 lab=su0}
 C {lab_pin.sym} 800 -860 0 0 {name=l53 lab=b}
 C {lab_pin.sym} 840 -830 0 1 {name=l54 lab=su1}
