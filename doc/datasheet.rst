@@ -122,7 +122,7 @@ Power-down current by block at ff, 1.32 V, 125 C, with PD high and the clock run
    * - Total
      - 9.70
 
-The aim of 8 uA is not reached. The power-on reset draws most at fast_hot, 0.08 uA of it in its start-up sense. Of the loop's 3.71 uA, the hold source takes 1.9 uA, about 1.1 uA of which the follower sinks leak off the pins, and the amplifier's tail and reference branch take 1.7 uA.
+The aim of 8 uA is not reached. Of the loop's 3.71 uA, the hold source takes 1.9 uA, about 1.1 uA of which the follower sinks leak off the pins, and the amplifier's tail and reference branch take 1.7 uA.
 
 Sequencer
 ---------

@@ -300,7 +300,7 @@ Power-on reset with a reference that follows the resistor corner
    The reset compared a divider tap (0.424 of the supply in reset) with the top of a stack of long nMOS diodes fed from the supply through rhigh. That reference rose with the current of a low-resistance (bcs) rhigh and with the threshold of slow devices, so at 1.08 V the reset never released with slow devices and bcs passives at -40 and 125 C, nor with typical devices and bcs passives at 125 C, and it released at 0.67 to 0.75 V with fast devices and wcs passives. A detector referenced to an nMOS threshold alone moved about 105 mV each way with process. A junction reference (an HBT's base-emitter voltage, a quarter of it from a ladder of equal pMOS diodes, plus the offset of a 100 to 1 input pair) put the DC release at 0.87 to 0.90 V everywhere, but fed from rhigh its comparator had 5 to 10 nA at -40 C, so the 100 us ramps released over 1.0 V, the 100 us fall asserted late at 8 of 15 corners and a dip at ss, -40 C was missed. A loop that sets its current from the base-emitter voltage less an nMOS gate voltage across rhigh gives 13 to 37 nA, the most at -40 C, and met every row except one: at ff, bcs, 125 C the reset let go for 100 ns at 0.55 V on the 1 us ramp, because the inverter after the comparator read a comparator output at half the supply as a release. Skewing that inverter towards its pull-down removed the glitch. The vertical pnp (pnpMPA) in place of the HBT released at 1.01 to 1.08 V, and every way of lowering that (a larger tap, a smaller input ratio, a fifth ladder diode) let the reset go at 0.57 to 0.61 V on the 10 ms ramp at ss, -40 C, where the loop is not yet running. Single runs of the HBT and pnp versions stopped with 'timestep too small' as the reset switched, mostly at one corner of fifteen, and shuffling the device order of the netlist moved such stops to other corners. The run at fast_cold stopped every time at the same point of the slow fall, as the skewed inverter switched, until 3 by 3 um of MIM on its output softened the edge. Capacitance on the comparator output instead held the reset through the dip at ss, -40 C. That reset met every por row at the five corners and the fourteen crossings (signoff sim runs of 432afd8). In the core, though, the operating point of the mismatch decks failed on 7 of 100 samples at tt, 1.08 V, -40 C and the overlap bench lost two samples (clean-clone CI run of 5683d9d), after gmin stepping, source stepping and the transient fallback. The reset alone needed the transient fallback on 23 of 100 such samples, and on none without its dip detector, whose peak-hold well node floats at DC. A junction and 8000 um of rhigh from the supply to that node made the reset alone converge on all 200 samples at -40 and 125 C, but the mismatch decks still failed on 5 of 100 samples at -40 C, and nodesets or the direct Newton attempt rescued only some of them. The former reset was put back for a time, with its crossing rows open.
 
 Power-on reset that stalled the core's operating point
-   In the junction-referenced reset the HBT (VBIC) stalled source stepping of the cell alone on 8 of 50 mismatch samples at 125 C, and a substrate pnp (pnpMPA, 1 by 2 um) in its place on none. With the pnp the release came at 1.01 to 1.08 V, and a tap at 0.330 of the supply with a 50 to 1 input pair brought it to 0.87 to 0.93 V, but then the reset let go at 0.58 to 0.65 V on the 100 us ramp at ss, -40 C, while the loop's node b still trailed the ramp. A 24 um MIM from the supply to b in place of 18 um carries b along. In the core's mismatch deck at tt, 1.08 V, -40 C the junction from the supply to the dip detector's well node was forward-biased by gmin stepping and lost 2 of 100 samples, so it was removed and rhigh alone sets that node. Four samples were still lost with the pnp named. The ladder that divides the pnp's voltage carried 6 pA at slow_cold, the loop had a state without current, and removing the hysteresis or widening the ladder each rescued a lost sample. The ladder is now 4 um wide (22 pA at slow_cold, where 10 um let the reset go early at four hot corners), a start-up pulls the loop's mirror gate down while b is low, and the mismatch and overlap benches retry a failed operating point from the other start (gmin stepping alone or the direct iteration). In own runs all 200 samples at -40 and 125 C then had an operating point, two of them after the retry. Shuffled device orders of the por bench still stopped with 'timestep too small' as the reset switched in 2 of 120 runs. The order in the netlist runs through at every corner and crossing.
+   In the junction-referenced reset the HBT (VBIC) stalled source stepping of the cell alone on 8 of 50 mismatch samples at 125 C, and a substrate pnp (pnpMPA, 1 by 2 um) in its place on none. With the pnp the release came at 1.01 to 1.08 V, and a tap at 0.330 of the supply with a 50 to 1 input pair brought it to 0.87 to 0.93 V, but then the reset let go at 0.58 to 0.67 V on the 100 us ramp at ss, -40 C, while the loop's node b still trailed the ramp. A 24 um MIM from the supply to b in place of 18 um carries b along. In the core's mismatch deck at tt, 1.08 V, -40 C the junction from the supply to the dip detector's well node was forward-biased by gmin stepping and lost 2 of 100 samples, so it was removed and rhigh alone sets that node. Four samples were still lost with the pnp named. The ladder that divides the pnp's voltage carried 6 pA at slow_cold, the loop had a state without current, and removing the hysteresis or widening the ladder each rescued a lost sample. The ladder is now 4 um wide (22 pA at slow_cold, where 10 um let the reset go early at four hot corners), a start-up pulls the loop's mirror gate down while b is low, and the mismatch and overlap benches retry a failed operating point from the other start (gmin stepping alone or the direct iteration). In own runs all 200 samples at -40 and 125 C then had an operating point, two of them after the retry. Shuffled device orders of the por bench still stopped with 'timestep too small' as the reset switched in 2 of 120 runs. The order in the netlist runs through at every corner and crossing.
 
 Model fit without an operating point under a planted fault
    With the first IF stage's loads typed 1.4 um long (the planted fault of the IF amplifier), the RF block of the model fit at slow_cold found no operating point by Newton, gmin or source stepping, and ngspice fell back to a transient operating point, which the model bench refuses. The fault run then gave no figure, and the fault counted as not caught in the clean-clone CI run of 191bf09. A block whose deck starts with the direct Newton attempt now tries once more from gmin stepping alone (noopiter), which converged on that case and gave -1.29 dB against the row's 3 dB.
